@@ -1,0 +1,52 @@
+* fc_core: input chopper (modulator) and complementary rail-to-rail input pairs of the
+* fatchop op-amp. Block 2 of the fatchop architecture; the core that is drawn.
+*
+* Ports: VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2
+*   IP, IM      op-amp inputs (IP non-inverting)
+*   PHA/PHAB    phase A straight switches (NMOS gate PHA, PMOS gate PHAB): IP -> INA, IM -> INB
+*   PHB/PHBB    phase B crossed switches (NMOS gate PHB, PMOS gate PHBB):  IP -> INB, IM -> INA
+*   VBN, VBP    current-source gates of the shared bias (5 uA units NU W=4u L=2u, PU W=10u L=2u)
+*   DN1, DN2    NMOS pair drains, to the top folding nodes of fc_fold
+*   DP1, DP2    PMOS pair drains, to the bottom folding nodes of fc_fold
+* The pair device on INA drains into DN1 and DP1, the one on INB into DN2 and DP2. fc_fold
+* connects DN1/DP1 to its output branch in phase A and DN2/DP2 in phase B, so V(OUT) rises
+* with V(IP) - V(IM) in both phases.
+* Power-down: VBN at VSS and VBP at VDD switch both tails off; the switches stay in the
+* static phase B set by the drivers.
+* Junction areas: single finger as = ad = W*0.5u, ps = pd = 2*(W + 0.5u); with ng (even)
+* fingers the drain has ng/2 strips and the source ng/2 + 1, each (W/ng) x 0.5u.
+
+.subckt fc_core VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2
+
+* ---- modulator: four CMOS transmission gates, all the same size so IP and IM see equal
+* switch capacitance. Wp = 2 Wn at equal L balances the NMOS and PMOS channel charge at
+* VDD/2 (net charge about 0.1 fC into 0.2 pF at tt); Ron about 2.5 kOhm at VDD/2
+* (2 to 5 kOhm budget: 9 to 13 nV/rtHz, small against the 2.5 kOhm bridge legs).
+* phase A, straight
+XSA1N IP  PHA  INA VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XSA1P IP  PHAB INA VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XSA2N IM  PHA  INB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XSA2P IM  PHAB INB VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+* phase B, crossed
+XSB1N IP  PHB  INB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XSB1P IP  PHBB INB VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XSB2N IM  PHB  INA VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XSB2P IM  PHBB INA VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+
+* ---- NMOS pair, conducts from about 1.1 V input common mode up to VDD - 0.2 V.
+* 20 uA each at W/L = 40: gm/Id about 15 (moderate, near weak inversion) for low thermal
+* noise; L = 1u for matching (the offset is chopped, Vos_raw budget 3 mV at 3 sigma).
+XMN1 DN1 INA TN VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u pd=42u
+XMN2 DN2 INB TN VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u pd=42u
+* NMOS tail: 40 uA = 8 NU units in width at L = 2u (mirrors VBN)
+XMNT TN  VBN VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=12p ad=8p ps=51u pd=34u
+
+* ---- PMOS pair, conducts from 0.2 V up to about VDD - 1.1 V. Bulk tied to the tail node
+* in its own n-well: no body effect, no body-effect mismatch, lower VSG at the low end.
+* 20 uA each at W/L = 80: gm/Id about 12.
+XMP1 DP1 INA TP TP sg13_hv_pmos w=80u l=1u ng=8 as=25p ad=20p ps=105u pd=84u
+XMP2 DP2 INB TP TP sg13_hv_pmos w=80u l=1u ng=8 as=25p ad=20p ps=105u pd=84u
+* PMOS tail: 40 uA = 8 PU units in width at L = 2u (mirrors VBP)
+XMPT TP  VBP VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=25p ad=20p ps=105u pd=84u
+
+.ends fc_core

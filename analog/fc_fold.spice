@@ -1,0 +1,69 @@
+* fc_fold: folded-cascode summing stage of the fatchop op-amp with the two current-mode
+* demodulators at its low-impedance nodes. Block 2 of the fatchop architecture.
+*
+* Ports: VDD VSS DN1 DN2 DP1 DP2 DA DAB DB DBB VBP VCP VCN VBN VABN VABP GP GN CP CN
+*   DN1, DN2    top folding nodes: PMOS sources' drains, NMOS input pair's drains
+*   DP1, DP2    bottom folding nodes: NMOS mirror drains, PMOS input pair's drains
+*   DA/DAB      phase A demodulator gates (NMOS DA, PMOS DAB): DN1 -> CP, DP1 -> CN
+*   DB/DBB      phase B demodulator gates (NMOS DB, PMOS DBB): DN2 -> CP, DP2 -> CN
+*   VBP         current-source gate (PU unit W=10u L=2u at 5 uA)
+*   VCP, VCN    low-voltage cascode gates (put a PU / NU drain 0.25 to 0.35 V from its rail)
+*   VBN         not used here (port kept for the fixed port order)
+*   VABN, VABP  class-AB bias, gates of the mirror branch's floating current source
+*   GP, GN      output branch: PMOS cascode drain and NMOS cascode drain (to fc_out)
+*   CP, CN      output branch cascode sources after the demodulators: Miller caps return here
+* The mirror branch is the same stack with internal nodes CPM, GPM, GNM, CNM; the NMOS
+* mirror's gates are GNM (low-voltage cascode mirror, diode taken at the cascode drain).
+* Demodulators sit between the sources / mirror and the cascodes, so the cascodes, the
+* floating devices and the Miller caps see baseband, and the PMOS sources' and the mirror's
+* offset and 1/f noise are chopped with the input pairs'.
+* Currents at tt, mid common mode: sources 50 uA each, pairs 20 uA per side, cascode
+* branches 30 uA (50 uA with the NMOS pair off at low common mode), mirror 50 uA (30 to 70).
+* Power-down: VBP, VCP at VDD, VCN at VSS, VABP at VDD, VABN at VSS: all off.
+* Junction areas: single finger as = ad = W*0.5u, ps = pd = 2*(W + 0.5u); with ng (even)
+* fingers the drain has ng/2 strips and the source ng/2 + 1, each (W/ng) x 0.5u.
+
+.subckt fc_fold VDD VSS DN1 DN2 DP1 DP2 DA DAB DB DBB VBP VCP VCN VBN VABN VABP GP GN CP CN
+
+* ---- PMOS folding sources: 50 uA = 10 PU units in width at L = 2u; L = 2u keeps their
+* thermal noise current low against the pairs' gm.
+XMPS1 DN1 VBP VDD VDD sg13_hv_pmos w=100u l=2u ng=10 as=30p ad=25p ps=126u pd=105u
+XMPS2 DN2 VBP VDD VDD sg13_hv_pmos w=100u l=2u ng=10 as=30p ad=25p ps=126u pd=105u
+
+* ---- top demodulator, PMOS switches (VSG about 3 V, Ron about 0.65 kOhm, 20 to 33 mV at
+* 30 to 50 uA, taken from the sources' headroom); small so their channel charge (about
+* 25 fC) stays small at each edge.
+XDA1 DN1 DAB CP  VDD sg13_hv_pmos w=8u l=0.4u ng=1 as=4p ad=4p ps=17u pd=17u
+XDA2 DN2 DAB CPM VDD sg13_hv_pmos w=8u l=0.4u ng=1 as=4p ad=4p ps=17u pd=17u
+XDB1 DN1 DBB CPM VDD sg13_hv_pmos w=8u l=0.4u ng=1 as=4p ad=4p ps=17u pd=17u
+XDB2 DN2 DBB CP  VDD sg13_hv_pmos w=8u l=0.4u ng=1 as=4p ad=4p ps=17u pd=17u
+
+* ---- PMOS cascodes: 15 PC units (W=10u L=1u each): at 30 to 50 uA their VSG stays below
+* the unit's at 5 uA, so the sources keep the recipe's 0.3 V less the switch drop even at
+* the 50 uA of the low common-mode end (10 units left them 0.05 V from triode there).
+XMPC  GP  VCP CP  VDD sg13_hv_pmos w=150u l=1u ng=10 as=45p ad=37.5p ps=186u pd=155u
+XMPCM GPM VCP CPM VDD sg13_hv_pmos w=150u l=1u ng=10 as=45p ad=37.5p ps=186u pd=155u
+
+* ---- floating current source in the mirror branch: the same devices as fc_out's class-AB
+* control (MPAB W=12u L=1u, MNAB W=6u L=1u), so both branches carry the same stack.
+XMPABM GNM VABP GPM VDD sg13_hv_pmos w=12u l=1u ng=2 as=6p ad=3p ps=26u pd=13u
+XMNABM GPM VABN GNM VSS sg13_hv_nmos w=6u l=1u ng=2 as=3p ad=1.5p ps=14u pd=7u
+
+* ---- NMOS cascodes: 15 NC units (W=4u L=1u each) for 30 to 70 uA, so the mirror's drains
+* stay near 0.3 V even at the 70 uA of the low common-mode end.
+XMNC  GN  VCN CN  VSS sg13_hv_nmos w=60u l=1u ng=6 as=20p ad=15p ps=84u pd=63u
+XMNCM GNM VCN CNM VSS sg13_hv_nmos w=60u l=1u ng=6 as=20p ad=15p ps=84u pd=63u
+
+* ---- bottom demodulator, NMOS switches (VGS about 3 V, Ron about 0.3 kOhm)
+XDA3 DP1 DA CN  VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+XDA4 DP2 DA CNM VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+XDB3 DP1 DB CNM VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+XDB4 DP2 DB CN  VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+
+* ---- NMOS mirror (active load): 15 NU units in width at L = 2u for 30 to 70 uA (50 uA at
+* mid common mode); 10 units left it 0.065 V from triode at 70 uA. Gates at the mirror
+* branch's cascode drain GNM. L = 2u keeps its thermal noise current low.
+XMNM1 DP1 GNM VSS VSS sg13_hv_nmos w=60u l=2u ng=6 as=20p ad=15p ps=84u pd=63u
+XMNM2 DP2 GNM VSS VSS sg13_hv_nmos w=60u l=2u ng=6 as=20p ad=15p ps=84u pd=63u
+
+.ends fc_fold

@@ -1,0 +1,62 @@
+* fc_out: floating class-AB output stage with Miller compensation into the cascode sources.
+* Block 3 of the fatchop architecture.
+*
+* Ports: VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT
+*   GP, GN      output pair gates = fc_fold's output branch cascode drains
+*   CP, CN      fc_fold's output branch cascode sources (low impedance, baseband)
+*   VABN, VABP  class-AB bias: VABN = VGS(MNO replica) + VGS(MNAB replica),
+*               VABP = VDD - VSG(MPO replica) - VSG(MPAB replica), 5 uA replicas at 1/12
+*               and 1/3 scale (MNO replica W=1.5u L=0.5u, MNAB replica W=2u L=1u, MPO
+*               replica W=10u L=0.5u, MPAB replica W=4u L=1u), so 15 uA in each floating
+*               device sets 60 uA in MPO and MNO
+*   ENH, ENHB   enable (ENH = VDD, ENHB = 0 enabled)
+*   OUT         output, drives 10 pF and the feedback network
+* Power-down (ENH low): GP pulled to VDD, GN to VSS, so MPO and MNO are off and OUT is
+* high-impedance; CP to VDD and CN to VSS; the bias puts VABP at VDD and VABN at VSS, so MPAB (VSG = 0) and MNAB
+* (VGS = 0) are off and nothing joins GP and GN.
+* Junction areas: single finger as = ad = W*0.5u, ps = pd = 2*(W + 0.5u); with ng (even)
+* fingers the drain has ng/2 strips and the source ng/2 + 1, each (W/ng) x 0.5u.
+
+.subckt fc_out VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT
+
+* ---- floating class-AB control between GP and GN; translinear loops
+* VDD - VABP = VSG(MPO) + VSG(MPAB) and VABN = VGS(MNO) + VGS(MNAB).
+* 3x the 5 uA replica: 15 uA each at quiescence (30 uA branch current).
+XMPAB GN VABP GP VDD sg13_hv_pmos w=12u l=1u ng=2 as=6p ad=3p ps=26u pd=13u
+XMNAB GP VABN GN VSS sg13_hv_nmos w=6u l=1u ng=2 as=3p ad=1.5p ps=14u pd=7u
+
+* ---- output pair: 12x the 5 uA replicas, 60 uA quiescent. L = 0.5u for speed.
+* MPO: W/L = 240, VDSsat about 0.15 V, OUT reaches VDD - 0.3 V.
+* MNO: W/L = 36 puts its VGS at 60 uA (GN, about 0.78 V) on the NMOS mirror's gate voltage
+* GNM in fc_fold, so the output and mirror branches of the fold sit at the same voltages and
+* the cascodes' drain-voltage difference leaves no baseband (unchopped) offset: W = 48u put
+* GN 78 mV under GNM and gave -10 uV; W = 18u gives -1.2 uV (tt, follower). VDSsat about
+* 0.2 V, OUT reaches 0.3 V above VSS. Its replica in the VABN stack is W = 1.5u L = 0.5u.
+XMPO OUT GP VDD VDD sg13_hv_pmos w=120u l=0.5u ng=12 as=35p ad=30p ps=147u pd=126u
+XMNO OUT GN VSS VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=9p ad=4.5p ps=38u pd=19u
+
+* ---- power-down clamps: off when enabled (VSG = 0 / VGS = 0); small, they only hold the
+* output pair's gates at the rails.
+XMPPD GP ENH  VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u
+XMNPD GN ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+* CP and CN clamps: in power-down the cascode sources, and through the demodulators the folding
+* nodes, sit between devices that are all off; these pull them to the rails, so the powered-down
+* state is defined (a known start for the wake) and the channel's DC solution converges (without
+* them ngspice found none). Minimum size: off when enabled, leakage in pA, about 1 fF on CP and CN.
+XMCPPD CP ENH  VDD VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XMCNPD CN ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+
+* ---- Miller capacitors from OUT into the cascode sources (compensation through the
+* cascodes: the right-half-plane zero of a plain Miller cap is avoided). CC_P + CC_N set
+* GBW = (gm_n + gm_p) / (2 pi (CC_P + CC_N)): about 4 MHz at mid common mode.
+* Each is four cmim squares in parallel, TopMetal1 (PLUS) on OUT.
+XCP1 OUT CP cap_cmim w=40u l=40u
+XCP2 OUT CP cap_cmim w=40u l=40u
+XCP3 OUT CP cap_cmim w=40u l=40u
+XCP4 OUT CP cap_cmim w=40u l=40u
+XCN1 OUT CN cap_cmim w=40u l=40u
+XCN2 OUT CN cap_cmim w=40u l=40u
+XCN3 OUT CN cap_cmim w=40u l=40u
+XCN4 OUT CN cap_cmim w=40u l=40u
+
+.ends fc_out

@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+"""Chop-period averages for the fatchop benches.
+
+The channel's output is read by an ADC that averages over whole chop periods, so every
+output figure of the specification is a mean over whole periods of the modulator's phase
+PHA, taken at the input switches' gates: a window runs from one rising edge of PHA to the
+next (fatchop architecture, section "Measurement definitions"). The benches write their
+waveforms with ngspice's wrdata (wr_singlescale, wr_vecnames: one header line of vector
+names, then one row a time point); this script reads them from $SIGNOFF_DIR (or --dir)
+and prints the figures as 'name = number' lines.
+
+    <y>_k = 1/(t_k+1 - t_k) * integral from t_k to t_k+1 of y dt     (trapezoids, edges interpolated)
+
+Every input that is missing, empty, garbled or too short is an error (exit status 1), never
+a zero: a figure that can't be measured must fail its row.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A figure could not be measured from the waveforms."""
+
+
+# ---------------------------------------------------------------- reading
+
+def read_wrdata(path):
+    """{vector name: array} of one wrdata file with a header line; the first column is the scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two time points")
+    names = lines[0].split()
+    try:
+        rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: a line that is not numbers ({error})") from None
+    if any(len(row) != len(names) for row in rows):
+        raise MeasureError(f"{path}: rows do not all have the {len(names)} columns of its header")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value that is not finite")
+    table = {name.lower(): data[:, n] for n, name in enumerate(names)}
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise at every point")
+    table["time"] = time
+    return table
+
+
+def column(table, name, path="the waveform"):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"{path} has no vector {name}; it has {', '.join(sorted(table))}") from None
+
+
+def log_value(folder, name):
+    """A figure that the deck printed as 'name = number' in run.log (the last one)."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such log")
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"))
+    if not found:
+        raise MeasureError(f"{log} prints no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{log}: {name} = {found[-1]} is not a number") from None
+
+
+# ---------------------------------------------------------------- windows and averages
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level upwards (or downwards), linearly interpolated."""
+    above = signal > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1, y0, y1 = time[index], time[index + 1], signal[index], signal[index + 1]
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def chop_windows(time, phase, start=None, stop=None):
+    """Whole chop periods, (t_k, t_k+1) between rising edges of the phase, lying within [start, stop]."""
+    low, high = float(np.min(phase)), float(np.max(phase))
+    if high - low < 0.5:
+        return []
+    edges = crossings(time, phase, (low + high) / 2)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    edges = edges[(edges >= start) & (edges <= stop)]
+    return list(zip(edges[:-1], edges[1:]))
+
+
+def integral(time, y, ta, tb):
+    """Trapezoidal integral of y from ta to tb, with the ends interpolated."""
+    if not time[0] <= ta < tb <= time[-1]:
+        raise MeasureError(f"window {ta:.4g} to {tb:.4g} s lies outside the run")
+    inside = (time > ta) & (time < tb)
+    t = np.concatenate(([ta], time[inside], [tb]))
+    v = np.concatenate(([np.interp(ta, time, y)], y[inside], [np.interp(tb, time, y)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def mean_over(time, y, windows):
+    """The mean of y over the union of whole windows."""
+    if not windows:
+        raise MeasureError("no whole chop period to average over")
+    span = sum(tb - ta for ta, tb in windows)
+    return sum(integral(time, y, ta, tb) for ta, tb in windows) / span
+
+
+def window_means(time, y, windows):
+    return [integral(time, y, ta, tb) / (tb - ta) for ta, tb in windows]
+
+
+def peak_to_peak(time, y, windows):
+    if not windows:
+        raise MeasureError("no whole chop period for a peak-to-peak")
+    inside = (time >= windows[0][0]) & (time <= windows[-1][1])
+    return float(np.max(y[inside]) - np.min(y[inside]))
+
+
+def last_windows(time, phase, count):
+    """The last `count` whole chop periods of a run; fewer is an error."""
+    windows = chop_windows(time, phase)
+    if len(windows) < count:
+        raise MeasureError(f"the run holds {len(windows)} whole chop periods, fewer than the {count} asked for")
+    return windows[-count:]
+
+
+def settled_time(means, ends, target, band):
+    """End of the first window after which every window lies within band of target; None if the last does not.
+
+    Reading back from the last window finds the last entry into the band, so a channel that passes
+    through the band and leaves it again is timed from its final entry."""
+    if not means:
+        raise MeasureError("no window to judge settling on")
+    inside = [abs(value - target) <= band for value in means]
+    if not inside[-1]:
+        return None
+    first = len(inside) - 1
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    return ends[first]
+
+
+def last_entry(time, y, start, target, band):
+    """Time after start at which y last entered the band around target: 0 if it was inside from start on,
+    None if it is outside at the end of the run."""
+    after = time >= start
+    t, v = time[after], y[after]
+    if len(t) < 2:
+        raise MeasureError("the run ends at or before the event it is timed from")
+    outside = np.abs(v - target) > band
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0.0
+    last_out = np.nonzero(outside)[0][-1]
+    return float(t[last_out + 1] - start)
+
+
+def edge_excursion(time, y, edges, before, after):
+    """Largest |y(t) - y(te - before)| for t from te - before to te + after, over the edges te."""
+    if len(edges) == 0:
+        raise MeasureError("no chop edge to measure an excursion at")
+    worst = 0.0
+    for te in edges:
+        ta, tb = te - before, te + after
+        if not time[0] <= ta < tb <= time[-1]:
+            raise MeasureError(f"edge at {te:.4g} s: its window lies outside the run")
+        inside = (time > ta) & (time < tb)
+        v = np.concatenate((y[inside], [np.interp(tb, time, y)]))
+        worst = max(worst, float(np.max(np.abs(v - np.interp(ta, time, y)))))
+    return worst
+
+
+# ---------------------------------------------------------------- the benches' figures
+
+def show(name, value):
+    if value is None or not math.isfinite(value):
+        print(f"{name} = inf")
+    else:
+        print(f"{name} = {value:.6g}")
+
+
+def function(folder, args):
+    """out_err_mv and chop_periods over the whole periods in the last --window-us; fold_step_mv, the
+    folding nodes' largest excursion at a chop edge (either edge of PHA) in those periods."""
+    path = Path(folder) / "function.dat"
+    table = read_wrdata(path)
+    time, pha = column(table, "time"), column(table, "pha", path)
+    out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
+    windows = chop_windows(time, pha, start=time[-1] - args.window_us * 1e-6)
+    print(f"chop_periods = {len(windows)}")
+    if not windows:
+        raise MeasureError("PHA does not chop in the measured window")
+    err = mean_over(time, out - inn, windows) - 40 * mean_over(time, inp - inn, windows)
+    show("out_err_mv", err * 1e3)
+    show("gain_pins", mean_over(time, out - inn, windows) / mean_over(time, inp - inn, windows))
+    low, high = float(np.min(pha)), float(np.max(pha))
+    edges = np.sort(np.concatenate([crossings(time, pha, (low + high) / 2, rising) for rising in (True, False)]))
+    edges = edges[(edges >= windows[0][0]) & (edges < windows[-1][1])]
+    step = max(edge_excursion(time, column(table, node, path), edges, args.before_ns * 1e-9, args.after_ns * 1e-9)
+               for node in ("dn1", "dn2", "dp1", "dp2"))
+    show("fold_step_mv", step * 1e3)
+
+
+def offset(folder, args):
+    """vos_uv = (<V(OUT)> - VCM) / Gb over the last --periods periods; ripple_mvpp over the same periods."""
+    path = Path(folder) / "offset.dat"
+    table = read_wrdata(path)
+    time, pha = column(table, "time"), column(table, "pha", path)
+    out, vcm = column(table, "v(out)", path), column(table, "v(vcm)", path)
+    gb = log_value(folder, "gb")
+    windows = last_windows(time, pha, args.periods)
+    show("vos_uv", (mean_over(time, out, windows) - mean_over(time, vcm, windows)) / gb * 1e6)
+    show("ripple_mvpp", peak_to_peak(time, out, windows) * 1e3)
+
+
+def gain(folder, args):
+    """gain = d<OUT-INN> / d<INP-INN> between the two bridge inputs, at each common mode the deck ran."""
+    for case in args.cases:
+        points = []
+        for vd in ("lo", "hi"):
+            path = Path(folder) / f"gain_{case}_{vd}.dat"
+            table = read_wrdata(path)
+            time, pha = column(table, "time"), column(table, "pha", path)
+            windows = last_windows(time, pha, args.periods)
+            out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
+            points.append((mean_over(time, inp - inn, windows), mean_over(time, out - inn, windows)))
+        (x0, y0), (x1, y1) = points
+        if abs(x1 - x0) < 1e-4:
+            raise MeasureError(f"gain at {case}: the two inputs differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
+        show("gain", (y1 - y0) / (x1 - x0))
+
+
+def wake(folder, args):
+    """t_wake_us from EN rising to the end of the first window after which every window is within 0.1 %
+    of the final signal, taken from a separate run whose reference is checked as conducting."""
+    final_path, path = Path(folder) / "wake_final.dat", Path(folder) / "wake.dat"
+    ref = read_wrdata(final_path)
+    conducting = float(column(ref, "iref", final_path)[-1])
+    if conducting < args.min_ua * 1e-6:
+        raise MeasureError(f"the final run's reference is not conducting ({conducting * 1e6:.3g} uA): no final value to time against")
+    final_windows = last_windows(column(ref, "time"), column(ref, "pha", final_path), 2)
+    final = mean_over(ref["time"], column(ref, "v(out)", final_path) - column(ref, "v(vcm)", final_path), final_windows)
+    table = read_wrdata(path)
+    time, en = column(table, "time"), column(table, "v(en)", path)
+    rises = crossings(time, en, (np.min(en) + np.max(en)) / 2)
+    if len(rises) != 1:
+        raise MeasureError(f"{path}: EN rises {len(rises)} times, not once")
+    windows = chop_windows(time, column(table, "pha", path), start=rises[0])
+    if not windows:
+        raise MeasureError("PHA never chops after EN rises")
+    means = window_means(time, column(table, "v(out)", path) - column(table, "v(vcm)", path), windows)
+    show("final_signal_mv", final * 1e3)
+    done = settled_time(means, [tb for _, tb in windows], final, abs(final) * args.band_pct / 100)
+    show("t_wake_us", None if done is None else (done - rises[0]) * 1e6)
+
+
+def startup(folder, args):
+    """t_ref_us for each case: last entry of the reference current into 10 % of its conducting value."""
+    ref_path = Path(folder) / "startup_ref.dat"
+    ref = read_wrdata(ref_path)
+    final = float(column(ref, "iref", ref_path)[-1])
+    show("iref_final_ua", final * 1e6)
+    if final < args.min_ua * 1e-6:
+        raise MeasureError(f"the reference run is not conducting ({final * 1e6:.3g} uA): no final value to time against")
+    for case in args.cases:
+        path = Path(folder) / f"startup_{case}.dat"
+        table = read_wrdata(path)
+        time, iref = column(table, "time"), column(table, "iref", path)
+        if case == "pulse":
+            # EN may rise first with the logic supply at power-up; the event is its rise after the pulse
+            en = column(table, "v(en)", path)
+            level = (np.min(en) + np.max(en)) / 2
+            falls = crossings(time, en, level, rising=False)
+            if len(falls) != 1:
+                raise MeasureError(f"{path}: EN falls {len(falls)} times, not once")
+            rises = crossings(time, en, level)
+            rises = rises[rises > falls[0]]
+            if len(rises) != 1:
+                raise MeasureError(f"{path}: EN rises {len(rises)} times after its fall, not once")
+            event = rises[0]
+        else:
+            vdd = column(table, "v(vdd)", path)
+            reached = np.nonzero(vdd >= 0.999 * vdd[-1])[0]
+            event = time[reached[0]]
+        t = last_entry(time, iref, event, final, abs(final) * args.band_pct / 100)
+        show("t_ref_us", None if t is None else t * 1e6)
+
+
+def supply(folder, args):
+    """idd_on_ua over the last --periods chop periods; idd_off_ua over whole clock periods after --off-after-us."""
+    on_path, off_path = Path(folder) / "supply_on.dat", Path(folder) / "supply_off.dat"
+    on = read_wrdata(on_path)
+    time = column(on, "time")
+    windows = last_windows(time, column(on, "pha", on_path), args.periods)
+    show("idd_on_ua", mean_over(time, column(on, "idd", on_path), windows) * 1e6)
+    off = read_wrdata(off_path)
+    time = column(off, "time")
+    windows = chop_windows(time, column(off, "v(clk)", off_path), start=args.off_after_us * 1e-6)
+    show("idd_off_ua", mean_over(time, column(off, "idd", off_path), windows) * 1e6)
+
+
+def residual_pp(time, y, ta, tb, degree=2):
+    """Peak-to-peak of y over [ta, tb] less its least-squares polynomial of the given degree: the part
+    that a smooth (slow-loop) response does not explain, such as ringing."""
+    inside = (time >= ta) & (time <= tb)
+    if np.count_nonzero(inside) < 4 * (degree + 1):
+        raise MeasureError(f"too few time points from {ta:.4g} to {tb:.4g} s for a fit")
+    t, v = time[inside], y[inside]
+    x = (t - ta) / (tb - ta)
+    rest = v - np.polyval(np.polyfit(x, v, degree), x)
+    return float(np.max(rest) - np.min(rest))
+
+
+def ringing(folder, args):
+    """ring_pct for each point: the late residual peak-to-peak of OUT after the current step, in percent
+    of the early one (each less a quadratic, which takes out the slow outer loop's recovery)."""
+    for phase in ("a", "b"):
+        for case in ("low", "mid", "high"):
+            path = Path(folder) / f"ring_{phase}_{case}.dat"
+            table = read_wrdata(path)
+            time, out = column(table, "time"), column(table, "v(out)", path)
+            step, span = args.step_us * 1e-6, args.span_us * 1e-6
+            early = residual_pp(time, out, step, step + span)
+            late = residual_pp(time, out, step + span, step + 2 * span)
+            if early <= 0:
+                raise MeasureError(f"{path}: OUT does not move at the step")
+            show("ring_pct", 100 * late / early)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
+    sub = parser.add_subparsers(dest="bench", required=True)
+    p = sub.add_parser("function")
+    p.add_argument("--window-us", type=float, default=44.0)
+    p.add_argument("--before-ns", type=float, default=20.0)
+    p.add_argument("--after-ns", type=float, default=200.0)
+    p = sub.add_parser("offset")
+    p.add_argument("--periods", type=int, default=2)
+    p = sub.add_parser("gain")
+    p.add_argument("--periods", type=int, default=2)
+    p.add_argument("--cases", nargs="+", default=["low", "mid", "high"])
+    p = sub.add_parser("wake")
+    p.add_argument("--band-pct", type=float, default=0.1)
+    p.add_argument("--min-ua", type=float, default=1.0)
+    p = sub.add_parser("startup")
+    p.add_argument("--band-pct", type=float, default=10.0)
+    p.add_argument("--min-ua", type=float, default=1.0)
+    p.add_argument("--cases", nargs="+", default=["r10u", "r2m", "pulse"])
+    p = sub.add_parser("supply")
+    p.add_argument("--periods", type=int, default=2)
+    p.add_argument("--off-after-us", type=float, default=50.0)
+    p = sub.add_parser("ringing")
+    p.add_argument("--step-us", type=float, default=0.5)
+    p.add_argument("--span-us", type=float, default=0.5)
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("chopavg: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    try:
+        globals()[args.bench](args.dir, args)
+    except MeasureError as error:
+        print(f"chopavg {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+* fatchop noise: the amplifier's input-referred noise density at 1 MHz (.noise estimate)
+* fc_amp as a unity-gain follower (IM tied to OUT) driving 10 pF, input at VDD/2 from an ideal
+* source, choppers held by the test mode in phase A (TM = 01), then in phase B (TM = 10).
+* ngspice has no periodic noise analysis and its devices are silent in transient: this is the
+* held-phase small-signal noise, an estimate of the chopped amplifier's white floor.
+* Prints noise.vn_1mhz_nv twice (A, then B) and the follower's gain at 1 MHz beside each.
+.include ../analog/fatchop.spice
+.include logic_in.inc
+.include sources.inc
+* phase 1 holds A, 2 holds B
+.param phase = 1
+Ven  en_s  0 {vdl}
+Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
+Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
+Vin  ip 0 DC {vdd/2} AC 1
+Xamp vdd 0 vdl ip out out clk rst_n en tm1 tm0 fc_amp
+Cl out 0 10p
+.control
+foreach ph 1 2
+  alterparam phase = $ph
+  reset
+  ac lin 1 1meg 1meg
+  let gain_1mhz = mag(v(out))
+  echo "follower_gain_1mhz = $&gain_1mhz"
+  noise v(out) vin lin 1 1meg 1meg
+  let vn = inoise_spectrum*1e9
+  echo "vn_1mhz_nv = $&vn"
+end
+.endc
+.end

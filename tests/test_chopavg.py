@@ -1,0 +1,327 @@
+"""Short tests of benches/chopavg.py on synthetic waveforms with known answers.
+
+Each synthetic record is a chopped output: a known mean, a triangle ripple of known
+peak-to-peak whose mean over a whole period is zero but over a half period is not, and a
+phase square wave of known period. A window taken over half a period, or over a period
+twice too long, or started on the wrong edge, moves the answers by far more than the
+tolerances below.
+"""
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "benches"))
+import chopavg  # noqa: E402
+
+T = 4e-6          # chop period
+VDD = 3.3
+VCM = VDD / 2
+
+
+def square(t, period=T, delay=0.3e-6, edge=5e-9):
+    """A phase signal that rises at delay + k period and falls half a period later, with real edges."""
+    phase = ((t - delay) % period) / period
+    up = np.clip(phase * period / edge, 0, 1)
+    down = np.clip((phase * period - period / 2) / edge, 0, 1)
+    return VDD * (up - down) * (t >= delay)
+
+
+def triangle(t, pp, period=T, delay=0.3e-6):
+    """Zero-mean over whole periods; zero at the phase's rising edge, peaking at +pp/2 a quarter period later,
+    so its mean over the first half period is +pp/4."""
+    phase = (((t - delay) % period) / period + 0.25) % 1
+    return pp * np.where(phase < 0.5, 2 * phase - 0.5, 1.5 - 2 * phase)
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
+        for row in data:
+            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+def grid(stop, step=10e-9):
+    return np.arange(0, stop, step)
+
+
+def run(bench, folder, *extra):
+    return subprocess.run([sys.executable, str(HERE.parent / "benches" / "chopavg.py"), "--dir", str(folder), bench, *extra],
+                          capture_output=True, text=True)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        name, _, value = line.partition(" = ")
+        found.setdefault(name.strip(), []).append(float(value))
+    return found
+
+
+def test_offset_known_mean_and_ripple(tmp_path):
+    t = grid(20e-6)
+    gb, vos, pp = 34.0, 30e-6, 0.12
+    out = VCM + gb * vos + triangle(t, pp)
+    write(tmp_path / "offset.dat", {"time": t, "v(out)": out, "v(vcm)": np.full_like(t, VCM), "pha": square(t)})
+    (tmp_path / "run.log").write_text(f"gb = {gb}\n")
+    done = run("offset", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["vos_uv"][0] == pytest.approx(30.0, abs=0.3)
+    assert got["ripple_mvpp"][0] == pytest.approx(120.0, rel=0.01)
+
+
+def test_half_period_window_would_be_caught():
+    """The triangle's mean over the first half of a period is pp/4 away from its whole-period mean."""
+    t = grid(12e-6, 5e-9)
+    y = triangle(t, 0.1)
+    whole = chopavg.chop_windows(t, square(t))
+    assert chopavg.mean_over(t, y, whole) == pytest.approx(0, abs=2e-4)
+    half = [(ta, ta + T / 2) for ta, _ in whole]
+    assert abs(chopavg.mean_over(t, y, half)) > 0.02
+
+
+def test_windows_follow_the_phase_period():
+    t = grid(30e-6)
+    windows = chopavg.chop_windows(t, square(t))
+    lengths = np.array([tb - ta for ta, tb in windows])
+    assert lengths == pytest.approx(T, rel=1e-3)
+    assert windows[0][0] == pytest.approx(0.3e-6 + 2.5e-9, abs=6e-9)   # the rising edge's middle, not the falling one at 2.3 us
+
+
+def test_function_counts_periods_and_error(tmp_path):
+    t = grid(50e-6)
+    vd_pins = 10e-3
+    inn = np.full_like(t, VCM - 5e-3)
+    inp = inn + vd_pins
+    out = inn + 40 * vd_pins + 2e-3 + triangle(t, 0.05)          # 2 mV above the ideal 40 x
+    flat = np.full_like(t, 1.0)
+    write(tmp_path / "function.dat", {"time": t, "v(out)": out, "v(inp)": inp, "v(inn)": inn, "pha": square(t),
+                                      "dn1": flat, "dn2": flat, "dp1": flat, "dp2": flat})
+    done = run("function", tmp_path, "--window-us", "44")
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["chop_periods"] == [10]           # edges at 0.3 + 4k us: 10 whole periods from 6.3 to 46.3
+    assert got["out_err_mv"][0] == pytest.approx(2.0, abs=0.02)
+
+
+def test_function_without_chopping_fails(tmp_path):
+    t = grid(50e-6)
+    flat = np.full_like(t, VCM)
+    write(tmp_path / "function.dat", {"time": t, "v(out)": flat, "v(inp)": flat, "v(inn)": flat, "pha": np.zeros_like(t),
+                                      "dn1": flat, "dn2": flat, "dp1": flat, "dp2": flat})
+    done = run("function", tmp_path)
+    assert done.returncode == 1
+    assert figures(done.stdout)["chop_periods"] == [0]
+
+
+def bump(t, edges, height, width=20e-9, delay=5e-9):
+    """A pulse of the given height starting delay after each edge: a folding node's excursion."""
+    y = np.zeros_like(t)
+    for te in edges:
+        y += height * ((t >= te + delay) & (t < te + delay + width))
+    return y
+
+
+def test_fold_step_at_both_edges(tmp_path):
+    """A 60 mV dip on DP2 after every falling edge of PHA only and a 30 mV rise on DN1 after every
+    rising edge only: the largest, 60 mV, is found, so the falling edge is not missed."""
+    t = grid(50e-6, 2e-9)
+    inn = np.full_like(t, VCM - 5e-3)
+    rises = 0.3e-6 + 2.5e-9 + T * np.arange(13)
+    falls = rises + T / 2
+    base = np.full_like(t, 1.0)
+    write(tmp_path / "function.dat", {"time": t, "v(out)": inn + 0.4, "v(inp)": inn + 0.01, "v(inn)": inn,
+                                      "pha": square(t), "dn1": base + bump(t, rises, 0.03), "dn2": base,
+                                      "dp1": base, "dp2": base - bump(t, falls, 0.06)})
+    done = run("function", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["fold_step_mv"][0] == pytest.approx(60.0, abs=0.5)
+
+
+def test_gain_slope_at_each_common_mode(tmp_path):
+    t = grid(16e-6)
+    for case, g in (("low", 39.9), ("mid", 40.0), ("high", 40.3)):
+        for name, vd in (("lo", 5e-3), ("hi", 25e-3)):
+            inn = np.full_like(t, 1.0)
+            inp = inn + vd * 0.86
+            out = inn + g * (inp - inn) + 5e-3 + triangle(t, 0.04)
+            write(tmp_path / f"gain_{case}_{name}.dat", {"time": t, "v(out)": out, "v(inp)": inp, "v(inn)": inn, "pha": square(t)})
+    done = run("gain", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gain"] == pytest.approx([39.9, 40.0, 40.3], abs=1e-3)
+
+
+def wake_records(folder, tau, final=0.34, dead=False, final_iref=5e-6):
+    t = grid(60e-6)
+    en_at = 2e-6
+    en = np.where(t >= en_at, 1.2, 0.0)
+    settle = np.where(t >= en_at + 5e-6, 1 - np.exp(-(t - en_at - 5e-6) / tau), 0)
+    out = VCM + final * settle + triangle(t, 0.02)
+    if dead:                                    # never starts: OUT rests at INN through RF
+        out = np.full_like(t, VCM - 5e-3)
+    pha = np.where(t >= en_at + 1e-6, square(t, delay=en_at + 1e-6 + 0.3e-6), 0)
+    write(folder / "wake.dat", {"time": t, "v(out)": out, "v(vcm)": np.full_like(t, VCM), "pha": pha, "v(en)": en})
+    tf = grid(40e-6)
+    write(folder / "wake_final.dat", {"time": tf, "v(out)": VCM + final + triangle(tf, 0.02),
+                                      "v(vcm)": np.full_like(tf, VCM), "pha": square(tf), "iref": np.full_like(tf, final_iref)})
+    return en_at
+
+
+def test_wake_time_is_window_end_after_settling(tmp_path):
+    tau = 1.6e-6
+    en_at = wake_records(tmp_path, tau)
+    done = run("wake", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)["t_wake_us"][0]
+    # In band once exp(-x/tau) < 1e-3 give or take the window's own averaging: about 5 + 6.9 tau us after EN.
+    edges = np.arange(en_at + 1.3e-6, 60e-6, T)
+    expected = [tb for ta, tb in zip(edges[:-1], edges[1:])
+                if abs(np.mean(1 - np.exp(-(np.linspace(ta, tb, 4001) - en_at - 5e-6) / tau)) - 1) <= 1e-3][0]
+    assert got == pytest.approx((expected - en_at) * 1e6, abs=0.05)
+    assert got % 4 == pytest.approx((1.3 % 4), abs=0.05)    # on a rising edge of PHA, not a falling one
+
+
+def test_wake_that_never_settles_is_not_a_pass(tmp_path):
+    wake_records(tmp_path, tau=40e-6)
+    done = run("wake", tmp_path)
+    assert figures(done.stdout)["t_wake_us"] == [float("inf")]
+
+
+def test_wake_of_a_channel_that_never_starts_is_not_a_pass(tmp_path):
+    """A dead channel's own output is constant, so a final value taken from the same run would be met at
+    once; the final value comes from the conducting run, so the dead one never enters the band."""
+    wake_records(tmp_path, tau=1.6e-6, dead=True)
+    done = run("wake", tmp_path)
+    assert figures(done.stdout)["t_wake_us"] == [float("inf")]
+
+
+def test_wake_final_run_not_conducting_fails(tmp_path):
+    wake_records(tmp_path, tau=1.6e-6, final_iref=3e-9)
+    done = run("wake", tmp_path)
+    assert done.returncode == 1 and "not conducting" in done.stderr
+    assert "t_wake_us" not in done.stdout
+
+
+def test_settled_time_takes_the_last_entry_in_either_order():
+    ends = [1, 2, 3, 4, 5]
+    assert chopavg.settled_time([0, 1, 1, 0, 1], ends, 1, 0.1) == 5      # left the band again
+    assert chopavg.settled_time([1, 0, 0, 1, 1], ends, 1, 0.1) == 4
+    assert chopavg.settled_time([1, 1, 1, 1, 1], ends, 1, 0.1) == 1
+    assert chopavg.settled_time([1, 1, 1, 1, 0], ends, 1, 0.1) is None
+
+
+def test_last_entry_in_either_order_and_from_the_event():
+    t = np.arange(0, 10, 1.0)
+    assert chopavg.last_entry(t, np.array([0, 0, 5, 5, 0, 5, 5, 5, 5, 5.0]), 2, 5, 0.5) == 3.0
+    assert chopavg.last_entry(t, np.array([5, 5, 0, 0, 5, 0, 5, 5, 5, 5.0]), 2, 5, 0.5) == 4.0
+    assert chopavg.last_entry(t, np.full(10, 5.0), 2, 5, 0.5) == 0.0
+    assert chopavg.last_entry(t, np.array([5, 5, 5, 5, 5, 5, 5, 5, 5, 0.0]), 2, 5, 0.5) is None
+
+
+def test_startup_stuck_reference_fails(tmp_path):
+    t = grid(40e-6, 50e-9)
+    stuck = np.full_like(t, 2e-9)
+    write(tmp_path / "startup_ref.dat", {"time": t, "iref": stuck})
+    done = run("startup", tmp_path)
+    assert done.returncode == 1 and "not conducting" in done.stderr
+
+
+def test_startup_times_each_case(tmp_path):
+    t = grid(60e-6, 20e-9)
+    write(tmp_path / "startup_ref.dat", {"time": t, "iref": np.full_like(t, 5e-6)})
+    ramp_end = 10e-6
+    vdd = np.clip(t / ramp_end, 0, 1) * VDD
+    iref = np.where(t > ramp_end + 3e-6, 5e-6, 0.0)
+    write(tmp_path / "startup_r10u.dat", {"time": t, "iref": iref, "v(vdd)": vdd})
+    write(tmp_path / "startup_r2m.dat", {"time": t, "iref": np.full_like(t, 5e-6), "v(vdd)": vdd})
+    en = np.where((t > 5e-6) & (t < 6e-6), 0.0, 1.2)
+    write(tmp_path / "startup_pulse.dat", {"time": t, "iref": np.where((t > 5e-6) & (t < 8e-6), 0.0, 5e-6), "v(en)": en})
+    done = run("startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["t_ref_us"] == pytest.approx([3.0, 0.0, 2.0], abs=0.05)
+
+
+def test_startup_pulse_timed_from_the_rise_after_the_pulse(tmp_path):
+    """EN also rises at power-up with the logic supply; the pulse case is timed from its rise after the fall."""
+    t = grid(40e-6, 20e-9)
+    write(tmp_path / "startup_ref.dat", {"time": t, "iref": np.full_like(t, 5e-6)})
+    vdd = np.clip(t / 1e-6, 0, 1) * VDD
+    ramp = np.where(t > 4e-6, 5e-6, 0.0)
+    write(tmp_path / "startup_r10u.dat", {"time": t, "iref": ramp, "v(vdd)": vdd})
+    write(tmp_path / "startup_r2m.dat", {"time": t, "iref": ramp, "v(vdd)": vdd})
+    en = np.clip(t / 1e-6, 0, 1) * 1.2 * np.where((t > 10e-6) & (t < 11e-6), 0.0, 1.0)
+    iref = np.where((t > 10e-6) & (t < 13.5e-6), 0.0, 5e-6)
+    write(tmp_path / "startup_pulse.dat", {"time": t, "iref": iref, "v(en)": en})
+    done = run("startup", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["t_ref_us"][2] == pytest.approx(2.5, abs=0.05)
+
+
+def test_supply_on_and_off(tmp_path):
+    t = grid(20e-6)
+    idd = 300e-6 + 50e-6 * triangle(t, 1.0)
+    write(tmp_path / "supply_on.dat", {"time": t, "idd": idd, "pha": square(t)})
+    t2 = grid(60e-6)
+    write(tmp_path / "supply_off.dat", {"time": t2, "idd": np.where(t2 > 50e-6, 0.2e-6, 3e-6), "v(clk)": square(t2, period=2e-6)})
+    done = run("supply", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["idd_on_ua"][0] == pytest.approx(300.0, abs=0.5)
+    assert got["idd_off_ua"][0] == pytest.approx(0.2, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["garbled_offset.dat", "short_row_offset.dat"])
+def test_garbled_file_fails(tmp_path, case):
+    shutil.copy(HERE / "cases" / case, tmp_path / "offset.dat")
+    (tmp_path / "run.log").write_text("gb = 34\n")
+    done = run("offset", tmp_path)
+    assert done.returncode == 1
+    assert "vos_uv" not in done.stdout
+
+
+def test_missing_file_or_gb_fails(tmp_path):
+    assert run("offset", tmp_path).returncode == 1
+    t = grid(20e-6)
+    write(tmp_path / "offset.dat", {"time": t, "v(out)": np.full_like(t, VCM), "v(vcm)": np.full_like(t, VCM), "pha": square(t)})
+    done = run("offset", tmp_path)                      # no run.log, so no Gb
+    assert done.returncode == 1 and "run.log" in done.stderr
+
+
+def ring_records(folder, decay_tau):
+    """OUT after a current step at 0.5 us: a slow exponential recovery plus a 60 MHz ring of 4 mV that
+    decays with decay_tau (None: it never decays)."""
+    t = grid(2e-6, 0.2e-9)
+    after = np.clip(t - 0.5e-6, 0, None)
+    envelope = np.ones_like(t) if decay_tau is None else np.exp(-after / decay_tau)
+    out = 1.65 + 0.02 * (1 - np.exp(-after / 1.6e-6)) + 4e-3 * envelope * np.sin(2 * np.pi * 60e6 * after) * (t >= 0.5e-6)
+    for phase in ("a", "b"):
+        for case in ("low", "mid", "high"):
+            write(folder / f"ring_{phase}_{case}.dat", {"time": t, "v(out)": out})
+
+
+def test_ringing_that_decays_scores_low(tmp_path):
+    ring_records(tmp_path, decay_tau=30e-9)
+    done = run("ringing", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)["ring_pct"]
+    assert len(got) == 6 and max(got) < 1
+
+
+def test_ringing_that_persists_scores_near_100(tmp_path):
+    ring_records(tmp_path, decay_tau=None)
+    done = run("ringing", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["ring_pct"] == pytest.approx([100] * 6, abs=5)
+
+
+def test_ringing_missing_point_fails(tmp_path):
+    ring_records(tmp_path, decay_tau=30e-9)
+    (tmp_path / "ring_b_high.dat").unlink()
+    assert run("ringing", tmp_path).returncode == 1
