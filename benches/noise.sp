@@ -15,7 +15,10 @@ Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
 Vin  ip 0 DC {vdd/2} AC 1
 Xamp vdd 0 vdl ip out out clk rst_n en tm1 tm0 fc_amp
 Cl out 0 10p
+.include optran.inc
 .control
+* operating point from a transient (optran.inc)
+optran 0 0 0 5n 15u 1u
 foreach ph 1 2
   alterparam phase = $ph
   reset

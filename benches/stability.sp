@@ -22,7 +22,10 @@ Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
 Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
 Vp outf out DC 0 AC {vac}
 Ip 0 out DC 0 AC {iac}
+.include optran.inc
 .control
+* operating point from a transient (optran.inc)
+optran 0 0 0 5n 15u 1u
 foreach ph 1 2
   foreach c 1 2 3
     alterparam phase = $ph
