@@ -52,12 +52,33 @@ Each entry: what failed, in which run, its cause and its fix.
    in both phases) under the project row phase_complements.
 8. **Transient runs stopping at clock edges.** Whole run on a clean clone: 7 of 20 offset seeds at
    slow and 1 gain seed at tt stopped with "timestep too small" at a clock edge (node clk, inp or
-   a level-shifter node), at random times, also during power-up. Cause: not found; a 0.1 fF shunt
-   capacitance on every node (cshunt) let three failing slow seeds run through when rerun by hand,
-   and is in the configuration, but the whole run above already had it and still lost seeds.
-   Still open: listed under the rows it leaves unmeasured.
+   a level-shifter node), at random times, also during power-up. A second whole run (stopped by
+   hand once its offset seeds had run), with a
+   charge tolerance of 1e-16 C and 0.1 fF node shunts (cshunt) in the options, stopped again
+   7 slow seeds, each 1 to 2 ns into an edge of the bench clock (either edge). The seven were
+   rerun by hand with one change each: without the shunts 3 of 7 still stopped; with rshunt
+   1e11 1 of 7; with the shunts and rshunt 2 of 7; with ideal capacitors in place of the kit's
+   cap_cmim 4 of 7; with pivrel 1e-2 3 of 7; with itl4 100 the first seed stopped at the same
+   point. Each change lets some seeds through and stops others at another edge, so none is a
+   cure. Cause: not found (the reported node is one of the first free nodes of the matrix, inp,
+   clk or en, so the whole Newton solution fails at once). The charge tolerance and shunts were
+   dropped from the options (they doubled the time steps); the runs that stop stay listed under
+   the rows they leave unmeasured. Still open.
 9. **Start-up bench stopped at its first time point.** startup bench, tt, powering up from 0 with
    VDL steady at 1.2 V while VDD started at 0. Fix: VDL ramps with VDD over the first 1 us.
    Its next run stopped in benches/chopavg.py: EN now also rises at power-up with the logic
    supply, and the pulse case asked for exactly one rise. Fix: the pulse case is timed from EN's
    rise after its single fall (test_startup_pulse_timed_from_the_rise_after_the_pulse).
+10. **No operating point for the AC benches, again.** stability and noise benches, tt, with fc_ls
+   as transistors: direct Newton, gmin stepping, source stepping and ngspice's default transient
+   operating point (100 ns steps) all failed with every node NaN, so pm_deg, lg10_db and
+   vn_1mhz_nv were never printed. Bisected on fc_ls alone: it converged with ideal capacitors in
+   place of the kit's cap_cmim (a 55 mOhm resistor in series with the capacitor) or without the
+   0.1 fF node shunts (cshunt, then in the options), and failed with both; for the whole
+   channel, ideal capacitors with the shunts converged, and no change of options did (noopiter,
+   rshunt, gmin, no shunts).
+   Cause: the static methods do not converge with the kit's capacitor model in the channel; not
+   pinned further. Fix: both benches take their operating point from a transient (ngspice's
+   optran, supplies ramped over 1 us, 15 us at steps of at most 5 ns, the choppers held), as the
+   chip reaches it (benches/optran.inc); at tt the stability bench then gives 87.6 deg and
+   68.8 dB at mid common mode in phase A, and the noise bench 17.8 nV/rtHz.
