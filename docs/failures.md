@@ -53,17 +53,19 @@ Each entry: what failed, in which run, its cause and its fix.
 8. **Transient runs stopping at clock edges.** Whole run on a clean clone: 7 of 20 offset seeds at
    slow and 1 gain seed at tt stopped with "timestep too small" at a clock edge (node clk, inp or
    a level-shifter node), at random times, also during power-up. A second whole run (stopped by
-   hand once its offset seeds had run), with a
-   charge tolerance of 1e-16 C and 0.1 fF node shunts (cshunt) in the options, stopped again
-   7 slow seeds, each 1 to 2 ns into an edge of the bench clock (either edge). The seven were
-   rerun by hand with one change each: without the shunts 3 of 7 still stopped; with rshunt
-   1e11 1 of 7; with the shunts and rshunt 2 of 7; with ideal capacitors in place of the kit's
-   cap_cmim 4 of 7; with pivrel 1e-2 3 of 7; with itl4 100 the first seed stopped at the same
-   point. Each change lets some seeds through and stops others at another edge, so none is a
-   cure. Cause: not found (the reported node is one of the first free nodes of the matrix, inp,
-   clk or en, so the whole Newton solution fails at once). The charge tolerance and shunts were
-   dropped from the options (they doubled the time steps); the runs that stop stay listed under
-   the rows they leave unmeasured. Still open.
+   hand once its offset seeds had run), with a charge tolerance of 1e-16 C and 0.1 fF node
+   shunts (cshunt) in the options, stopped again 7 slow seeds (none at tt or fast), each 1 to
+   2 ns into an edge of the bench clock. The seven were rerun by hand with one change each:
+   without the shunts 3 of 7 still stopped; with rshunt 1e11 1 of 7; with the shunts and rshunt
+   2 of 7; with ideal capacitors in place of the kit's cap_cmim 4 of 7; with pivrel 1e-2 3 of 7;
+   with itl4 100 the first seed stopped at the same point. Since the shunts and the charge
+   tolerance double the time steps, a third whole run went without them: 12 of 20 offset seeds
+   stopped at tt, 17 at slow and 3 at fast, many of them during power-up, at the enable's rise
+   (nodes ENHB, VBN and fc_bias's ST1). So the two stay in the options. One of the power-up stops
+   had a cause in the circuit: entry 11. Otherwise the cause is not found (the reported node is
+   often one of the first free nodes of the matrix, inp or clk, so the whole Newton solution
+   fails at once); the runs that stop stay listed under the rows they leave unmeasured. Still
+   open.
 9. **Start-up bench stopped at its first time point.** startup bench, tt, powering up from 0 with
    VDL steady at 1.2 V while VDD started at 0. Fix: VDL ramps with VDD over the first 1 us.
    Its next run stopped in benches/chopavg.py: EN now also rises at power-up with the logic
@@ -82,3 +84,11 @@ Each entry: what failed, in which run, its cause and its fix.
    optran, supplies ramped over 1 us, 15 us at steps of at most 5 ns, the choppers held), as the
    chip reaches it (benches/optran.inc); at tt the stability bench then gives 87.6 deg and
    68.8 dB at mid common mode in phase A, and the noise bench 17.8 nV/rtHz.
+11. **A floating node in the reference's start-up.** startup bench, tt, the enable-pulse run
+   stopped with "timestep too small" 2 ns after EN's rise, node ST1 of fc_bias. ST1 lay between
+   the start-up detector's two long pull-up PMOS, both gated by ENHB: in power-down both were
+   off, and ENHB's rise coupled ST1 0.36 V above VDD, with only junction leakage to bring it
+   back (printed from the same run stopped 0.1 ns earlier). Fix: the second device's gate goes
+   to VSS, so it is always on and ST1 follows ST, which MSPD holds at VSS in power-down; the
+   first device alone, gated by ENHB, still turns the detector off. The pulse run then runs
+   through.
