@@ -35,30 +35,39 @@ release.
 
 ## Results
 
-No whole `signoff run` has finished yet: one takes longer than an hour on this machine (see
-Bench timings). The figures below are each from the run named beside it, all on the schematic
-netlists (no block is drawn yet), at the typical corner unless said otherwise.
+From the last whole `signoff run signoff/fatchop.toml` (commit ec2cd32, on a clean clone,
+2026-12-25, 70 minutes on 8 cores; verdict SIGNOFF OPEN). Every figure is **schematic**: all
+blocks are simulated from their SPICE netlists, and no block is drawn yet. The range is over the
+corners tt, slow and fast (and the mismatch seeds where the row has them).
 
-| row | limit | figure | run |
+| row | limit | figure (schematic) | state |
 |---|---|---|---|
-| function_tt, out_err_mv | -6 to 6 mV | 0.010 mV (gain at the pins 40.001) | `signoff sim ... function --corner tt`, schematic |
-| function, out_err_mv | -6 to 6 mV | 0.010 mV at tt, -0.072 mV at slow (gain 39.992), -0.002 mV at fast (gain 40.000) | `signoff sim ... function` at slow and fast |
-| chopping, chop_periods | at least 10 | 10 at every corner | same runs |
-| offset, vos_uv | -50 to 50 uV, core extracted | -28.8 to +26.1 uV over the 20 seeds at tt; -29.7 to +15.1 uV over the 13 slow seeds that ran (7 stopped in ngspice with "timestep too small") | whole run on a clean clone, stopped unfinished, schematic; pending: the core is not drawn |
-| offset_equal_source (R1), vos_uv | -50 to 50 uV | -0.60 uV beside 0.65 uV for the offset bench, nominal at tt | `signoff sim ... offset_eq` and `offset --samples 0`, tt |
-| ripple (stretch), ripple_mvpp | at most 50 mV | 8.9 to 193 mV over the 20 seeds at tt | whole run above |
-| startup, t_ref_us | at most 40 us | 0, 0 and 0.67 us at tt (10 us ramp, 2 ms ramp, enable pulse) | `signoff sim ... startup --corner tt` |
-| wake, t_wake_us | at most 40 us | 13.5 us at tt (final signal 339.4 mV) | `signoff sim ... wake --corner tt` |
-| idd_on, idd_on_ua | at most 400 uA at tt | 239 uA at tt (330 uA at fast) | `signoff sim ... supply` at tt and fast |
-| idd_off, idd_off_ua | at most 1 uA at fast | 0.074 uA at fast | same |
-| output pair current (R3), iq_out_ua | | 61.4 uA at tt, 92.5 uA at fast | same |
-| fold_step (R2), fold_step_mv | at most 150 mV | 288 mV at tt, 246 mV at slow, 335 mV at fast | function runs above; pending |
-| ringing (second review, case 2), ring_pct | at most 10 % | 0.025 to 0.077 % at tt | `signoff sim ... ringing --corner tt`; slow and fast pending |
-| modulator_dead_time, mod_dead_ns | 10 to 40 ns | 34.0 ns at tt, 34.3 at slow, 32.7 at fast | `signoff sim ... ls_timing` at each corner |
-| demodulator_gap, dem_gap_ns | 0.5 to 2 ns | 1.6 ns at tt, 2.38 at slow (pending), 1.2 at fast | same |
-| phase_complements, pair_err_v | at most 0.1 V | under 1 uV at every corner | same |
+| function_tt, out_err_mv | -6 to 6 mV | 0.010 mV at tt (gain at the pins 40.001) | met |
+| function, out_err_mv | -6 to 6 mV | -0.072 to 0.010 mV | met |
+| chopping, chop_periods | at least 10 | 10 at every corner | met |
+| offset, vos_uv | -50 to 50 uV, core extracted | tt -28.8 to +26.1 uV, fast -27.5 to +14.1 uV (20 seeds each); slow -52.3 to +30.2 uV over 13 seeds, 7 stopped in ngspice | missed at slow; pending |
+| gain, gain | 39.6 to 40.4 | 39.82 to 40.03 over the runs that ended; 8 of 30 stopped in ngspice (1 at tt, 7 at slow) | pending |
+| wake, t_wake_us | at most 40 us | 9.5 to 13.5 us | met |
+| noise, vn_1mhz_nv | at most 30 nV/rtHz, core extracted | 16.8 to 17.9 nV/rtHz (held phases, .noise) | met on the schematic |
+| phase_margin, pm_deg | at least 60 deg | 83.6 to 87.7 deg | met |
+| idd_on, idd_on_ua | at most 400 uA at tt | 239 uA | met |
+| idd_off, idd_off_ua | at most 1 uA at fast | 0.074 uA | met |
+| startup, t_ref_us | at most 40 us | 0, 0 and 0.67 us at tt, 0, 0 and 0.62 us at fast (10 us ramp, 2 ms ramp, enable pulse); at slow the 2 ms ramp run stopped in ngspice | pending |
+| model, logic and flow rows | | not built yet | pending |
+| offset_equal_source (R1), vos_uv | -50 to 50 uV | -1.17 to -0.60 uV (nominal) | met |
+| fold_step (R2), fold_step_mv | at most 150 mV | 246 to 335 mV | missed; pending |
+| loop_broken (R8), lg10_db | at least 60 dB | 53.7 to 80.8 dB (53.7 at fast, 0.2 V common mode) | missed at fast; pending |
+| modulator_dead_time, mod_dead_ns | 10 to 40 ns | 32.6 to 34.3 ns | met |
+| demodulator_gap, dem_gap_ns | 0.5 to 2 ns | 1.15 to 2.38 ns (2.38 at slow) | missed at slow; pending |
+| demodulator_inside, demodulator_before_make | at least 0 ns | 16.7 to 17.6 ns, 14.3 to 15.1 ns | met |
+| phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
+| ringing (inner Miller loop), ring_pct | at most 10 % | 0.020 to 0.121 % | met |
+| ripple (stretch), ripple_mvpp | at most 50 mV | 8.9 to 193 mVpp at tt | printed, gates nothing |
 
-Every other row stands in `signoff/pending` or waits for the whole run.
+Also printed: the output pair's quiescent current iq_out_ua 61.4 uA at tt and 92.5 uA at fast
+(design review R3), and the current through the floating class-AB devices in power-down
+igpgn_off_na 0.0002 nA at tt and 0.037 nA at fast (R4), by the supply bench in the same run.
+What is open, and why, is in `signoff/pending`, which `make test` prints.
 
 ## Sign-off
 
@@ -75,24 +84,25 @@ that all that failed stands in `signoff/pending`, each with its reason.
 
 ## Bench timings
 
-One run of each bench at tt on one thread (ngspice, `set num_threads=1`), wall time, measured
-on this machine while other runs shared its 8 cores:
+Wall time of one run of each bench in the whole run above, on one thread each while up to eight
+runs shared the machine's 8 cores (read from the run folders' file times):
 
-| bench | time | note |
-|---|---|---|
-| function | 286 s | 64 us of the whole channel |
-| offset | 184 s per seed | over the plan's 45 s ceiling (design review R12): 34 us of transient from power-up at about 5 s per microsecond |
-| ls_timing | 69 s | fc_ls alone, 12 us at steps of at most 0.5 ns |
-| offset (nominal, `--samples 0`) | 149 s | |
-| offset_eq | 147 s | |
-| wake | 474 s | 115 us in two runs |
-| supply | about 220 s | 86 us in two runs |
+| bench | tt | slow | fast | note |
+|---|---|---|---|---|
+| offset (a seed) | 121 to 159 s | 114 to 142 s | 102 to 132 s | 34 us from power-up; over the plan's 45 s ceiling (design review R12) |
+| gain (a seed) | 529 to 572 s | 572 to 600 s | 444 to 513 s | six runs of 26 us, seeds that ran through; over the plan's 150 s ceiling (R12) |
+| function | 248 s | 290 s | 239 s | 64 us |
+| offset_eq | 156 s | 166 s | 134 s | |
+| wake | 380 s | 423 s | 389 s | 115 us in two runs |
+| supply | 197 s | | 184 s | 86 us in two runs |
+| startup | 193 s | 169 s (stopped) | 183 s | four runs, the clock stopped |
+| stability | 345 s | 372 s | 336 s | twelve AC runs, each from a 15 us transient operating point |
+| noise | 71 s | 80 s | 72 s | |
+| ringing | 728 s | 783 s | 724 s | six 13 us runs at steps of at most 0.4 ns |
+| ls_timing | 43 s | 49 s | 40 s | fc_ls alone |
 
-The other benches (gain, startup, stability, noise, ringing) have not been timed on their own:
-stability and noise do not run (no DC operating point); startup and ringing ran while other runs
-shared the machine. The gain bench simulates 156 us, about 12 minutes a seed, far over the plan's
-150 s ceiling: the whole channel with the kit's standard cells runs at about 5 s per simulated
-microsecond.
+The whole channel with the kit's standard cells runs at about 3 to 5 s per simulated microsecond,
+so a whole run takes over an hour on 8 cores, against the 30 minutes that CI aims at.
 
 ## Documents
 

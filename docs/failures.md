@@ -83,7 +83,7 @@ Each entry: what failed, in which run, its cause and its fix.
    pinned further. Fix: both benches take their operating point from a transient (ngspice's
    optran, supplies ramped over 1 us, 15 us at steps of at most 5 ns, the choppers held), as the
    chip reaches it (benches/optran.inc); at tt the stability bench then gives 87.6 deg and
-   68.8 dB at mid common mode in phase A, and the noise bench 17.8 nV/rtHz.
+   68.8 dB at the 0.2 V common mode in phase A, and the noise bench 17.8 nV/rtHz (signoff sim).
 11. **A floating node in the reference's start-up.** startup bench, tt, the enable-pulse run
    stopped with "timestep too small" 2 ns after EN's rise, node ST1 of fc_bias. ST1 lay between
    the start-up detector's two long pull-up PMOS, both gated by ENHB: in power-down both were
