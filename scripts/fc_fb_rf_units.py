@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Print the RF unit lines of analog/fc_fb.spice: 39 rppd units in series from OUTF to FB.
 
-The list in fc_fb.spice between '* RF: 39 units' and '.ends' is this script's output
+The list in fc_fb.spice between the label '* RF' and '.ends' is this script's output
 (python3 scripts/fc_fb_rf_units.py); the rest of that file is hand-written.
 """
 UNITS = 39  # RF = 39 RG: gain 1 + RF/RG = 40

@@ -92,3 +92,39 @@ Each entry: what failed, in which run, its cause and its fix.
    to VSS, so it is always on and ST1 follows ST, which MSPD holds at VSS in power-down; the
    first device alone, gated by ENHB, still turns the detector off. The pulse run then runs
    through.
+12. **Runs that stop in ngspice, looked at in small decks.** The stops of entry 8 all end with a
+   step of 6.25e-21 s, so Newton fails at any step size. Two kinds were cut out of run folders,
+   and both are kept as reproducers (benches/stops/, run by `make stops` through the
+   configuration sweeps/fatchop_sweeps.toml).
+   - *A kit flip-flop clocked through a kit cell* (flipflop_edge.sp): sg13g2_dfrbp_1 as a
+     divide-by-2, clocked by sg13g2_inv_1 from an ideal 5 ns edge, one inverter on Q, slow
+     corner. With the channel's options of the time (reltol 1e-4) 6 of 8 mismatch seeds stopped
+     within 64 us, always 1.5 to 2 ns into a falling edge of the inverter's input, node clk;
+     with ngspice's default reltol 3 of 16 (signoff sim, `make stops`). The same inverter
+     loaded by 2 fF, or by a buf_1 into 20 fF, ran through at 16 of 16 seeds
+     (inverter_edge.sp). Every sequential cell tried stops (dfrbp_1, dfrbp_2, dfrbpq_1,
+     sdfrbp_1, and a dllr_1/dlhr_1 latch pair: 4 to 11 of 16), also behind an extra buf_1, at
+     27 C, with trap or first-order gear, with KLU, with gmin 1e-10, with a 1 kOhm clock source
+     or a decoupled VDL. In copies of the kit's model cards, turning off the lv NMOS
+     gate-to-channel tunnelling current (iginvlw = 0) left 1 of 16 seeds stopping, all its gate
+     current (swigate = 0) 2 of 16, and the overlap tunnelling alone (igovw = 0) 7 of 16. So the
+     kit's lv NMOS gate-current evaluation takes part; the cause lies in the kit's model, which
+     the project does not change. The kit's issue 'Glitch in capacitance evaluation' does not
+     show in this kit: the gate charge and the reported cgg and cgb of hv and lv NMOS are smooth
+     to 1 mV steps at tt and at ss, -40 C. Fix: reltol back to ngspice's default (the nominal
+     offset at tt moved from 0.6551 uV at reltol 1e-5 to 0.6567 uV), and the controller
+     co-simulated through d_cosim in every channel bench but function, supply, startup and
+     sequencing, so that no kit flip-flop is clocked there.
+   - *The whole channel while its supply ramps* (supply_ramp.sp): the offset set-up with VDD,
+     VDL and the bench's logic supply ramped from 0 over 1 us. At slow 5 of 6 seeds stopped at
+     reltol 1e-4 and 2 of 6 at the default, all while VDD passed 1.4 to 1.95 V (nodes inp, st1,
+     vbn, enhb), also with the enable and clock held until 2 us, with 1 GOhm from every node to
+     ground (rshunt), with KLU (the same stop time to four digits, so not the linear solver),
+     with ideal capacitors in place of cap_cmim, and without mismatch. First-order gear ran all
+     six, at 2.5 times the time. With the supplies ramped in 20 ns the same six seeds ran
+     through. The startup bench's 2 ms ramp at slow stopped the same way at 0.874 ms (VDD at
+     1.31 V, node inp), as in the first whole run; with the bridge's common mode taken from VDD
+     (VCM = VDD/2 all along the ramp, as a bridge excited from the channel's own supply is) it
+     ran through. Fix in the benches: the channel benches ramp their supplies in 20 ns, the
+     startup bench keeps its 10 us and 2 ms ramps, and every bench takes the bridge's common mode
+     from VDD, so that no input is driven above a supply that is still ramping.
