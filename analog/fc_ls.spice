@@ -1,18 +1,34 @@
-* fc_ls: level shifters from VDL (1.2 V) to VDD and the non-overlapping chop drive of the
-* fatchop channel (fatchop architecture, section "Blocks", leaf fc_ls). sg13_hv MOS and cmim only.
+* fc_ls: level shifters from VDL (1.2 V) to VDD and the chop drive of the fatchop channel
+* (fatchop architecture, section "Blocks", leaf fc_ls). sg13_hv MOS, rppd and cmim only.
 *
 * Ports: VDD VSS VDL PH_L EN_L PHA PHAB PHB PHBB DA DAB DB DBB ENH ENHB
 *   PH_L, EN_L   from fc_ctrl at VDL; PH_L = 1 is phase A
 *   PHA/PHAB     modulator, phase A (NMOS and PMOS gates); PHB/PHBB phase B
 *   DA/DAB       demodulators, phase A; DB/DBB phase B
 *   ENH/ENHB     enable at VDD levels: ENH = EN_L, and low whenever VDL is absent
-* At each chop edge (either direction, through mirror-image paths): the old modulator phase
-* turns off at once; about 10 ns later (one delay stage) the demodulators swap with a gap of
-* about 1 ns (interlocked NORs); about 20 ns after the edge (two stages) the new modulator phase
-* turns on. So the demodulators switch inside the modulator's dead time (design review R2).
+*
+* Timing, at each chop edge (A to B below; B to A is its mirror image, n1 for n2, B for A):
+*   the level shifter's fast edge (n2 falls, pulled by MN2) turns the old modulator phase off at
+*   once (PHA, PHAB, about 2 ns) and starts the new phase's request (sb1 rises slowly, then rb0,
+*   rb1, rb1n). About 5 ns after the edge the new demodulators are set (DB rises, DBB falls);
+*   the old ones are released only by the new ones (DA = NAND(ra1n, DB), DAB = NOR(ra1, DBB)),
+*   through a resistor, so the demodulators make before they break (design review R15): both
+*   pairs conduct 0.6 to 0.8 ns (gates past each switch's threshold, tt, slow, fast and the
+*   crossings sf and fs), inside the 0.5 to 1 ns that review V3 allows. About 20 ns after the
+*   edge (15 to 29 ns over the corners and crossings) sa2's slow ramp turns the new modulator
+*   phase on: the overlap lies 3 to 7 ns after the modulator's last turn-off and 10 to 19 ns
+*   before its next turn-on (benches/ls_timing.sp; scripts/ls_cross.py for sf and fs).
+* Duty: every event of an edge is keyed on the level shifter's fast falling edge at that edge
+* (MN1's at B to A, MN2's at A to B) through mirror-image paths. The slow rising edges (through
+* the weak MP1, MP2) only release the old phase's requests, 2.5 ns or more before the new
+* demodulators are set, so each phase departs from half the period by at most 0.26 ns.
+* The overlap's length is set mostly by RDA (RDAB) and the demodulator gates' load, so it holds
+* over the corners: an RC is neither slower cold nor at low VDD. The driver's own part grows
+* when its devices are weak, and the time to reach the threshold grows with VDD over Vth.
 * Enable: a ratioed stage with no latch: ENH is high only while EN_L is driven high, so a
 * missing VDL (EN_L at 0) gives ENH low; MNR then holds the level shifter in phase B and every
-* phase is static in B. It draws about 0.5 uA only while enabled, nothing while disabled.
+* phase is static in B, drawing leakage only (1.4 nA at fast, 85 C). The ratioed stage draws
+* about 0.5 uA while enabled, nothing while disabled.
 * Junction areas: single finger as = ad = W * 0.5u, ps = pd = 2 (W + 0.5u).
 
 .subckt fc_ls VDD VSS VDL PH_L EN_L PHA PHAB PHB PHBB DA DAB DB DBB ENH ENHB
@@ -26,100 +42,73 @@ XMEBP ENHB ENH VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ;
 XMEBN ENHB ENH VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; ENHB driver
 * ---- level shifter PH_L to VDD: cross-coupled PMOS; MN1 gate-driven by PH_L, MN2 source-driven
 * (gate at VDL, source at PH_L), so both chop edges see the same VGS and one device delay.
-XMN1 n1 PH_L VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; pulls n1 low while PH_L is high (phase A)
-XMN2 n2 VDL PH_L VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; pulls n2 into PH_L while PH_L is low (phase B); same size and VGS as MN1
-XMP1 n1 n2 VDD VDD sg13_hv_pmos w=0.5u l=0.6u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; cross-coupled load, weak so that MN1 wins at sf, -40 C, VDL 1.08 V
-XMP2 n2 n1 VDD VDD sg13_hv_pmos w=0.5u l=0.6u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; cross-coupled load, mirror of MP1
+* n1 is low in phase A, n2 low in phase B; each falls fast (pulled by MN1, MN2) and rises slowly.
+XMN1 n1 PH_L VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u   ; pulls n1 low while PH_L is high (phase A)
+XMN2 n2 VDL PH_L VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u   ; pulls n2 into PH_L while PH_L is low (phase B); same size and VGS as MN1
+XMP1 n1 n2 VDD VDD sg13_hv_pmos w=0.3u l=1.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; cross-coupled load, weak: with 0.5u/0.6u MN2 held PH_L at 79 mV through the kit buffer and flipped 180 ns late at sf (-40 C, 3.6 V, VDL 1.08 V)
+XMP2 n2 n1 VDD VDD sg13_hv_pmos w=0.3u l=1.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; cross-coupled load, mirror of MP1
 XMNR n2 ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; while disabled (VDL absent too) holds phase B: n2 low
 XMNRD n1 VSS VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; dummy: loads n1 as MNR loads n2
-* ---- requests: ra high in phase A, rb in phase B; each falls on the fast (pull-down) edge
-XMRA0P ran n2 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; ran = not n2
-XMRA0N ran n2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; ran = not n2
-XMRA1P ra ran VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; ra follows n2: falls fast when n2 is pulled down (phase B starts)
-XMRA1N ra ran VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; ra follows n2: falls fast when n2 is pulled down (phase B starts)
-XMRB0P rbn n1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; rbn = not n1
-XMRB0N rbn n1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; rbn = not n1
-XMRB1P rb rbn VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; rb follows n1: falls fast when n1 is pulled down (phase A starts)
-XMRB1N rb rbn VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; rb follows n1: falls fast when n1 is pulled down (phase A starts)
-* ---- identical delay chains: d1 (about 10 ns) times the demodulators' swap, d2 (about 20 ns)
-* the modulator's turn-on; each stage non-inverting
-XDA1AP da1_a ra VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 1 into a cmim
-XDA1AN da1_a ra VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 1 into a cmim
-XCDA1A da1_a VSS cap_cmim w=5u l=5u   ; 38 fF: with the long devices, about 3 ns
-XDA1BP da1_b da1_a VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 2: each edge passes one NMOS and one PMOS slow stage, so rise and fall delays match at every corner
-XDA1BN da1_b da1_a VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 2
-XCDA1B da1_b VSS cap_cmim w=5u l=5u   ; 38 fF
-XDA1RP da1_c da1_b VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restores the edge
-XDA1RN da1_c da1_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restores the edge
-XDA1QP ra1 da1_c VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restores the edge, non-inverting stage
-XDA1QN ra1 da1_c VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restores the edge, non-inverting stage
-XDA2AP da2_a ra1 VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 1 into a cmim
-XDA2AN da2_a ra1 VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 1 into a cmim
-XCDA2A da2_a VSS cap_cmim w=5u l=5u   ; 38 fF: with the long devices, about 3 ns
-XDA2BP da2_b da2_a VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 2: each edge passes one NMOS and one PMOS slow stage, so rise and fall delays match at every corner
-XDA2BN da2_b da2_a VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 2
-XCDA2B da2_b VSS cap_cmim w=5u l=5u   ; 38 fF
-XDA2RP da2_c da2_b VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restores the edge
-XDA2RN da2_c da2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restores the edge
-XDA2QP ra2 da2_c VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restores the edge, non-inverting stage
-XDA2QN ra2 da2_c VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restores the edge, non-inverting stage
-XDB1AP db1_a rb VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 1 into a cmim
-XDB1AN db1_a rb VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 1 into a cmim
-XCDB1A db1_a VSS cap_cmim w=5u l=5u   ; 38 fF: with the long devices, about 3 ns
-XDB1BP db1_b db1_a VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 2: each edge passes one NMOS and one PMOS slow stage, so rise and fall delays match at every corner
-XDB1BN db1_b db1_a VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 2
-XCDB1B db1_b VSS cap_cmim w=5u l=5u   ; 38 fF
-XDB1RP db1_c db1_b VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restores the edge
-XDB1RN db1_c db1_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restores the edge
-XDB1QP rb1 db1_c VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restores the edge, non-inverting stage
-XDB1QN rb1 db1_c VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restores the edge, non-inverting stage
-XDB2AP db2_a rb1 VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 1 into a cmim
-XDB2AN db2_a rb1 VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 1 into a cmim
-XCDB2A db2_a VSS cap_cmim w=5u l=5u   ; 38 fF: with the long devices, about 3 ns
-XDB2BP db2_b db2_a VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 2: each edge passes one NMOS and one PMOS slow stage, so rise and fall delays match at every corner
-XDB2BN db2_b db2_a VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow inverter 2
-XCDB2B db2_b VSS cap_cmim w=5u l=5u   ; 38 fF
-XDB2RP db2_c db2_b VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restores the edge
-XDB2RN db2_c db2_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restores the edge
-XDB2QP rb2 db2_c VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restores the edge, non-inverting stage
-XDB2QN rb2 db2_c VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restores the edge, non-inverting stage
-* ---- modulator: on = request and its d2-delayed copy (late), off = request gone (early)
-XMNAPA pan ra VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; phase A gate
-XMNAPB pan ra2 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; phase A gate
-XMNANA pan ra mna_m VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; phase A gate
-XMNANB mna_m ra2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; phase A gate
-XMPAP PHA pan VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; PHA driver: two 1u NMOS switch gates and wire, about 60 fF
-XMPAN PHA pan VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; PHA driver: two 1u NMOS switch gates and wire, about 60 fF
-XMPAB0P pai pan VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; predriver for PHAB: PHAB = pan = not PHA
-XMPAB0N pai pan VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; predriver for PHAB: PHAB = pan = not PHA
-XMPABP PHAB pai VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=2p ad=2p ps=9u pd=9u   ; PHAB driver: two 2u PMOS switch gates and wire, about 80 fF
-XMPABN PHAB pai VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; PHAB driver: two 2u PMOS switch gates and wire, about 80 fF
-XMNBPA pbn rb VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; phase B gate, mirror of A
-XMNBPB pbn rb2 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; phase B gate, mirror of A
-XMNBNA pbn rb mnb_m VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; phase B gate, mirror of A
-XMNBNB mnb_m rb2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; phase B gate, mirror of A
-XMPBP PHB pbn VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; PHB driver, mirror of PHA
-XMPBN PHB pbn VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; PHB driver, mirror of PHA
-XMPBB0P pbi pbn VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; predriver for PHBB: PHBB = pbn = not PHB
-XMPBB0N pbi pbn VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; predriver for PHBB: PHBB = pbn = not PHB
-XMPBBP PHBB pbi VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=2p ad=2p ps=9u pd=9u   ; PHBB driver, mirror of PHAB
-XMPBBN PHBB pbi VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; PHBB driver, mirror of PHAB
-* ---- demodulators: interlocked NOR pair on the d1-delayed requests, gap of about one NOR and
-* two inverters (about 1 ns); the swap falls inside the modulator's dead time
-XMXAPA mxa_m rb1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; xa = A demodulator request, held off until DB is low
-XMXAPB xa DB mxa_m VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; xa = A demodulator request, held off until DB is low
-XMXANA xa rb1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; xa = A demodulator request, held off until DB is low
-XMXANB xa DB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; xa = A demodulator request, held off until DB is low
-XMXBPA mxb_m ra1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; xb = B demodulator request, held off until DA is low
-XMXBPB xb DA mxb_m VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; xb = B demodulator request, held off until DA is low
-XMXBNA xb ra1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; xb = B demodulator request, held off until DA is low
-XMXBNB xb DA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; xb = B demodulator request, held off until DA is low
-XMDABP DAB xa VDD VDD sg13_hv_pmos w=8u l=0.4u ng=1 as=4p ad=4p ps=17u pd=17u   ; DAB driver: two 8u PMOS demodulator gates and wire, about 120 fF
-XMDABN DAB xa VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u   ; DAB driver: two 8u PMOS demodulator gates and wire, about 120 fF
-XMDAP DA DAB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=2p ad=2p ps=9u pd=9u   ; DA driver: two 3u NMOS demodulator gates and wire, about 70 fF
-XMDAN DA DAB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; DA driver: two 3u NMOS demodulator gates and wire, about 70 fF
-XMDBBP DBB xb VDD VDD sg13_hv_pmos w=8u l=0.4u ng=1 as=4p ad=4p ps=17u pd=17u   ; DBB driver, mirror of DAB
-XMDBBN DBB xb VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u   ; DBB driver, mirror of DAB
-XMDBP DB DBB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=2p ad=2p ps=9u pd=9u   ; DB driver, mirror of DA
-XMDBN DB DBB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; DB driver, mirror of DA
+* ---- phase A's request, keyed on n1 falling (B to A): sa1 rises slowly through a long PMOS into
+* a cmim (about 4 ns), and is reset at once by n1 rising; three restorers give ra0, then the
+* sharp ra1 (high: A requested) and ra1n that set the demodulators.
+XA1P sa1 n1 VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow pull-up
+XA1N sa1 n1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; reset
+XCA1 sa1 VSS cap_cmim w=4.2u l=4.2u   ; 26 fF
+XA2P ra0 sa1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restorer of the slow ramp, light load
+XA2N ra0 sa1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restorer of the slow ramp, light load
+XA3P ra1 ra0 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; ra1: sets DAB, starts sa2
+XA3N ra1 ra0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; ra1: sets DAB, starts sa2
+XA6P ra1n ra1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; ra1n: sets DA
+XA6N ra1n ra1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; ra1n: sets DA
+* ---- modulator A: sa2 falls slowly from ra1 (long NMOS into a cmim, about 16 ns) and rises at
+* once when n2 falls (A to B); PHA follows it, PHAB is PHA's complement
+XA4P sa2 n2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; turns the modulator off at once (n2 falls at A to B)
+XA4N sa2 ra1 VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow pull-down: the modulator's turn-on
+XCA2 sa2 VSS cap_cmim w=9.4u l=9.4u   ; 133 fF
+XPAP PHA sa2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; PHA driver: two 1u NMOS switch gates and wire, about 60 fF
+XPAN PHA sa2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; PHA driver: two 1u NMOS switch gates and wire, about 60 fF
+XPABP PHAB PHA VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=2p ad=2p ps=9u pd=9u   ; PHAB driver: two 2u PMOS switch gates and wire, about 80 fF
+XPABN PHAB PHA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; PHAB driver: two 2u PMOS switch gates and wire, about 80 fF
+* ---- demodulator A, NMOS switches' gate DA = NAND(ra1n, DB): set at once when ra1n falls;
+* released only once DB is up and ra1n is high, through RDA (5.5 kOhm) into DA's load
+XDAS DA ra1n VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=2p ad=2p ps=9u pd=9u   ; set: two 3u NMOS demodulator gates and wire, about 70 fF
+XDAK DA DB VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; keeper: holds DA high between ra1n rising and DB rising
+XRDA DA da1 VSS rppd w=0.5u l=10.5u   ; the release's time constant with DA's load: the overlap
+XDAX da1 ra1n da2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; release only while A is not requested
+XDAD da2 DB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; release only once DB conducts
+* ---- demodulator A, PMOS switches' gate DAB = NOR(ra1, DBB): set at once when ra1 rises;
+* released only once DBB is down and ra1 is low, through RDAB (3.4 kOhm)
+XDABS DAB ra1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u   ; set: two 8u PMOS demodulator gates and wire, about 120 fF
+XDABK DAB DBB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; keeper: holds DAB low between ra1 falling and DBB falling
+XRDAB dab1 DAB VSS rppd w=0.5u l=6.5u   ; the release's time constant with DAB's load: the overlap
+XDABX dab1 ra1 dab2 VDD sg13_hv_pmos w=12u l=0.4u ng=1 as=6p ad=6p ps=25u pd=25u   ; release only while A is not requested; wide, so the resistor sets the time
+XDABD dab2 DBB VDD VDD sg13_hv_pmos w=12u l=0.4u ng=1 as=6p ad=6p ps=25u pd=25u   ; release only once DBB conducts; wide, so the resistor sets the time
+* ---- phase B: the mirror of phase A (n2 for n1, B for A)
+XB1P sb1 n2 VDD VDD sg13_hv_pmos w=0.3u l=3u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow pull-up
+XB1N sb1 n2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; reset
+XCB1 sb1 VSS cap_cmim w=4.2u l=4.2u   ; 26 fF
+XB2P rb0 sb1 VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; restorer of the slow ramp, light load
+XB2N rb0 sb1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; restorer of the slow ramp, light load
+XB3P rb1 rb0 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; rb1: sets DBB, starts sb2
+XB3N rb1 rb0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; rb1: sets DBB, starts sb2
+XB6P rb1n rb1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; rb1n: sets DB
+XB6N rb1n rb1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; rb1n: sets DB
+XB4P sb2 n1 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; turns the modulator off at once (n1 falls at B to A)
+XB4N sb2 rb1 VSS VSS sg13_hv_nmos w=0.3u l=6u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; slow pull-down: the modulator's turn-on
+XCB2 sb2 VSS cap_cmim w=9.4u l=9.4u   ; 133 fF
+XPBP PHB sb2 VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; PHB driver, mirror of PHA
+XPBN PHB sb2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   ; PHB driver, mirror of PHA
+XPBBP PHBB PHB VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=2p ad=2p ps=9u pd=9u   ; PHBB driver, mirror of PHAB
+XPBBN PHBB PHB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; PHBB driver, mirror of PHAB
+XDBS DB rb1n VDD VDD sg13_hv_pmos w=4u l=0.4u ng=1 as=2p ad=2p ps=9u pd=9u   ; set, mirror of XDAS
+XDBK DB DA VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; keeper, mirror of XDAK
+XRDB DB db1 VSS rppd w=0.5u l=10.5u   ; mirror of RDA
+XDBX db1 rb1n db2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; mirror of XDAX
+XDBD db2 DA VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u   ; mirror of XDAD
+XDBBS DBB rb1 VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u   ; set, mirror of XDABS
+XDBBK DBB DAB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; keeper, mirror of XDABK
+XRDBB dbb1 DBB VSS rppd w=0.5u l=6.5u   ; mirror of RDAB
+XDBBX dbb1 rb1 dbb2 VDD sg13_hv_pmos w=12u l=0.4u ng=1 as=6p ad=6p ps=25u pd=25u   ; mirror of XDABX
+XDBBD dbb2 DAB VDD VDD sg13_hv_pmos w=12u l=0.4u ng=1 as=6p ad=6p ps=25u pd=25u   ; mirror of XDABD
 .ends fc_ls

@@ -1,14 +1,36 @@
 * fatchop ls_timing: fc_ls alone, its chop edges at the corner
 * PH_L from a kit buffer at VDL (250 kHz square, 5 ns edges), EN_L high; each output loaded with
-* the gates that the channel hangs on it and 30 fF of wire. Prints, at the second A-to-B and
-* B-to-A edges: mod_dead_ns (modulator dead time, PHA falling to PHB rising through VDD/2, and
-* back; 10 to 40 ns), dem_gap_ns (demodulators' own dead time, DA falling to DB rising and back;
-* 0.5 to 2 ns), dem_lead_ns and dem_lag_ns (the demodulators' swap after the modulator's last
-* turn-off and before its next turn-on: both positive puts the swap inside the dead time), and
-* i_ls_ua, fc_ls's VDD plus VDL current while chopping.
+* the gates that the channel hangs on it and 30 fF of wire. At the second A-to-B edge (7 us)
+* and the second B-to-A edge (5 us) it prints:
+*   mod_dead_ns      modulator dead time, old phase's NMOS gate falling to the new one's rising
+*                    through VDD/2 (10 to 40 ns)
+*   dem_overlap_ns   the demodulators' make-before-break, the time both pairs conduct: for the
+*                    NMOS switches the new gate (DB, or DA) above VSS + Vtn until the old one
+*                    falls below it, for the PMOS switches the new gate (DBB, or DAB) below
+*                    VDD - |Vtp| until the old one rises above it; four values, NMOS and PMOS
+*                    at each edge (0.5 to 1 ns, design review R15 and V3)
+*   dem_lead_ns      the overlap's start (the first new demodulator gate past threshold) after
+*                    the modulator's last turn-off (the later of the old phase's NMOS gate below
+*                    VSS + Vtn and its PMOS gate above VDD - |Vtp|); positive: after
+*   dem_lag_ns       the modulator's next turn-on (the earlier of the new phase's gates past
+*                    threshold) after the overlap's end (the last old demodulator gate past
+*                    threshold); positive: the overlap lies inside the modulator's dead time
+*   duty_err_ns      each phase's departure from half the chop period, (t_A - t_B)/2, t_A the
+*                    time DA is above VDD/2 from 5 to 7 us and t_B DB's from 7 to 9 us; then the
+*                    same for the modulator's PHA and PHB (under 1 ns: the residual is 2 d f_ch
+*                    times the raw offset)
+*   pair_err_v       departure of each gate pair from complements in mid-phase
+*   i_ls_ua          fc_ls's VDD plus VDL current while chopping
+* Thresholds: each switch's own constant-current threshold, found at the corner's process and
+* temperature by a diode-connected copy of the switch carrying 100 nA times W/L (the usual
+* constant-current definition), with its source at its rail as the switch's gate is counted
+* from that rail. The copies hang on their own supply Vdr, so they are not in i_ls_ua.
+* Transient to 9.5 us (the last edge used is at 9 us) with steps of at most 2 ns: the steps at
+* the edges set themselves, and every figure is within 3 ps of a run at 0.5 ns steps to 12 us.
 .include ../analog/fatchop.spice
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdl}
+Vdr vdr 0 {vdd}
 Vph phs 0 PULSE(0 {vdl} 1u 5n 5n 1.995u 4u)
 Ven ens 0 {vdl}
 Xb1 phl phs vdl 0 sg13g2_buf_1
@@ -43,33 +65,90 @@ C7 dab 0 30f
 C8 dbb 0 30f
 C9 enh 0 60f
 C10 enhb 0 60f
+* thresholds: diode-connected copies of the demodulator switches (vtn, vtp) and of the
+* modulator switches (vtnm, vtpm) at 100 nA W/L; v(vtp) and v(vtpm) are VDD - |Vtp|
+XTn vtn vtn 0 0 sg13_hv_nmos w=3u l=0.45u as=1.5p ad=1.5p ps=7u pd=7u
+ITn 0 vtn {100n*3/0.45}
+XTp vtp vtp vdr vdr sg13_hv_pmos w=8u l=0.4u as=4p ad=4p ps=17u pd=17u
+ITp vtp 0 {100n*8/0.4}
+XTnm vtnm vtnm 0 0 sg13_hv_nmos w=1u l=0.45u as=0.5p ad=0.5p ps=3u pd=3u
+ITnm 0 vtnm {100n*1/0.45}
+XTpm vtpm vtpm vdr vdr sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+ITpm vtpm 0 {100n*2/0.45}
 .control
-tran 0.1n 12u 0 0.5n
+tran 0.1n 9.5u 0 2n
 let h = {vdd/2}
+* the thresholds, printed for the record: Vtn and |Vtp| of the demodulator switches
+meas tran vth_dn find v(vtn) at=1u
+meas tran vth_dp find v(vtp) at=1u
+let vth_dp_abs = 2*h[0] - vth_dp
+echo "vth_n_v = $&vth_dn"
+echo "vth_p_v = $&vth_dp_abs"
+* modulator dead time through VDD/2
 meas tran pha_f when v(pha)=h fall=2
 meas tran phb_r when v(phb)=h rise=2
-meas tran da_f when v(da)=h fall=2
-meas tran db_r when v(db)=h rise=2
 meas tran phb_f when v(phb)=h fall=2
 meas tran pha_r when v(pha)=h rise=2
-meas tran db_f when v(db)=h fall=2
-meas tran da_r when v(da)=h rise=2
 let mod_ab = (phb_r - pha_f)*1e9
 let mod_ba = (pha_r - phb_f)*1e9
-let gap_ab = (db_r - da_f)*1e9
-let gap_ba = (da_r - db_f)*1e9
-let lead_ab = (da_f - pha_f)*1e9
-let lag_ab = (phb_r - db_r)*1e9
-let lead_ba = (db_f - phb_f)*1e9
-let lag_ba = (pha_r - da_r)*1e9
 echo "mod_dead_ns = $&mod_ab"
 echo "mod_dead_ns = $&mod_ba"
-echo "dem_gap_ns = $&gap_ab"
-echo "dem_gap_ns = $&gap_ba"
+* A to B (PH_L falls at 7 us): old phase A, new phase B
+meas tran ab_moff_n when v(pha)=v(vtnm) fall=1 td=6.5u
+meas tran ab_moff_p when v(phab)=v(vtpm) rise=1 td=6.5u
+meas tran ab_mon_n when v(phb)=v(vtnm) rise=1 td=6.5u
+meas tran ab_mon_p when v(phbb)=v(vtpm) fall=1 td=6.5u
+meas tran ab_don_n when v(db)=v(vtn) rise=1 td=6.5u
+meas tran ab_doff_n when v(da)=v(vtn) fall=1 td=6.5u
+meas tran ab_don_p when v(dbb)=v(vtp) fall=1 td=6.5u
+meas tran ab_doff_p when v(dab)=v(vtp) rise=1 td=6.5u
+* B to A (PH_L rises at 5 us): old phase B, new phase A
+meas tran ba_moff_n when v(phb)=v(vtnm) fall=1 td=4.5u
+meas tran ba_moff_p when v(phbb)=v(vtpm) rise=1 td=4.5u
+meas tran ba_mon_n when v(pha)=v(vtnm) rise=1 td=4.5u
+meas tran ba_mon_p when v(phab)=v(vtpm) fall=1 td=4.5u
+meas tran ba_don_n when v(da)=v(vtn) rise=1 td=4.5u
+meas tran ba_doff_n when v(db)=v(vtn) fall=1 td=4.5u
+meas tran ba_don_p when v(dab)=v(vtp) fall=1 td=4.5u
+meas tran ba_doff_p when v(dbb)=v(vtp) rise=1 td=4.5u
+let ov_ab_n = (ab_doff_n - ab_don_n)*1e9
+let ov_ba_n = (ba_doff_n - ba_don_n)*1e9
+let ov_ab_p = (ab_doff_p - ab_don_p)*1e9
+let ov_ba_p = (ba_doff_p - ba_don_p)*1e9
+echo "dem_overlap_ns = $&ov_ab_n"
+echo "dem_overlap_ns = $&ov_ba_n"
+echo "dem_overlap_ns = $&ov_ab_p"
+echo "dem_overlap_ns = $&ov_ba_p"
+* later of two times (a + b + |a - b|)/2, earlier (a + b - |a - b|)/2
+let ab_moff = (ab_moff_n + ab_moff_p + abs(ab_moff_n - ab_moff_p))/2
+let ab_mon = (ab_mon_n + ab_mon_p - abs(ab_mon_n - ab_mon_p))/2
+let ab_start = (ab_don_n + ab_don_p - abs(ab_don_n - ab_don_p))/2
+let ab_end = (ab_doff_n + ab_doff_p + abs(ab_doff_n - ab_doff_p))/2
+let ba_moff = (ba_moff_n + ba_moff_p + abs(ba_moff_n - ba_moff_p))/2
+let ba_mon = (ba_mon_n + ba_mon_p - abs(ba_mon_n - ba_mon_p))/2
+let ba_start = (ba_don_n + ba_don_p - abs(ba_don_n - ba_don_p))/2
+let ba_end = (ba_doff_n + ba_doff_p + abs(ba_doff_n - ba_doff_p))/2
+let lead_ab = (ab_start - ab_moff)*1e9
+let lead_ba = (ba_start - ba_moff)*1e9
+let lag_ab = (ab_mon - ab_end)*1e9
+let lag_ba = (ba_mon - ba_end)*1e9
 echo "dem_lead_ns = $&lead_ab"
 echo "dem_lead_ns = $&lead_ba"
 echo "dem_lag_ns = $&lag_ab"
 echo "dem_lag_ns = $&lag_ba"
+* duty: phase A from 5 us to 7 us, phase B from 7 us to 9 us
+meas tran du_da_r when v(da)=h rise=1 td=4.5u
+meas tran du_da_f when v(da)=h fall=1 td=6.5u
+meas tran du_db_r when v(db)=h rise=1 td=6.5u
+meas tran du_db_f when v(db)=h fall=1 td=8.5u
+meas tran du_pa_r when v(pha)=h rise=1 td=4.5u
+meas tran du_pa_f when v(pha)=h fall=1 td=6.5u
+meas tran du_pb_r when v(phb)=h rise=1 td=6.5u
+meas tran du_pb_f when v(phb)=h fall=1 td=8.5u
+let duty_d = ((du_da_f - du_da_r) - (du_db_f - du_db_r))/2*1e9
+let duty_m = ((du_pa_f - du_pa_r) - (du_pb_f - du_pb_r))/2*1e9
+echo "duty_err_ns = $&duty_d"
+echo "duty_err_ns = $&duty_m"
 meas tran idd avg i(vdd) from=5u to=9u
 meas tran idl avg i(vdl) from=5u to=9u
 let i_ls_ua = -(idd + idl)*1e6
