@@ -14,10 +14,10 @@
 *   the old ones are released only by the new ones (DA = NAND(ra1n, DB), DAB = NOR(ra1, DBB)),
 *   through a resistor, so the demodulators make before they break (design review R15): both
 *   pairs conduct 0.6 to 0.8 ns (gates past each switch's threshold, tt, slow, fast and the
-*   crossings sf and fs), inside the 0.5 to 1 ns that review V3 allows. About 20 ns after the
-*   edge (15 to 29 ns over the corners and crossings) sa2's slow ramp turns the new modulator
-*   phase on: the overlap lies 3 to 7 ns after the modulator's last turn-off and 10 to 19 ns
-*   before its next turn-on (benches/ls_timing.sp; scripts/ls_cross.py for sf and fs).
+*   crossings sf and fs), inside the 0.5 to 1 ns that review V3 allows. About 20 ns later
+*   sa2's slow ramp turns the new modulator phase on (dead time 15 to 29 ns over the corners
+*   and crossings): the overlap lies 3 to 7 ns after the modulator's last turn-off and 10 to
+*   19 ns before its next turn-on (benches/ls_timing.sp; scripts/ls_cross.py for sf and fs).
 * Duty: every event of an edge is keyed on the level shifter's fast falling edge at that edge
 * (MN1's at B to A, MN2's at A to B) through mirror-image paths. The slow rising edges (through
 * the weak MP1, MP2) only release the old phase's requests, 2.5 ns or more before the new
