@@ -1,39 +1,11 @@
-* fc_ls: level shifters from VDL (1.2 V) to VDD and the chop drive of the fatchop channel
-* (fatchop architecture, section "Blocks", leaf fc_ls). sg13_hv MOS, rppd and cmim only.
-*
-* Ports: VDD VSS VDL PH_L EN_L PHA PHAB PHB PHBB DA DAB DB DBB ENH ENHB
-*   PH_L, EN_L   from fc_ctrl at VDL; PH_L = 1 is phase A
-*   PHA/PHAB     modulator, phase A (NMOS and PMOS gates); PHB/PHBB phase B
-*   DA/DAB       demodulators, phase A; DB/DBB phase B
-*   ENH/ENHB     enable at VDD levels: ENH = EN_L, and low whenever VDL is absent
-*
-* Timing, at each chop edge (A to B below; B to A is its mirror image, n1 for n2, B for A):
-*   the level shifter's fast edge (n2 falls, pulled by MN2) turns the old modulator phase off at
-*   once (PHA, PHAB, about 2 ns) and starts the new phase's request (sb1 rises slowly, then rb0,
-*   rb1, rb1n). About 5 ns after the edge the new demodulators are set (DB rises, DBB falls);
-*   the old ones are released only by the new ones (DA = NAND(ra1n, DB), DAB = NOR(ra1, DBB)),
-*   through a resistor, so the demodulators make before they break (design review R15): both
-*   pairs conduct 0.6 to 0.8 ns (gates past each switch's threshold, tt, slow, fast and the
-*   crossings sf and fs), inside the 0.5 to 1 ns that review V3 allows. About 20 ns later
-*   sa2's slow ramp turns the new modulator phase on (dead time 15 to 29 ns over the corners
-*   and crossings): the overlap lies 3 to 7 ns after the modulator's last turn-off and 10 to
-*   19 ns before its next turn-on (benches/ls_timing.sp; scripts/ls_cross.py for sf and fs).
-* Duty: every event of an edge is keyed on the level shifter's fast falling edge at that edge
-* (MN1's at B to A, MN2's at A to B) through mirror-image paths. The slow rising edges (through
-* the weak MP1, MP2) only release the old phase's requests, 2.5 ns or more before the new
-* demodulators are set, so each phase departs from half the period by at most 0.26 ns.
-* The overlap's length is set mostly by RDA (RDAB) and the demodulator gates' load, so it holds
-* over the corners: an RC is neither slower cold nor at low VDD. The driver's own part grows
-* when its devices are weak, and the time to reach the threshold grows with VDD over Vth.
-* Enable: a ratioed stage with no latch: ENH is high only while EN_L is driven high, so a
-* missing VDL (EN_L at 0) gives ENH low; MNR then holds the level shifter in phase B and every
-* phase is static in B, drawing leakage only (1.4 nA at fast, 85 C). The ratioed stage draws
-* about 0.5 uA while enabled, nothing while disabled.
-* Junction areas: single finger as = ad = W * 0.5u, ps = pd = 2 (W + 0.5u).
+* fc_ls: level shifters from VDL to VDD and the chop drive, sg13_hv MOS, rppd and cmim
+* Every event of a chop edge is keyed on the level shifter's fast falling edge through
+* mirror-image paths, so each phase departs from half the period by at most 0.26 ns. The old
+* demodulator pair is released only once the new one conducts, through a resistor into its gate
+* load, which sets the 0.6 to 0.8 ns overlap at every corner.
 
 .subckt fc_ls VDD VSS VDL PH_L EN_L PHA PHAB PHB PHBB DA DAB DB DBB ENH ENHB
-* ---- enable: ENH high only while EN_L is driven high (VDL present); no latch, so a missing VDL
-* (EN_L at 0) can only give ENH low. The weak pull-up draws current only while enabled.
+* enable, no latch: a missing VDL leaves EN_L at 0 and so ENH low
 XMEN xen EN_L VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u   ; pulls xen down from EN_L at 1.08 V, -40 C, against the weak pull-up
 XMENP xen VSS VDD VDD sg13_hv_pmos w=0.3u l=30u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u   ; weak pull-up, about 0.5 uA while enabled, none while disabled
 XMEHP ENH xen VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u   ; ENH driver (fc_bias, fc_out gates and wire, about 100 fF)
