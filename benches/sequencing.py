@@ -10,11 +10,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from chopavg import MeasureError, column, integral, last_windows, mean_over, read_wrdata, show  # noqa: E402
 
-# case: span of the disturbance in which ENH and the supply current are read (us), or None
+# case: span of the disturbance in which ENH and the supply current are read (us), or None.
+# The current is printed as a magnitude: with VDL absent the output still settles through the
+# network, and a few nA flow back into VDD.
 SPANS = {
-    "vdl_first": (40.0, 50.0),
-    "vdl_removed": (50.0, 60.0),
-    "en_toggle": (45.0, 50.0),
+    "vdl_first": (40.0, 49.9),
+    "vdl_removed": (50.0, 59.9),
+    "en_toggle": (45.0, 49.9),
     "test_mode": None,
 }
 
@@ -36,7 +38,7 @@ def case_figures(folder, case, periods):
         supply = column(table, "idd", path) + column(table, "idl", path)
         start, stop = span[0] * 1e-6, span[1] * 1e-6
         show("enh_max_v", float(np.max(enh)))
-        show("idd_span_ua", integral(time, supply, start, stop) / (stop - start) * 1e6)
+        show("idd_span_ua", abs(integral(time, supply, start, stop)) / (stop - start) * 1e6)
     windows = last_windows(time, column(table, "pha", path), periods)
     out, inp, inn = (column(table, name, path) for name in ("v(out)", "v(inp)", "v(inn)"))
     error = mean_over(time, out - inn, windows) - 40 * mean_over(time, inp - inn, windows)

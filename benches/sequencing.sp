@@ -19,11 +19,11 @@
 Vvdd vdd 0 PWL(0 0 20n {vdd})
 Vvdl vdl 0 PWL(0 0 {vdl_on - 20n} 0 {vdl_on} {vdl} {vdl_off} {vdl} {vdl_off + 1u} 0 {vdl_back} 0 {vdl_back + 1u} {vdl})
 Evdlb vdlb 0 vdl 0 1
-Vck  ck_s  0 PULSE(0 {vdl} 0.5u 5n 5n 995n 2u)
+Vck  ck_s  0 PULSE(0 {vdl} 0.5u 0.1n 0.1n 999.9n 2u)
 Vrst rst_s 0 PWL(0 0 1u {vdl})
-Ven  en_s  0 PWL(0 {vdl} {en_off} {vdl} {en_off + 5n} 0 {en_back} 0 {en_back + 5n} {vdl})
-Vtm1 tm1_s 0 PWL(0 0 1u {vdl} 10u {vdl} 10.005u 0)
-Vtm0 tm0_s 0 PWL(0 0 {tm_on} 0 {tm_on + 5n} {vdl} {tm_off} {vdl} {tm_off + 5n} 0)
+Ven  en_s  0 PWL(0 {vdl} {en_off} {vdl} {en_off + 0.1n} 0 {en_back} 0 {en_back + 0.1n} {vdl})
+Vtm1 tm1_s 0 PWL(0 0 1u {vdl} 10u {vdl} 10.0001u 0)
+Vtm0 tm0_s 0 PWL(0 0 {tm_on} 0 {tm_on + 0.1n} {vdl} {tm_off} {vdl} {tm_off + 0.1n} 0)
 Vtie outf out 0
 
 .save v(out) v(inp) v(inn) v(vdl) v(xdut.xamp.pha) v(xdut.xamp.enh) i(vvdd) i(vvdl)

@@ -1,6 +1,6 @@
 * fatchop stop reproducer: kit flip-flop clocked through a kit inverter
 * A divide-by-2 (sg13g2_dfrbp_1, Q_N to D) clocked by sg13g2_inv_1 from an ideal 5 ns edge, with
-* one inverter on Q. At the slow corner about half of the mismatch seeds stop within 64 us with
+* one inverter on Q. At the slow corner some of the mismatch seeds stop within 64 us with
 * "timestep too small" about 1.9 ns into a falling edge of ck_s (node clk).
 Vdl vdl 0 PWL(0 0 1u {vdl})
 Vck ck_s 0 PULSE(0 {vdl} 0.5u 5n 5n 995n 2u)
