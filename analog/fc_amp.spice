@@ -9,10 +9,18 @@
 .include fc_out.spice
 .include fc_ls.spice
 .include fc_ctrl.spice
+.include fc_ctrl_cosim.spice
+
+* controller choice: 0 the standard-cell netlist, 1 the RTL through d_cosim
+.param ctrl_cosim = 0
 
 .subckt fc_amp VDD VSS VDL IP IM OUT CLK RST_N EN TM1 TM0
 * chop control at VDL, then level shifters and non-overlap drivers at VDD
+.if (ctrl_cosim == 1)
+xctrl VDL VSS CLK RST_N EN TM1 TM0 ph_l en_l fc_ctrl_cosim
+.else
 xctrl VDL VSS CLK RST_N EN TM1 TM0 ph_l en_l fc_ctrl
+.endif
 xls   VDD VSS VDL ph_l en_l pha phab phb phbb da dab db dbb enh enhb fc_ls
 * bias: reference, low-voltage cascode and class-AB biases
 xbias VDD VSS enh enhb vbn vbp vcn vcp vabn vabp fc_bias
