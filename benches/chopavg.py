@@ -222,24 +222,35 @@ def offset(folder, args):
     out, vcm = column(table, "v(out)", path), column(table, "v(vcm)", path)
     gb = log_value(folder, "gb")
     windows = last_windows(time, pha, args.periods)
+    print(f"chop_periods = {len(windows)}")
     show("vos_uv", (mean_over(time, out, windows) - mean_over(time, vcm, windows)) / gb * 1e6)
     show("ripple_mvpp", peak_to_peak(time, out, windows) * 1e3)
 
 
 def gain(folder, args):
-    """gain = d<OUT-INN> / d<INP-INN> between the two bridge inputs, at each common mode the deck ran."""
+    """gain = d<OUT-INN> / d<INP-INN> between the bridge input's two levels, at each common mode the deck
+    ran. Each run steps the input once, at vd_step_us_<case> (printed by the deck): the first level is
+    averaged over the last --periods whole chop periods that end before the step, the second over the
+    last --periods of the run, each after its own settling."""
     for case in args.cases:
-        points = []
-        for vd in ("lo", "hi"):
-            path = Path(folder) / f"gain_{case}_{vd}.dat"
-            table = read_wrdata(path)
-            time, pha = column(table, "time"), column(table, "pha", path)
-            windows = last_windows(time, pha, args.periods)
-            out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
-            points.append((mean_over(time, inp - inn, windows), mean_over(time, out - inn, windows)))
-        (x0, y0), (x1, y1) = points
+        step = log_value(folder, f"vd_step_us_{case}") * 1e-6
+        path = Path(folder) / f"gain_{case}.dat"
+        table = read_wrdata(path)
+        time, pha = column(table, "time"), column(table, "pha", path)
+        if not time[0] < step < time[-1]:
+            raise MeasureError(f"{path}: the step at {step * 1e6:.4g} us lies outside the run")
+        before = chop_windows(time, pha, stop=step)
+        if len(before) < args.periods:
+            raise MeasureError(f"{path}: {len(before)} whole chop periods before the step, fewer than the {args.periods} asked for")
+        before = before[-args.periods:]
+        after = last_windows(time, pha, args.periods)
+        if after[0][0] < step:
+            raise MeasureError(f"{path}: fewer than {args.periods} whole chop periods after the step")
+        print(f"chop_periods = {len(before) + len(after)}")
+        out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
+        (x0, y0), (x1, y1) = [(mean_over(time, inp - inn, w), mean_over(time, out - inn, w)) for w in (before, after)]
         if abs(x1 - x0) < 1e-4:
-            raise MeasureError(f"gain at {case}: the two inputs differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
+            raise MeasureError(f"gain at {case}: the input's two levels differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
         show("gain", (y1 - y0) / (x1 - x0))
 
 
@@ -261,6 +272,7 @@ def wake(folder, args):
     windows = chop_windows(time, column(table, "pha", path), start=rises[0])
     if not windows:
         raise MeasureError("PHA never chops after EN rises")
+    print(f"chop_periods = {len(windows)}")
     means = window_means(time, column(table, "v(out)", path) - column(table, "v(vcm)", path), windows)
     show("final_signal_mv", final * 1e3)
     done = settled_time(means, [tb for _, tb in windows], final, abs(final) * args.band_pct / 100)

@@ -145,17 +145,93 @@ def test_fold_step_at_both_edges(tmp_path):
     assert figures(done.stdout)["fold_step_mv"][0] == pytest.approx(60.0, abs=0.5)
 
 
+def gain_record(path, gain, lo=5e-3, hi=25e-3, step_at=20e-6, stop=44e-6, tau=1e-6, offset=5e-3):
+    """One common mode's run: the bridge input steps from lo to hi at step_at with a 5 ns edge, and OUT
+    follows 'gain' times the pins' input plus an offset, settling with tau after the step, with a ripple."""
+    t = grid(stop)
+    inn = np.full_like(t, 1.0)
+    edge = np.clip((t - step_at) / 5e-9, 0, 1)
+    vd = 0.86 * (lo + (hi - lo) * edge)
+    settled = np.where(t < step_at, 0.0, 1 - np.exp(-(t - step_at) / tau))
+    out = inn + offset + gain * 0.86 * (lo + (hi - lo) * settled) + triangle(t, 0.04)
+    write(path, {"time": t, "v(out)": out, "v(inp)": inn + vd, "v(inn)": inn, "pha": square(t)})
+
+
+STEPS_20 = "vd_step_us_low = 20\nvd_step_us_mid = 20\nvd_step_us_high = 20\n"
+
+
 def test_gain_slope_at_each_common_mode(tmp_path):
-    t = grid(16e-6)
     for case, g in (("low", 39.9), ("mid", 40.0), ("high", 40.3)):
-        for name, vd in (("lo", 5e-3), ("hi", 25e-3)):
-            inn = np.full_like(t, 1.0)
-            inp = inn + vd * 0.86
-            out = inn + g * (inp - inn) + 5e-3 + triangle(t, 0.04)
-            write(tmp_path / f"gain_{case}_{name}.dat", {"time": t, "v(out)": out, "v(inp)": inp, "v(inn)": inn, "pha": square(t)})
+        gain_record(tmp_path / f"gain_{case}.dat", g)
+    (tmp_path / "run.log").write_text(STEPS_20)
     done = run("gain", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["gain"] == pytest.approx([39.9, 40.0, 40.3], abs=1e-3)
+    got = figures(done.stdout)
+    assert got["gain"] == pytest.approx([39.9, 40.0, 40.3], abs=1e-3)
+    assert got["chop_periods"] == [4, 4, 4]
+
+
+def test_gain_step_down_and_levels_not_swapped(tmp_path):
+    """A step from 25 to 5 mV gives the same slope; the offset of 50 mV is far larger than the tolerance,
+    so a level's output paired with the other level's input, or a window inside the settling after the
+    step (tau 1 us against the 4 us period), misses by far more than 1e-3."""
+    gain_record(tmp_path / "gain_low.dat", 39.7, lo=25e-3, hi=5e-3, offset=50e-3)
+    gain_record(tmp_path / "gain_mid.dat", 40.2, offset=50e-3)
+    gain_record(tmp_path / "gain_high.dat", 40.0, offset=-50e-3)
+    (tmp_path / "run.log").write_text(STEPS_20)
+    done = run("gain", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gain"] == pytest.approx([39.7, 40.2, 40.0], abs=1e-3)
+
+
+def test_gain_windows_follow_the_step(tmp_path):
+    """The windows before the step end at the last rising edge of PHA before it: with the step moved
+    to 12 us, the first level is taken from 4.3 to 12.3 us and the same records still read 40."""
+    gain_record(tmp_path / "gain_mid.dat", 40.0, step_at=12.5e-6)
+    (tmp_path / "run.log").write_text("vd_step_us_mid = 12.5\n")
+    done = run("gain", tmp_path, "--cases", "mid")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gain"] == pytest.approx([40.0], abs=1e-3)
+    (tmp_path / "run.log").write_text("vd_step_us_mid = 12.2\n")       # one period fewer before the step
+    assert run("gain", tmp_path, "--cases", "mid").returncode == 0
+    (tmp_path / "run.log").write_text("vd_step_us_mid = 8\n")          # a single whole period before the step
+    done = run("gain", tmp_path, "--cases", "mid")
+    assert done.returncode == 1 and "before the step" in done.stderr
+
+
+def test_gain_step_time_of_each_common_mode(tmp_path):
+    """Each run has its own step time: the low one steps at 20 us and the mid one at 12.5 us, so a
+    reader that took one time for both would average the mid run's second level as its first."""
+    gain_record(tmp_path / "gain_low.dat", 39.8)
+    gain_record(tmp_path / "gain_mid.dat", 40.1, step_at=12.5e-6, stop=36e-6)
+    (tmp_path / "run.log").write_text("vd_step_us_low = 20\nvd_step_us_mid = 12.5\n")
+    done = run("gain", tmp_path, "--cases", "low", "mid")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gain"] == pytest.approx([39.8, 40.1], abs=1e-3)
+
+
+def test_gain_without_a_step_fails(tmp_path):
+    gain_record(tmp_path / "gain_mid.dat", 40.0, hi=5e-3)
+    (tmp_path / "run.log").write_text(STEPS_20)
+    done = run("gain", tmp_path, "--cases", "mid")
+    assert done.returncode == 1 and "gain" not in figures(done.stdout)
+
+
+def test_gain_missing_or_garbled_input_fails(tmp_path):
+    for case in ("low", "mid"):
+        gain_record(tmp_path / f"gain_{case}.dat", 40.0)
+    assert run("gain", tmp_path).returncode == 1                            # no run.log: no step time
+    (tmp_path / "run.log").write_text(STEPS_20)
+    done = run("gain", tmp_path)                                            # gain_high.dat missing
+    assert done.returncode == 1 and "gain_high.dat" in done.stderr
+    (tmp_path / "run.log").write_text("vd_step_us_mid = 50\n")               # step after the run's end
+    assert run("gain", tmp_path, "--cases", "mid").returncode == 1
+    (tmp_path / "run.log").write_text(STEPS_20)
+    lines = (tmp_path / "gain_mid.dat").read_text().splitlines()
+    lines[3000] = lines[3000].replace("e", "#", 1)
+    (tmp_path / "gain_mid.dat").write_text("\n".join(lines) + "\n")
+    done = run("gain", tmp_path, "--cases", "mid")
+    assert done.returncode == 1 and "gain" not in figures(done.stdout)
 
 
 def wake_records(folder, tau, final=0.34, dead=False, final_iref=5e-6):
