@@ -1,14 +1,20 @@
 * The offset run, shared by the offset bench and its equal-source-resistance twin: EN high,
-* OUTF tied to OUT, 34 us, and V(OUT), V(VCM) and PHA written for benches/chopavg.py.
+* OUTF tied to OUT, V(OUT), V(VCM) and PHA written for benches/chopavg.py. The bench sets the
+* run's length t_stop and its longest time step t_max.
 Ven  en_s  0 {vdl}
 Vtie outf out 0
 .csparam gb_deck = {gb}
+.csparam t_stop_deck = {t_stop}
+.csparam t_max_deck = {t_max}
 .save v(out) v(vcm) v(xdut.xamp.pha)
 .control
 set wr_singlescale
 set wr_vecnames
+* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole
+* circuit; xtrtol keeps the time-step control of the benches without co-simulation.
+set xtrtol = 7
 echo "gb = $&gb_deck"
-tran 5n 34u uic
+tran $&t_max_deck $&t_stop_deck uic
 let pha = v(xdut.xamp.pha)
 wrdata offset.dat v(out) v(vcm) pha
 .endc

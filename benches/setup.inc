@@ -6,9 +6,11 @@
 * Bridge: the Thevenin form of a full bridge of four 5 kOhm arms, INP = VCM + VD/2 and
 * INN = VCM - VD/2, each through 2.5 kOhm (rinp is 2.5 kOhm except in the run that raises the
 * INP leg to RG + 2.5 kOhm so that both inputs see the same source resistance).
+* A bench may step VD to vd_step at t_step (5 ns edge); by default it stays at vd.
+.param vd_step = {vd} t_step = 1
 Vbcm vcm 0 {vcm}
-Vbdp bp vcm {vd/2}
-Vbdn vcm bn {vd/2}
+Vbdp bp vcm PWL(0 {vd/2} {t_step} {vd/2} {t_step + 5n} {vd_step/2})
+Vbdn vcm bn PWL(0 {vd/2} {t_step} {vd/2} {t_step + 5n} {vd_step/2})
 Rbp bp inp {rinp}
 Rbn bn inn 2.5k
 .include logic_in.inc
