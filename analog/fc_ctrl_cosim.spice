@@ -5,7 +5,7 @@
 * clock input cell, as in the standard-cell controller
 XUCK ckb CLK VDL VSS sg13g2_buf_1
 
-* logic levels at VDL/2 on both sides
+* bridges into and out of the RTL
 Ain   [ckb RST_N EN TM1 TM0] [ck_d rst_n_d en_d tm1_d tm0_d] fc_ctrl_in
 Actrl [ck_d rst_n_d en_d tm1_d tm0_d] [ph_d en_l_d] fc_ctrl_rtl
 Aout  [ph_d en_l_d] [ph_a en_l_a] fc_ctrl_out
