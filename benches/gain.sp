@@ -7,7 +7,7 @@
 * before the step and the last two of the run, and prints gain.gain and chop_periods once per
 * common mode (low, mid, high).
 * The averaged output settles with the closed loop's time constant, about 2.6 us at 0.2 V,
-* 1.1 us at mid-supply and 2.0 us at VDD - 0.2 V (tt), so each level gets at least seven of
+* 1.1 us at mid-supply and 2.0 us at VDD - 0.2 V (tt), so each level gets at least five of
 * them before its two periods.
 .include ../analog/fatchop.spice
 .include setup.inc
