@@ -1,13 +1,11 @@
-# fatchop: chopper-stabilized bridge readout channel on IHP SG13G2.
-# make test   the short tests of the project's own measurement code, then the whole sign-off
-#             (signoff run; only SIGNOFF PASS is signed off), then the list of what is still open
-# make demo   the channel at the typical corner: function, offset (nominal), supply and wake
-# make rtl    the chop controller compiled for Icarus (build/fc_ctrl.vvp), which the benches
-#             with the co-simulated controller load; test and demo build it first
+# fatchop: chopper-stabilized bridge readout channel on IHP SG13G2
 CONFIG = signoff/fatchop.toml
+SWEEPS = sweeps/fatchop_sweeps.toml
 RTL = rtl/fc_ctrl.sv rtl/fc_ctrl_cosim.sv
+CORES := $(shell nproc)
+CROSSINGS = slow_high_supply,fast_low_supply,sf_cold,fs_hot,ss_fast_passives,ff_slow_passives
 
-.PHONY: test pytest signoff demo rtl
+.PHONY: test pytest signoff demo rtl static crossings sequencing stops
 
 test: pytest signoff
 
@@ -20,11 +18,29 @@ build/fc_ctrl.vvp: $(RTL)
 pytest:
 	python3 -m pytest -q tests
 
+# the whole sign-off; only SIGNOFF PASS is signed off, and signoff/pending lists what is open
 signoff: rtl
 	signoff run $(CONFIG); status=$$?; echo "---- signoff/pending (open items) ----"; cat signoff/pending; exit $$status
 
+# function, nominal offset, supply and wake at tt in one call; the rows' states are printed,
+# and the target fails only when a figure could not be measured
 demo: rtl
-	signoff sim $(CONFIG) function --corner tt
-	signoff sim $(CONFIG) offset --corner tt --samples 0
-	signoff sim $(CONFIG) supply --corner tt
-	signoff sim $(CONFIG) wake --corner tt
+	signoff sim $(CONFIG) function offset supply wake --corner tt --samples 0 -j $(CORES) --out build/demo; \
+	python3 scripts/demo_figures.py build/demo function offset supply wake
+
+# outside CI: the held-phase split of the offset over the offset row's seeds
+static: rtl
+	signoff sim $(SWEEPS) static --corner tt,slow,fast --samples 20 -j $(CORES) --out build/static
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+crossings: rtl
+	signoff sim $(SWEEPS) ls_timing startup stability --corner $(CROSSINGS) -j $(CORES) --out build/crossings; \
+	signoff sim $(SWEEPS) static --corner $(CROSSINGS) --samples 4 -j $(CORES) --out build/crossings_static
+
+# outside CI: VDD first, VDL removed, EN toggled, test mode entered and left
+sequencing: rtl
+	signoff sim $(SWEEPS) sequencing --corner slow,fast -j $(CORES) --out build/sequencing
+
+# outside CI: the decks that reproduce runs stopping in ngspice
+stops:
+	signoff sim $(SWEEPS) flipflop_edge flipflop_fast_edge inverter_edge supply_ramp --corner slow --samples 16 -j $(CORES) --out build/stops

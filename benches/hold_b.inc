@@ -1,6 +1,4 @@
-* Test mode of the chopping benches: phase B held (TM = 10) through power-up, the reference's
-* start and the loop's settling with the input applied, then chopping (TM = 00) from
-* chop_start. A bench may set chop_start after this include.
+* phase B held through power-up and settling, then chopping from chop_start
 .param chop_start = 10u
-Vtm1 tm1_s 0 PWL(0 0 1u {vdl} {chop_start} {vdl} {chop_start + 5n} 0)
+Vtm1 tm1_s 0 PWL(0 0 20n {vdl} {chop_start} {vdl} {chop_start + 0.1n} 0)
 Vtm0 tm0_s 0 0

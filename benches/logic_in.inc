@@ -1,5 +1,4 @@
-* Clock and logic inputs: each through a kit cell at VDL, from the bench's own logic supply vdlb
-* (set with the supplies, so that the channel's VDL current is its own); 5 ns edges.
+* clock and logic inputs, each through a kit cell at the bench's own logic supply vdlb
 Xbck clk ck_s vdlb 0 sg13g2_inv_1
 Xben en en_s vdlb 0 sg13g2_buf_1
 Xbrst rst_n rst_s vdlb 0 sg13g2_buf_1

@@ -1,12 +1,11 @@
-* Supplies, clock and reset of the transient benches (fatchop architecture, "Measurement
-* definitions"): VDD, VDL and the bench's logic supply ramp from 0 to the corner's {vdd} and
-* {vdl} in 1 us and each run starts from all nodes at 0 (tran ... uic), as the chip powers up.
-* The whole channel's DC operating point is not found reliably by ngspice (gmin and source
-* stepping fail while the enable passes through power-down, whose inner nodes only leakage
-* defines), so the transient benches do not start from one. The 500 kHz clock runs from 0.5 us
-* with 5 ns edges; RST_N high.
-Vvdd vdd 0 PWL(0 0 1u {vdd})
-Vvdl vdl 0 PWL(0 0 1u {vdl})
-Vvdlb vdlb 0 PWL(0 0 1u {vdl})
-Vck  ck_s  0 PULSE(0 {vdl} 0.5u 5n 5n 995n 2u)
-Vrst rst_s 0 PWL(0 0 1u {vdl})
+* supplies, clock and reset of the transient benches
+* The supplies rise in 20 ns from all nodes at 0 (tran ... uic): the whole channel has no DC
+* operating point that ngspice finds reliably, and a slow ramp through VDD = 1.4 to 1.95 V stops
+* ngspice at the slow corner (design failure notes, runs that stop). The logic sources switch in
+* 0.1 ns, so that each kit input cell makes its own edge; a kit cell whose input crawls through
+* its threshold with a kit flip-flop behind it stops ngspice too.
+Vvdd vdd 0 PWL(0 0 20n {vdd})
+Vvdl vdl 0 PWL(0 0 20n {vdl})
+Vvdlb vdlb 0 PWL(0 0 20n {vdl})
+Vck  ck_s  0 PULSE(0 {vdl} 0.5u 0.1n 0.1n 999.9n 2u)
+Vrst rst_s 0 PWL(0 0 20n {vdl})

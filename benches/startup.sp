@@ -24,7 +24,7 @@ Vck  ck_s  0 0
 Vrst rst_s 0 PWL(0 0 1u {vdl})
 Vtm1 tm1_s 0 {vdl}
 Vtm0 tm0_s 0 0
-Ven  en_s  0 PWL(0 {vdl} 10u {vdl} 10.005u {enlow} 11u {enlow} 11.005u {vdl})
+Ven  en_s  0 PWL(0 {vdl} 10u {vdl} 10.0001u {enlow} 11u {enlow} 11.0001u {vdl})
 Vtie outf out 0
 .save v(vdd) v(en) v(xdut.xamp.xbias.sr)
 .control
