@@ -35,17 +35,19 @@ XSB2P IM  PHBB INA VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 
 * ---- NMOS pair, conducts from about 1.1 V input common mode up to VDD - 0.2 V.
 * 20 uA each at W/L = 40: gm/Id about 15 (moderate, near weak inversion) for low thermal
-* noise; L = 1u for matching (the offset is chopped, Vos_raw budget 3 mV at 3 sigma).
-XMN1 DN1 INA TN VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u pd=42u
-XMN2 DN2 INB TN VSS sg13_hv_nmos w=40u l=1u ng=4 as=15p ad=10p ps=63u pd=42u
+* noise. 160 um2 of gate each, four times the first cut's 40u x 1u, halves the pair's share
+* of the raw offset (3 mV at 3 sigma); L = 2u also halves its drain conductance at the top
+* folding nodes, which turns the PMOS cascodes' mismatch into unchopped offset.
+XMN1 DN1 INA TN VSS sg13_hv_nmos w=80u l=2u ng=8 as=25p ad=20p ps=105u pd=84u
+XMN2 DN2 INB TN VSS sg13_hv_nmos w=80u l=2u ng=8 as=25p ad=20p ps=105u pd=84u
 * NMOS tail: 40 uA = 8 NU units in width at L = 2u (mirrors VBN)
 XMNT TN  VBN VSS VSS sg13_hv_nmos w=32u l=2u ng=4 as=12p ad=8p ps=51u pd=34u
 
 * ---- PMOS pair, conducts from 0.2 V up to about VDD - 1.1 V. Bulk tied to the tail node
 * in its own n-well: no body effect, no body-effect mismatch, lower VSG at the low end.
-* 20 uA each at W/L = 80: gm/Id about 12.
-XMP1 DP1 INA TP TP sg13_hv_pmos w=80u l=1u ng=8 as=25p ad=20p ps=105u pd=84u
-XMP2 DP2 INB TP TP sg13_hv_pmos w=80u l=1u ng=8 as=25p ad=20p ps=105u pd=84u
+* 20 uA each at W/L = 80: gm/Id about 12; four times the first cut's gate area, as the NMOS pair.
+XMP1 DP1 INA TP TP sg13_hv_pmos w=160u l=2u ng=16 as=45p ad=40p ps=189u pd=168u
+XMP2 DP2 INB TP TP sg13_hv_pmos w=160u l=2u ng=16 as=45p ad=40p ps=189u pd=168u
 * PMOS tail: 40 uA = 8 PU units in width at L = 2u (mirrors VBP)
 XMPT TP  VBP VDD VDD sg13_hv_pmos w=80u l=2u ng=8 as=25p ad=20p ps=105u pd=84u
 

@@ -6,8 +6,8 @@
 *   CP, CN      fc_fold's output branch cascode sources (low impedance, baseband)
 *   VABN, VABP  class-AB bias: VABN = VGS(MNO replica) + VGS(MNAB replica),
 *               VABP = VDD - VSG(MPO replica) - VSG(MPAB replica), 5 uA replicas at 1/12
-*               and 1/3 scale (MNO replica W=1.5u L=0.5u, MNAB replica W=2u L=1u, MPO
-*               replica W=10u L=0.5u, MPAB replica W=4u L=1u), so 15 uA in each floating
+*               and 1/3 scale (MNO replica W=2.5u L=1u, MNAB replica W=2u L=1u, MPO
+*               replica W=5u L=1u, MPAB replica W=4u L=1u), so 15 uA in each floating
 *               device sets 60 uA in MPO and MNO
 *   ENH, ENHB   enable (ENH = VDD, ENHB = 0 enabled)
 *   OUT         output, drives 10 pF and the feedback network
@@ -25,15 +25,17 @@
 XMPAB GN VABP GP VDD sg13_hv_pmos w=12u l=1u ng=2 as=6p ad=3p ps=26u pd=13u
 XMNAB GP VABN GN VSS sg13_hv_nmos w=6u l=1u ng=2 as=3p ad=1.5p ps=14u pd=7u
 
-* ---- output pair: 12x the 5 uA replicas, 60 uA quiescent. L = 0.5u for speed.
-* MPO: W/L = 240, VDSsat about 0.15 V, OUT reaches VDD - 0.3 V.
-* MNO: W/L = 36 puts its VGS at 60 uA (GN, about 0.78 V) on the NMOS mirror's gate voltage
-* GNM in fc_fold, so the output and mirror branches of the fold sit at the same voltages and
-* the cascodes' drain-voltage difference leaves no baseband (unchopped) offset: W = 48u put
-* GN 78 mV under GNM and gave -10 uV; W = 18u gives -1.2 uV (tt, follower). VDSsat about
-* 0.2 V, OUT reaches 0.3 V above VSS. Its replica in the VABN stack is W = 1.5u L = 0.5u.
-XMPO OUT GP VDD VDD sg13_hv_pmos w=120u l=0.5u ng=12 as=35p ad=30p ps=147u pd=126u
-XMNO OUT GN VSS VSS sg13_hv_nmos w=18u l=0.5u ng=2 as=9p ad=4.5p ps=38u pd=19u
+* ---- output pair: 12x the 5 uA replicas, 60 uA quiescent.
+* MPO: W/L = 60 at L = 1u, VDSsat about 0.2 V, OUT reaches VDD - 0.3 V. Its VSG (0.9 V at tt,
+* 0.75 V at fast and 85 C) is the headroom of the PMOS sources, switches and cascodes above
+* GP: at W/L = 240 and L = 0.5u the cascodes went into triode at fast with the common mode at
+* 0.2 V, and the open-loop gain fell to 85 dB there. L = 1u also cuts its drain conductance.
+* MNO: W = 30u L = 1u puts its VGS at 60 uA (GN, about 0.81 V at tt) on the NMOS mirror's gate
+* voltage GNM in fc_fold, so the output and mirror branches of the fold sit at the same
+* voltages, both floating devices conduct in both branches, and the cascodes' drain-voltage
+* difference leaves no unchopped offset. VDSsat about 0.2 V, OUT reaches 0.3 V above VSS.
+XMPO OUT GP VDD VDD sg13_hv_pmos w=60u l=1u ng=6 as=20p ad=15p ps=84u pd=63u
+XMNO OUT GN VSS VSS sg13_hv_nmos w=30u l=1u ng=2 as=15p ad=7.5p ps=62u pd=31u
 
 * ---- power-down clamps: off when enabled (VSG = 0 / VGS = 0); small, they only hold the
 * output pair's gates at the rails.
