@@ -312,6 +312,64 @@ def supply(folder, args):
     show("idd_off_ua", mean_over(time, column(off, "idd", off_path), windows) * 1e6)
 
 
+def level_spans(time, signal, high):
+    """(start, stop) spans in which the signal lies above (high) or below half its swing."""
+    level = (np.min(signal) + np.max(signal)) / 2
+    state = signal > level if high else signal <= level
+    edges = np.flatnonzero(np.diff(state.astype(int)))
+    bounds = np.concatenate(([0], edges + 1, [len(time)]))
+    return [(time[a], time[b - 1]) for a, b in zip(bounds[:-1], bounds[1:]) if state[a]]
+
+
+def held_windows(time, clock, start, stop, count, settle):
+    """The last `count` whole chop periods (two clock periods, from rising clock edges) within
+    [start + settle, stop]; fewer is an error."""
+    edges = crossings(time, clock, (np.min(clock) + np.max(clock)) / 2)
+    edges = edges[(edges >= start + settle) & (edges <= stop)][::-1]
+    windows = [(edges[k + 2], edges[k]) for k in range(0, len(edges) - 2, 2)][:count]
+    if len(windows) < count:
+        raise MeasureError(f"{len(windows)} whole chop periods from {(start + settle) * 1e6:.3g} to {stop * 1e6:.3g} us, fewer than {count}")
+    return windows[::-1]
+
+
+def static(folder, args):
+    """raw_uv, static_uv, chopped_uv and dynamic_uv of one run held in A (TM = 01), then held in B
+    (TM = 10), then chopping (TM = 00): the states are read from TM1 and TM0, and each held state
+    must show PHA static at its own level (high in A, low in B)."""
+    path = Path(folder) / "static.dat"
+    table = read_wrdata(path)
+    time, pha, clock = column(table, "time"), column(table, "pha", path), column(table, "v(clk)", path)
+    out, vcm = column(table, "v(out)", path), column(table, "v(vcm)", path)
+    tm1, tm0 = column(table, "v(tm1)", path), column(table, "v(tm0)", path)
+    gb = log_value(folder, "gb")
+    settle = args.settle_us * 1e-6
+    a_spans, b_spans = level_spans(time, tm0, True), level_spans(time, tm1, True)
+    if len(a_spans) != 1 or len(b_spans) != 1:
+        raise MeasureError(f"{path}: {len(a_spans)} spans held in A and {len(b_spans)} in B, not one of each")
+    (a_start, a_stop), (b_start, b_stop) = a_spans[0], b_spans[0]
+    if a_stop > b_start + 20e-9:
+        raise MeasureError(f"{path}: phase B is held before phase A")
+    means = {}
+    swing = np.max(pha) - np.min(pha)
+    for name, (start, stop), want_high in (("a", (a_start, a_stop), True), ("b", (b_start, b_stop), False)):
+        windows = held_windows(time, clock, start, stop, args.held_periods, settle)
+        inside = (time >= windows[0][0]) & (time <= windows[-1][1])
+        high = pha[inside] > np.min(pha) + swing / 2
+        if swing < 0.5 or not (np.all(high) if want_high else not np.any(high)):
+            raise MeasureError(f"{path}: PHA is not held {'high' if want_high else 'low'} while phase {name.upper()} is held")
+        means[name] = mean_over(time, out, windows) - mean_over(time, vcm, windows)
+    chop = chop_windows(time, pha, start=b_stop + settle)
+    if len(chop) < args.periods:
+        raise MeasureError(f"{path}: {len(chop)} whole chop periods after phase B, fewer than the {args.periods} asked for")
+    chopped = (mean_over(time, out, chop[-args.periods:]) - mean_over(time, vcm, chop[-args.periods:])) / gb
+    raw = (means["a"] - means["b"]) / (2 * gb)
+    held = (means["a"] + means["b"]) / 2 / gb
+    show("raw_uv", raw * 1e6)
+    show("static_uv", held * 1e6)
+    show("chopped_uv", chopped * 1e6)
+    show("dynamic_uv", (chopped - held) * 1e6)
+
+
 def residual_pp(time, y, ta, tb, degree=2):
     """Peak-to-peak of y over [ta, tb] less its least-squares polynomial of the given degree: the part
     that a smooth (slow-loop) response does not explain, such as ringing."""
@@ -363,6 +421,10 @@ def main(argv=None):
     p = sub.add_parser("supply")
     p.add_argument("--periods", type=int, default=2)
     p.add_argument("--off-after-us", type=float, default=50.0)
+    p = sub.add_parser("static")
+    p.add_argument("--periods", type=int, default=2)
+    p.add_argument("--held-periods", type=int, default=1)
+    p.add_argument("--settle-us", type=float, default=10.0)
     p = sub.add_parser("ringing")
     p.add_argument("--step-us", type=float, default=0.5)
     p.add_argument("--span-us", type=float, default=0.5)

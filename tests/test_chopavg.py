@@ -325,3 +325,80 @@ def test_ringing_missing_point_fails(tmp_path):
     ring_records(tmp_path, decay_tau=30e-9)
     (tmp_path / "ring_b_high.dat").unlink()
     assert run("ringing", tmp_path).returncode == 1
+
+
+def static_record(folder, raw, held, chopped, gb=33.9, swap=False, order="ab"):
+    """A run held in A to 16 us, in B to 32 us, then chopping to 56 us: each state's output in bridge
+    volts times gb, reached with a 1.1 us time constant from the state before (so a window taken
+    less than about 8 us after a change is off by more than the tolerances), with a triangle
+    ripple while chopping. swap puts PHA low while A is held; order "ba" holds B first."""
+    t = grid(56e-6, 5e-9)
+    first, second = (0, 1) if order == "ab" else (1, 0)
+    held_a = (t >= 1e-6) & (t < 16e-6) if order == "ab" else (t >= 16e-6) & (t < 32e-6)
+    held_b = (t >= 16e-6) & (t < 32e-6) if order == "ab" else (t >= 1e-6) & (t < 16e-6)
+    levels = [held + raw, held - raw]
+    target = np.where(t < 16e-6, levels[first], np.where(t < 32e-6, levels[second], chopped)) * gb
+    out = np.zeros_like(t)
+    for k in range(1, len(t)):
+        out[k] = target[k] + (out[k - 1] - target[k]) * np.exp(-(t[k] - t[k - 1]) / 1.1e-6)
+    chop = square(t, delay=33.5e-6) * (t >= 32e-6)
+    pha = np.where(held_a, 0.0 if swap else VDD, np.where(held_b, VDD if swap else 0.0, chop))
+    out = VCM + out + triangle(t, 0.02, delay=33.5e-6) * (t >= 33.5e-6)
+    columns = {"time": t, "v(out)": out, "v(vcm)": np.full_like(t, VCM), "v(clk)": square(t, period=2e-6, delay=1.5e-6) * 1.2 / VDD,
+               "v(tm1)": np.where(held_b if order == "ab" else held_a, 1.2, 0.0) * (t >= 1e-6),
+               "v(tm0)": np.where(held_a if order == "ab" else held_b, 1.2, 0.0), "pha": pha}
+    if order == "ba":
+        columns["v(tm1)"], columns["v(tm0)"] = columns["v(tm0)"], columns["v(tm1)"]
+    write(folder / "static.dat", columns)
+    (folder / "run.log").write_text(f"gb = {gb}\n")
+
+
+def test_static_known_terms(tmp_path):
+    """Raw 1.5 mV, static -4 uV, chopped 6 uV, so dynamic 10 uV; a sign slip, a factor of 2 or a
+    window inside the settling moves each well past the tolerance."""
+    static_record(tmp_path, raw=1.5e-3, held=-4e-6, chopped=6e-6)
+    done = run("static", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["raw_uv"][0] == pytest.approx(1500.0, abs=0.5)
+    assert got["static_uv"][0] == pytest.approx(-4.0, abs=0.1)
+    assert got["chopped_uv"][0] == pytest.approx(6.0, abs=0.1)
+    assert got["dynamic_uv"][0] == pytest.approx(10.0, abs=0.2)
+
+
+def test_static_negative_raw(tmp_path):
+    static_record(tmp_path, raw=-0.8e-3, held=3e-6, chopped=2e-6)
+    got = figures(run("static", tmp_path).stdout)
+    assert got["raw_uv"][0] == pytest.approx(-800.0, abs=0.5)
+    assert got["static_uv"][0] == pytest.approx(3.0, abs=0.1)
+    assert got["dynamic_uv"][0] == pytest.approx(-1.0, abs=0.2)
+
+
+def test_static_swapped_phases_fail(tmp_path):
+    static_record(tmp_path, raw=1e-3, held=0, chopped=0, swap=True)
+    done = run("static", tmp_path)
+    assert done.returncode == 1 and "PHA" in done.stderr
+    assert "raw_uv" not in done.stdout
+
+
+def test_static_b_held_first_fails(tmp_path):
+    static_record(tmp_path, raw=1e-3, held=0, chopped=0, order="ba")
+    assert run("static", tmp_path).returncode == 1
+
+
+def test_static_missing_reading_fails(tmp_path):
+    static_record(tmp_path, raw=1e-3, held=0, chopped=0)
+    lines = (tmp_path / "static.dat").read_text().splitlines()
+    header = lines[0].split()
+    drop = header.index("v(tm0)")
+    (tmp_path / "static.dat").write_text("\n".join(" ".join(w for n, w in enumerate(line.split()) if n != drop) for line in lines) + "\n")
+    done = run("static", tmp_path)
+    assert done.returncode == 1 and "v(tm0)" in done.stderr
+
+
+def test_static_run_cut_short_fails(tmp_path):
+    """A run that stopped at 45 us has no two whole chop periods 11 us after chopping began."""
+    static_record(tmp_path, raw=1e-3, held=0, chopped=0)
+    lines = (tmp_path / "static.dat").read_text().splitlines()
+    (tmp_path / "static.dat").write_text("\n".join(lines[:int(45e-6 / 5e-9)]) + "\n")
+    assert run("static", tmp_path).returncode == 1
