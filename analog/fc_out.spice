@@ -26,10 +26,10 @@ XMPAB GN VABP GP VDD sg13_hv_pmos w=12u l=1u ng=2 as=6p ad=3p ps=26u pd=13u
 XMNAB GP VABN GN VSS sg13_hv_nmos w=6u l=1u ng=2 as=3p ad=1.5p ps=14u pd=7u
 
 * ---- output pair: 12x the 5 uA replicas, 60 uA quiescent.
-* MPO: W/L = 60 at L = 1u, VDSsat about 0.2 V, OUT reaches VDD - 0.3 V. Its VSG (0.9 V at tt,
-* 0.75 V at fast and 85 C) is the headroom of the PMOS sources, switches and cascodes above
-* GP: at W/L = 240 and L = 0.5u the cascodes went into triode at fast with the common mode at
-* 0.2 V, and the open-loop gain fell to 85 dB there. L = 1u also cuts its drain conductance.
+* MPO: W/L = 60 at L = 1u, VDSsat about 0.2 V, OUT reaches VDD - 0.3 V. Its VSG is the
+* headroom of the PMOS sources, switches and cascodes above GP (0.9 V at tt, 0.77 V at fast
+* with the common mode at 0.2 V): at W/L = 240 and L = 0.5u it was 0.54 V there, the cascodes
+* went into triode and the open-loop gain fell to 85 dB. L = 1u also cuts its drain conductance.
 * MNO: W = 30u L = 1u puts its VGS at 60 uA (GN, about 0.81 V at tt) on the NMOS mirror's gate
 * voltage GNM in fc_fold, so the output and mirror branches of the fold sit at the same
 * voltages, both floating devices conduct in both branches, and the cascodes' drain-voltage
