@@ -128,3 +128,34 @@ Each entry: what failed, in which run, its cause and its fix.
      ran through. Fix in the benches: the channel benches ramp their supplies in 20 ns, the
      startup bench keeps its 10 us and 2 ms ramps, and every bench takes the bridge's common mode
      from VDD, so that no input is driven above a supply that is still ramping.
+13. **Folding nodes jumping at every chop edge.** function bench, whole run of the first landing:
+   the folding nodes moved 288 mV at tt, 246 mV at slow and 335 mV at fast at each chop edge
+   (row fold_step, at most 150 mV). Cause: fc_ls's interlocked NOR pair left a 1.2 to 2.4 ns gap
+   in which no demodulator switch conducted, and the current-mode demodulators had no path. Fix:
+   fc_ls sets the new demodulator pair at once and releases the old one only once the new one
+   conducts, through a resistor into the gate's load (NAND and NOR with a keeper). The pairs
+   overlap 0.63 to 0.80 ns at tt, slow, fast, sf and fs (row demodulator_overlap), and fold_step
+   is 39 to 46 mV at the three corners (function bench, signoff sim, schematic).
+14. **Level shifter flipping late at sf.** ls_timing deck at sf (-40 C, 3.6 V, VDL 1.08 V):
+   the A-to-B edge came 180 ns late, because MN2 held PH_L at 79 mV through the kit buffer while
+   the cross-coupled PMOS (0.5u/0.6u) fought it. The old bench timed everything from PHA, so the
+   resulting duty error (12.8 ns at slow, 136 ns at sf) went unseen; at a 3 mV raw offset 12.8 ns
+   is worth about 19 uV of residual. Fix: cross-coupled PMOS 0.3u/1.5u, and every event of an
+   edge keyed on the shifter's fast falling edge through mirror-image paths; the duty error is at
+   most 0.26 ns at the three corners and the crossings (ls_timing prints duty_err_ns).
+15. **Icarus runs once in an ngspice process.** gain bench with the co-simulated controller: a
+   second transient in the same ngspice process got "This VVP simulation has already run and can
+   not be reused" and a controller with no ports; a renamed copy of libvvp crashed in
+   codespace_init. Fix: the gain and wake decks run their first case themselves and the others
+   in a child ngspice on their own run.sp (the same seed gives the same mismatch draw there).
+   The stability, noise and ringing benches keep the standard-cell controller: they run several
+   analyses each, and optran holds every source at its t = 0 value, so RST_N could not be
+   released across a clock edge during it. In a held phase PH_L does not depend on the divider.
+16. **Time steps of the co-simulated benches.** With any XSPICE device in the circuit ngspice
+   sets trtol to 1 for the whole circuit, which more than doubled the time points of the offset
+   run. Fix: the co-simulated decks set xtrtol = 7, the value of the benches without XSPICE.
+   Also, d_cosim's sim_args must name the compiled file with its .vvp extension.
+17. **Gain read low at the 0.2 V common mode.** The first gain bench (six 26 us runs, two
+   averaged periods) gave 39.9657 at tt, 0.019 under the long stepped run's 39.9848, because the
+   loop (time constant about 2.6 us there) had not settled. Fix: each level of the stepped run
+   gets at least seven time constants before its two averaged periods.
