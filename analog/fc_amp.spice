@@ -1,8 +1,6 @@
-* fc_amp: the chopped op-amp with its bias, level shifters and chop control (fatchop
-* architecture, section "Blocks"). A plain subcircuit that only wires the leaves; it is not a
-* listed cell. The leaves' own files are included for hand runs; signoff supplies the same
-* leaves from its cell list. Each Cw* is an estimated wire load of a net that runs between
-* blocks (not a device of the design): about 0.2 fF/um of Metal2 with its neighbours.
+* fc_amp: the chopped op-amp with its bias, level shifters and chop control, wiring only
+* The leaves are included for hand runs; signoff supplies the same leaves from its cell list.
+* Each Cw is an estimated wire load between blocks, about 0.2 fF/um of Metal2.
 .include fc_bias.spice
 .include fc_core.spice
 .include fc_fold.spice

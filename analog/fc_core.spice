@@ -1,20 +1,7 @@
-* fc_core: input chopper (modulator) and complementary rail-to-rail input pairs of the
-* fatchop op-amp. Block 2 of the fatchop architecture; the core that is drawn.
-*
-* Ports: VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2
-*   IP, IM      op-amp inputs (IP non-inverting)
-*   PHA/PHAB    phase A straight switches (NMOS gate PHA, PMOS gate PHAB): IP -> INA, IM -> INB
-*   PHB/PHBB    phase B crossed switches (NMOS gate PHB, PMOS gate PHBB):  IP -> INB, IM -> INA
-*   VBN, VBP    current-source gates of the shared bias (5 uA units NU W=4u L=2u, PU W=10u L=2u)
-*   DN1, DN2    NMOS pair drains, to the top folding nodes of fc_fold
-*   DP1, DP2    PMOS pair drains, to the bottom folding nodes of fc_fold
-* The pair device on INA drains into DN1 and DP1, the one on INB into DN2 and DP2. fc_fold
-* connects DN1/DP1 to its output branch in phase A and DN2/DP2 in phase B, so V(OUT) rises
-* with V(IP) - V(IM) in both phases.
-* Power-down: VBN at VSS and VBP at VDD switch both tails off; the switches stay in the
-* static phase B set by the drivers.
-* Junction areas: single finger as = ad = W*0.5u, ps = pd = 2*(W + 0.5u); with ng (even)
-* fingers the drain has ng/2 strips and the source ng/2 + 1, each (W/ng) x 0.5u.
+* fc_core: input modulator and complementary rail-to-rail input pairs, the core that is drawn
+* The device on INA drains into DN1 and DP1, the one on INB into DN2 and DP2; fc_fold takes
+* DN1/DP1 to its output branch in phase A and DN2/DP2 in phase B, so OUT rises with IP - IM in
+* both phases.
 
 .subckt fc_core VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2
 

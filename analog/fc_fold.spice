@@ -1,27 +1,8 @@
-* fc_fold: folded-cascode summing stage of the fatchop op-amp with the two current-mode
-* demodulators at its low-impedance nodes. Block 2 of the fatchop architecture.
-*
-* Ports: VDD VSS DN1 DN2 DP1 DP2 DA DAB DB DBB VBP VCP VCN VBN VABN VABP GP GN CP CN
-*   DN1, DN2    top folding nodes: PMOS sources' drains, NMOS input pair's drains
-*   DP1, DP2    bottom folding nodes: NMOS mirror drains, PMOS input pair's drains
-*   DA/DAB      phase A demodulator gates (NMOS DA, PMOS DAB): DN1 -> CP, DP1 -> CN
-*   DB/DBB      phase B demodulator gates (NMOS DB, PMOS DBB): DN2 -> CP, DP2 -> CN
-*   VBP         current-source gate (PU unit W=10u L=2u at 5 uA)
-*   VCP, VCN    low-voltage cascode gates (put a PU / NU drain 0.25 to 0.35 V from its rail)
-*   VBN         not used here (port kept for the fixed port order)
-*   VABN, VABP  class-AB bias, gates of the mirror branch's floating current source
-*   GP, GN      output branch: PMOS cascode drain and NMOS cascode drain (to fc_out)
-*   CP, CN      output branch cascode sources after the demodulators: Miller caps return here
-* The mirror branch is the same stack with internal nodes CPM, GPM, GNM, CNM; the NMOS
-* mirror's gates are GNM (low-voltage cascode mirror, diode taken at the cascode drain).
-* Demodulators sit between the sources / mirror and the cascodes, so the cascodes, the
-* floating devices and the Miller caps see baseband, and the PMOS sources' and the mirror's
-* offset and 1/f noise are chopped with the input pairs'.
-* Currents at tt, mid common mode: sources 50 uA each, pairs 20 uA per side, cascode
-* branches 30 uA (50 uA with the NMOS pair off at low common mode), mirror 50 uA (30 to 70).
-* Power-down: VBP, VCP at VDD, VCN at VSS, VABP at VDD, VABN at VSS: all off.
-* Junction areas: single finger as = ad = W*0.5u, ps = pd = 2*(W + 0.5u); with ng (even)
-* fingers the drain has ng/2 strips and the source ng/2 + 1, each (W/ng) x 0.5u.
+* fc_fold: folded cascode with a demodulator between each active load and its cascodes
+* The demodulators sit below the cascodes, so the cascodes, the floating source and the Miller
+* caps see baseband while the folding sources' and the mirror's offset and 1/f noise are chopped
+* with the pairs'. The cascodes are not chopped: their VGS mismatch times the folding nodes'
+* conductance is the static part of the residual offset. VBN is unused here.
 
 .subckt fc_fold VDD VSS DN1 DN2 DP1 DP2 DA DAB DB DBB VBP VCP VCN VBN VABN VABP GP GN CP CN
 

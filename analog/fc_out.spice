@@ -1,21 +1,6 @@
-* fc_out: floating class-AB output stage with Miller compensation into the cascode sources.
-* Block 3 of the fatchop architecture.
-*
-* Ports: VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT
-*   GP, GN      output pair gates = fc_fold's output branch cascode drains
-*   CP, CN      fc_fold's output branch cascode sources (low impedance, baseband)
-*   VABN, VABP  class-AB bias: VABN = VGS(MNO replica) + VGS(MNAB replica),
-*               VABP = VDD - VSG(MPO replica) - VSG(MPAB replica), 5 uA replicas at 1/12
-*               and 1/3 scale (MNO replica W=2.5u L=1u, MNAB replica W=2u L=1u, MPO
-*               replica W=5u L=1u, MPAB replica W=4u L=1u), so 15 uA in each floating
-*               device sets 60 uA in MPO and MNO
-*   ENH, ENHB   enable (ENH = VDD, ENHB = 0 enabled)
-*   OUT         output, drives 10 pF and the feedback network
-* Power-down (ENH low): GP pulled to VDD, GN to VSS, so MPO and MNO are off and OUT is
-* high-impedance; CP to VDD and CN to VSS; the bias puts VABP at VDD and VABN at VSS, so MPAB (VSG = 0) and MNAB
-* (VGS = 0) are off and nothing joins GP and GN.
-* Junction areas: single finger as = ad = W*0.5u, ps = pd = 2*(W + 0.5u); with ng (even)
-* fingers the drain has ng/2 strips and the source ng/2 + 1, each (W/ng) x 0.5u.
+* fc_out: floating class-AB output stage, Miller caps returned to the cascode sources CP and CN
+* With ENH low GP is pulled to VDD and GN to VSS, and the bias puts VABP at VDD and VABN at VSS,
+* so MPAB and MNAB are off and nothing joins GP and GN; OUT is then high-impedance.
 
 .subckt fc_out VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT
 

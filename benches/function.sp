@@ -1,9 +1,4 @@
 * fatchop function: the whole channel chopping at 10 mV bridge input, mid-supply
-* Prints function.out_err_mv = <V(OUT) - V(INN)> - 40 <V(INP) - V(INN)> and
-* function.chop_periods (whole periods of PHA at the input switches' gates in the window),
-* both from benches/chopavg.py over the last 44 us (11 chop periods), and the folding
-* nodes' (DN1 DN2 DP1 DP2) largest excursion at a chop edge over the same window
-* (function.fold_step_mv, from each node's level 20 ns before the edge: at most 150 mV).
 .include ../analog/fatchop.spice
 .include setup.inc
 .include powerup.inc

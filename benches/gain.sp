@@ -1,14 +1,4 @@
-* fatchop gain: gain at the pins, d<V(OUT) - V(INN)> / d<V(INP) - V(INN)>, between VD = 5 and
-* 25 mV, at three bridge common modes: 0.2 V, VDD/2 and VDD - 0.2 V, with VD positive at the
-* first two and negative at the third, so that OUT stays 0.3 V from the rails.
-* One run a common mode, with the controller co-simulated: it powers up held in phase B at
-* VD = 5 mV, chops from chop_start and steps VD to 25 mV at t_step, and prints t_step as
-* vd_step_us_low, _mid or _high. benches/chopavg.py averages the last two whole chop periods
-* before the step and the last two of the run, and prints gain.gain and chop_periods once per
-* common mode (low, mid, high).
-* The averaged output settles with the closed loop's time constant, about 2.6 us at 0.2 V,
-* 1.1 us at mid-supply and 2.0 us at VDD - 0.2 V (tt), so each level gets at least five of
-* them before its two periods.
+* fatchop gain: gain at the pins between VD = 5 and 25 mV at three bridge common modes
 .include ../analog/fatchop.spice
 .include setup.inc
 .include powerup_cosim.inc
@@ -33,9 +23,6 @@ Vtie outf out 0
 .control
 set wr_singlescale
 set wr_vecnames
-* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole
-* circuit; xtrtol keeps the time-step control of the benches without co-simulation.
-set xtrtol = 7
 if case_deck = 1
   echo "vd_step_us_low = $&t_step_us"
 end

@@ -1,32 +1,4 @@
 * fatchop ls_timing: fc_ls alone, its chop edges at the corner
-* PH_L from a kit buffer at VDL (250 kHz square, 5 ns edges), EN_L high; each output loaded with
-* the gates that the channel hangs on it and 30 fF of wire. At the second A-to-B edge (7 us)
-* and the second B-to-A edge (5 us) it prints:
-*   mod_dead_ns      modulator dead time, old phase's NMOS gate falling to the new one's rising
-*                    through VDD/2 (10 to 40 ns)
-*   dem_overlap_ns   the demodulators' make-before-break, the time both pairs conduct: for the
-*                    NMOS switches the new gate (DB, or DA) above VSS + Vtn until the old one
-*                    falls below it, for the PMOS switches the new gate (DBB, or DAB) below
-*                    VDD - |Vtp| until the old one rises above it; four values, NMOS and PMOS
-*                    at each edge (0.5 to 1 ns, design review R15 and V3)
-*   dem_lead_ns      the overlap's start (the first new demodulator gate past threshold) after
-*                    the modulator's last turn-off (the later of the old phase's NMOS gate below
-*                    VSS + Vtn and its PMOS gate above VDD - |Vtp|); positive: after
-*   dem_lag_ns       the modulator's next turn-on (the earlier of the new phase's gates past
-*                    threshold) after the overlap's end (the last old demodulator gate past
-*                    threshold); positive: the overlap lies inside the modulator's dead time
-*   duty_err_ns      each phase's departure from half the chop period, (t_A - t_B)/2, t_A the
-*                    time DA is above VDD/2 from 5 to 7 us and t_B DB's from 7 to 9 us; then the
-*                    same for the modulator's PHA and PHB (under 1 ns: the residual is 2 d f_ch
-*                    times the raw offset)
-*   pair_err_v       departure of each gate pair from complements in mid-phase
-*   i_ls_ua          fc_ls's VDD plus VDL current while chopping
-* Thresholds: each switch's own constant-current threshold, found at the corner's process and
-* temperature by a diode-connected copy of the switch carrying 100 nA times W/L (the usual
-* constant-current definition), with its source at its rail as the switch's gate is counted
-* from that rail. The copies hang on their own supply Vdr, so they are not in i_ls_ua.
-* Transient to 9.5 us (the last edge used is at 9 us) with steps of at most 2 ns: the steps at
-* the edges set themselves, and every figure is within 3 ps of a run at 0.5 ns steps to 12 us.
 .include ../analog/fatchop.spice
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdl}

@@ -1,9 +1,6 @@
 * fatchop noise: the amplifier's input-referred noise density at 1 MHz (.noise estimate)
-* fc_amp as a unity-gain follower (IM tied to OUT) driving 10 pF, input at VDD/2 from an ideal
-* source, choppers held by the test mode in phase A (TM = 01), then in phase B (TM = 10).
-* ngspice has no periodic noise analysis and its devices are silent in transient: this is the
-* held-phase small-signal noise, an estimate of the chopped amplifier's white floor.
-* Prints noise.vn_1mhz_nv twice (A, then B) and the follower's gain at 1 MHz beside each.
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the
+* held-phase .noise is an estimate of the chopped amplifier's white floor.
 .include ../analog/fatchop.spice
 .include logic_in.inc
 .include sources.inc

@@ -10,9 +10,6 @@ Vtie outf out 0
 .control
 set wr_singlescale
 set wr_vecnames
-* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole
-* circuit; xtrtol keeps the time-step control of the benches without co-simulation.
-set xtrtol = 7
 echo "gb = $&gb_deck"
 tran $&t_max_deck $&t_stop_deck uic
 let pha = v(xdut.xamp.pha)

@@ -1,14 +1,6 @@
-* fatchop ringing: the inner Miller loop (OUT, Miller caps, CP/CN, GP/GN, OUT), which the phase-margin
-* bench's probe between OUT and OUTF does not break, seen in the time domain.
-* A 5 uA current step into OUT at t_step, choppers held in phase A (TM = 01), then B (TM = 10), at
-* VCM = 0.2 V, VDD/2, VDD - 0.2 V with VD = +10, +10, -10 mV (the stability bench's points).
-* Each run starts from the held phase's operating point, taken from a transient (optran.inc),
-* and lasts t_step + 1 us at time steps of at most 0.4 ns. benches/chopavg.py prints
-* ringing.ring_pct for each point: the peak-to-peak of OUT, less a least-squares quadratic (the
-* slow outer loop's recovery), late after the step (0.5 to 1 us after it), in percent of the
-* same measure over the first 0.5 us: a loop that keeps ringing scores near 100.
-* The controller is the standard-cell netlist: each point is its own analysis, and Icarus runs
-* only once in an ngspice process.
+* fatchop ringing: a current step into OUT with the choppers held
+* The stability bench's probe leaves the inner Miller loop (OUT, Miller caps, CP/CN, GP/GN)
+* closed; a current step into OUT shows that loop in the time domain.
 .include ../analog/fatchop.spice
 .include setup.inc
 .include sources.inc

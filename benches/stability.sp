@@ -1,15 +1,6 @@
 * fatchop stability: phase margin of the channel's feedback loop, choppers held
-* The loop (bridge, network, 10 pF) is broken between OUT and OUTF by a zero-volt probe Vp with a
-* current injector Ip at OUT (Tian's two runs: voltage injection, then current injection). With
-* Tv = -v(OUT)/v(OUTF) from the first and Ti = i_amp/i_net from the second (the injected current's
-* parts into the amplifier's output and into the network), the loop gain is
-*     T = (Tv Ti - 1) / (Tv + Ti + 2)
-* (Middlebrook's result for the two injections; checked on a one-pole loop of known gain).
-* Far above crossover Tv Ti rounds to 1 and T to 0, so its magnitude gets a 1e-30 floor before dB.
-* Six points: phase A held (TM = 01), then B (TM = 10), each at VCM = 0.2 V, VDD/2, VDD - 0.2 V
-* with VD = +10, +10, -10 mV, so that OUT stays inside its range (design review R7).
-* Prints, for each point in that order: vout (the operating point of OUT, R7), lg10_db (loop gain
-* at 10 Hz: over 60 dB shows the loop is really broken, R8), fc_khz (crossover) and pm_deg.
+* Tian's two runs give T = (Tv Ti - 1)/(Tv + Ti + 2). Far above crossover T rounds to 0, so
+* its magnitude gets a 1e-30 floor before dB.
 .include ../analog/fatchop.spice
 .include setup.inc
 .include sources.inc

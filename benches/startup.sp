@@ -1,16 +1,6 @@
 * fatchop startup: the self-biased reference leaves its zero-current state
-* The reference current is read as V(SR) over the nominal 22 kOhm of RREF (the beta multiplier's
-* degeneration, fc_bias). Four runs, each from all nodes at 0 (uic) with VDL ramped in the first
-* 1 us, EN high but in the pulse run:
-*   ref    VDD ramped in 1 us, 20 us long: the conducting reference, whose last value is the
-*          final current that the others are timed against (benches/chopavg.py refuses one
-*          under 1 uA);
-*   r10u   VDD ramped from 0 over 10 us (from 1 us);  r2m   over 2 ms;
-*   pulse  VDD ramped in 1 us, EN low for 1 us (10 to 11 us).
-* chopavg prints startup.t_ref_us three times (r10u, r2m, pulse): from the end of the ramp or EN's
-* rise to the last entry of the current into 10 % of final; 0 if it never left; inf if it ends
-* outside. The clock is stopped and phase B held (the reference does not see the clock; a 2 ms
-* run with the clock running would take an hour).
+* The reference current is read as V(SR) over the nominal 22 kOhm of RREF. The clock is
+* stopped, because a 2 ms run with it running would take an hour.
 .include ../analog/fatchop.spice
 .include setup.inc
 * ramp 1: VDD from 0 over tr from 1 us (else over 1 us); pulse 1: EN low from 10 to 11 us

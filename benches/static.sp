@@ -15,7 +15,6 @@ Vtie outf out 0
 .control
 set wr_singlescale
 set wr_vecnames
-set xtrtol = 7
 echo "gb = $&gb_deck"
 tran 5n 56u uic
 let pha = v(xdut.xamp.pha)

@@ -1,11 +1,4 @@
 * fatchop supply: VDD plus VDL current, enabled and powered down
-* Run 1, enabled: VD = 10 mV, VCM = VDD/2, powered up held in phase B, chopping from 10 us;
-*   26 us. benches/chopavg.py prints supply.idd_on_ua over the last two whole periods, and the
-*   deck iq_out_ua, the output pair's quiescent current (the NMOS output device's drain current
-*   averaged over the last microsecond held in phase B, 9 to 10 us; design review R3).
-* Run 2, powered down: EN low through power-up, the clock running; 60 us. chopavg prints
-*   supply.idd_off_ua over the whole clock periods after 50 us; the deck prints igpgn_off_na, the
-*   current through the floating class-AB devices between GP and GN over the same span (R4).
 .include ../analog/fatchop.spice
 .include setup.inc
 .include powerup.inc

@@ -1,16 +1,4 @@
 * fatchop wake: power-down release to the chop-averaged output within 0.1 % of its final signal
-* Two runs at VD = 10 mV, VCM = VDD/2, VDD, VDL, clock and bridge steady, with the controller
-* co-simulated:
-*  - the final run (run_case 1): EN high through power-up, held in phase B, chopping from
-*    chop_start; its last two whole periods give the final signal <V(OUT)> - VCM, and its
-*    reference current (V(SR) over the nominal 22 kOhm of RREF) shows that it was taken from a
-*    conducting channel;
-*  - the wake run (run_case 2): EN low through power-up (every node from 0), rising at t_en
-*    while the test mode already chops, and 44 us long after it, so that a wake time up to the
-*    row's 40 us can still be measured.
-* benches/chopavg.py prints wake.t_wake_us: from EN's rise to the end of the first one-period
-* window after which every window lies within 0.1 % of the final signal (inf if the last does
-* not), and chop_periods, the whole periods after EN's rise.
 .include ../analog/fatchop.spice
 .include setup.inc
 .include powerup_cosim.inc
@@ -29,9 +17,6 @@ Vtie outf out 0
 .control
 set wr_singlescale
 set wr_vecnames
-* With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole
-* circuit; xtrtol keeps the time-step control of the benches without co-simulation.
-set xtrtol = 7
 tran $&t_max_deck $&t_stop_deck uic
 let pha = v(xdut.xamp.pha)
 if case_deck = 1
