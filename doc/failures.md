@@ -152,9 +152,12 @@ Each entry: what failed, in which run, its cause and its fix.
    analyses each, and optran holds every source at its t = 0 value, so RST_N could not be
    released across a clock edge during it. In a held phase PH_L does not depend on the divider.
 16. **Time steps of the co-simulated benches.** With any XSPICE device in the circuit ngspice
-   sets trtol to 1 for the whole circuit, which more than doubled the time points of the offset
-   run. Fix: the co-simulated decks set xtrtol = 7, the value of the benches without XSPICE.
-   Also, d_cosim's sim_args must name the compiled file with its .vvp extension.
+   sets trtol to 1 for the whole circuit, which more than doubles the time points. Restoring 7
+   (xtrtol) made the gain bench stop at 9 of 30 seeds over the three corners, and the wake run
+   at fast 36 ns after power-up; with ngspice's trtol of 1 the same runs stopped at 1 of 30 gain
+   seeds (slow, seed 10) and not in wake (signoff sim of gain and wake, 10 seeds a corner). So
+   the co-simulated benches keep trtol 1. Also, d_cosim's sim_args must name the compiled file
+   with its .vvp extension.
 17. **Gain read low at the 0.2 V common mode.** The first gain bench (six 26 us runs, two
    averaged periods) gave 39.9657 at tt, 0.019 under the long stepped run's 39.9848, because the
    loop (time constant about 2.6 us there) had not settled. Fix: each level of the stepped run
