@@ -64,8 +64,8 @@ Each entry: what failed, in which run, its cause and its fix.
    (nodes ENHB, VBN and fc_bias's ST1). So the two stay in the options. One of the power-up stops
    had a cause in the circuit: entry 11. Otherwise the cause is not found (the reported node is
    often one of the first free nodes of the matrix, inp or clk, so the whole Newton solution
-   fails at once); the runs that stop stay listed under the rows they leave unmeasured. Still
-   open.
+   fails at once). Followed up in entry 12, which removed the shunts and the tight charge
+   tolerance again.
 9. **Start-up bench stopped at its first time point.** startup bench, tt, powering up from 0 with
    VDL steady at 1.2 V while VDD started at 0. Fix: VDL ramps with VDD over the first 1 us.
    Its next run stopped in benches/chopavg.py: EN now also rises at power-up with the logic
@@ -93,41 +93,41 @@ Each entry: what failed, in which run, its cause and its fix.
    first device alone, gated by ENHB, still turns the detector off. The pulse run then runs
    through.
 12. **Runs that stop in ngspice, looked at in small decks.** The stops of entry 8 all end with a
-   step of 6.25e-21 s, so Newton fails at any step size. Two kinds were cut out of run folders,
-   and both are kept as reproducers (benches/stops/, run by `make stops` through the
-   configuration sweeps/fatchop_sweeps.toml).
-   - *A kit flip-flop clocked through a kit cell* (flipflop_edge.sp): sg13g2_dfrbp_1 as a
-     divide-by-2, clocked by sg13g2_inv_1 from an ideal 5 ns edge, one inverter on Q, slow
-     corner. With the channel's options of the time (reltol 1e-4) 6 of 8 mismatch seeds stopped
-     within 64 us, always 1.5 to 2 ns into a falling edge of the inverter's input, node clk;
-     with ngspice's default reltol 3 of 16 (signoff sim, `make stops`). The same inverter
-     loaded by 2 fF, or by a buf_1 into 20 fF, ran through at 16 of 16 seeds
-     (inverter_edge.sp). Every sequential cell tried stops (dfrbp_1, dfrbp_2, dfrbpq_1,
-     sdfrbp_1, and a dllr_1/dlhr_1 latch pair: 4 to 11 of 16), also behind an extra buf_1, at
-     27 C, with trap or first-order gear, with KLU, with gmin 1e-10, with a 1 kOhm clock source
-     or a decoupled VDL. In copies of the kit's model cards, turning off the lv NMOS
-     gate-to-channel tunnelling current (iginvlw = 0) left 1 of 16 seeds stopping, all its gate
-     current (swigate = 0) 2 of 16, and the overlap tunnelling alone (igovw = 0) 7 of 16. So the
-     kit's lv NMOS gate-current evaluation takes part; the cause lies in the kit's model, which
-     the project does not change. The kit's issue 'Glitch in capacitance evaluation' does not
-     show in this kit: the gate charge and the reported cgg and cgb of hv and lv NMOS are smooth
-     to 1 mV steps at tt and at ss, -40 C. Fix: reltol back to ngspice's default (the nominal
-     offset at tt moved from 0.6551 uV at reltol 1e-5 to 0.6567 uV), and the controller
-     co-simulated through d_cosim in every channel bench but function, supply, startup and
-     sequencing, so that no kit flip-flop is clocked there.
-   - *The whole channel while its supply ramps* (supply_ramp.sp): the offset set-up with VDD,
-     VDL and the bench's logic supply ramped from 0 over 1 us. At slow 5 of 6 seeds stopped at
-     reltol 1e-4 and 2 of 6 at the default, all while VDD passed 1.4 to 1.95 V (nodes inp, st1,
-     vbn, enhb), also with the enable and clock held until 2 us, with 1 GOhm from every node to
-     ground (rshunt), with KLU (the same stop time to four digits, so not the linear solver),
-     with ideal capacitors in place of cap_cmim, and without mismatch. First-order gear ran all
-     six, at 2.5 times the time. With the supplies ramped in 20 ns the same six seeds ran
+   step of 6.25e-21 s, so Newton fails at any step size. Small decks cut from run folders are
+   kept as reproducers (benches/stops/, run by `make stops` through sweeps/fatchop_sweeps.toml).
+   - *A kit cell whose input crawls through its threshold, with a kit flip-flop behind it*
+     (flipflop_edge.sp): sg13g2_dfrbp_1 as a divide-by-2, clocked by sg13g2_inv_1 from an ideal
+     5 ns edge, slow corner. 8 of 16 mismatch seeds stop within 64 us, always 1.5 to 2 ns into a
+     falling edge of the inverter's input (node clk). The same inverter into 2 fF runs at 16 of
+     16 (inverter_edge.sp), and so does the flip-flop when the source edge is 0.1 ns
+     (flipflop_fast_edge.sp); with 1 ns and 20 ns edges 2 and 3 of 16 stopped. Every sequential
+     cell tried stops (dfrbp_1, dfrbp_2, dfrbpq_1, sdfrbp_1, a dllr_1/dlhr_1 latch pair), also
+     behind an extra buf_1, also at 27 C, with trap or first-order gear, with KLU, gmin 1e-10, a
+     1 kOhm source or a decoupled VDL. In copies of the kit's model cards, turning off the lv
+     NMOS gate-to-channel tunnelling current (iginvlw = 0) left 1 of 16 seeds stopping, and its
+     whole gate current (swigate = 0) 2 of 16, so the kit's lv NMOS gate-current evaluation takes
+     part. The cause lies in the kit's model, which the project does not change. The kit's issue
+     'Glitch in capacitance evaluation' does not show in this kit: the gate charge and the
+     reported cgg and cgb of hv and lv devices are smooth to 1 mV steps, also with the switches'
+     source and drain at 0.2 V and at VDD - 0.2 V. Fix in the benches: every logic source
+     switches in 0.1 ns, so that each kit input cell makes its own edge, and the controller is
+     co-simulated in every channel bench that needs no transistor cells.
+   - *The whole channel while its supply ramps* (supply_ramp.sp): the offset set-up with the
+     supplies ramped from 0 over 1 us. At slow 5 of 6 seeds stopped at reltol 1e-4 and 2 of 6
+     at the default, while VDD passed 1.4 to 1.95 V (nodes inp, st1, vbn, enhb), also with the
+     enable and clock held off until 2 us, with 1 GOhm from every node to ground (rshunt), with
+     KLU (the same stop time to four digits, so not the linear solver), with ideal capacitors in
+     place of cap_cmim and without mismatch. With the supplies ramped in 20 ns the six seeds ran
      through. The startup bench's 2 ms ramp at slow stopped the same way at 0.874 ms (VDD at
-     1.31 V, node inp), as in the first whole run; with the bridge's common mode taken from VDD
-     (VCM = VDD/2 all along the ramp, as a bridge excited from the channel's own supply is) it
-     ran through. Fix in the benches: the channel benches ramp their supplies in 20 ns, the
-     startup bench keeps its 10 us and 2 ms ramps, and every bench takes the bridge's common mode
-     from VDD, so that no input is driven above a supply that is still ramping.
+     1.31 V, node inp); with the bridge excited from VDD (its common mode VDD/2 all along the
+     ramp, as in a ratiometric sensor) it ran through. Fix in the benches: the supplies rise in
+     20 ns but in the startup bench, and the bridge is excited from VDD.
+   - *The old fc_ls's slow restorers.* With the controller co-simulated, 2 of 10 slow offset
+     seeds still stopped about 20 ns after a clock edge, while a slow ramp of fc_ls's delay chain
+     was crossing a restoring inverter (hv devices, node inp reported). The redrawn fc_ls (entry
+     13) has four slow ramps in place of sixteen slow stages, and the offset bench then ran 60 of
+     60 seeds over the three corners. Still open: the gain bench, whose runs are three times
+     longer and sit at the common-mode ends, stops at 1 of its 30 seeds at a demodulator edge.
 13. **Folding nodes jumping at every chop edge.** function bench, whole run of the first landing:
    the folding nodes moved 288 mV at tt, 246 mV at slow and 335 mV at fast at each chop edge
    (row fold_step, at most 150 mV). Cause: fc_ls's interlocked NOR pair left a 1.2 to 2.4 ns gap
@@ -162,3 +162,29 @@ Each entry: what failed, in which run, its cause and its fix.
    averaged periods) gave 39.9657 at tt, 0.019 under the long stepped run's 39.9848, because the
    loop (time constant about 2.6 us there) had not settled. Fix: each level of the stepped run
    gets at least seven time constants before its two averaged periods.
+18. **The residual offset was the NMOS cascodes'.** Offset bench, first landing: -52.3 to
+   +30.2 uV over the seeds that ran, against the budget's 25 uV on the schematic. Holding phase A
+   and phase B in one run per seed (static bench) showed the residual to be the held-phase mean,
+   an unchopped term. Mismatch left on in one device group at a time (the kit's mm_ok = 0 on
+   every other group, in a copy), sigma over 20 seeds at tt of the static term: NMOS cascodes
+   12.5 uV, PMOS cascodes 3.4, demodulator switches 1.5, bias 0.7, every other group 0.15 or
+   less; of the raw offset: input pairs and tails 0.98 mV, mirror 0.79, folding sources 0.34.
+   Cause: a cascode's VGS mismatch moves CN against CNM by about 1.3 mV, and the mirror's drain
+   conductance (6.3 uS, an hv NMOS only 0.15 V above saturation) turns that into an unchopped
+   current, 1.3 mV x 6.5 uS / 0.57 mS, about 15 uV. Fix: four times the gate area on both
+   cascode pairs (NMOS 120u/2u, PMOS 300u/2u), the mirror at 80u/4u and the folding sources at
+   200u/4u (a third of the drain conductance), and the pairs at four times their area. After
+   it the static term's sigma is 2.8 uV at tt (2.7 from the NMOS cascodes) and the raw offset's
+   0.69 mV. Note that mm_ok = 0 shifts the random draws of the devices after it, so each
+   group's sigma is its own draw and the groups do not add seed by seed.
+19. **Loop gain 53.7 dB at fast with the common mode at 0.2 V.** stability bench, first landing
+   (row loop_broken, at least 60 dB). Cause: the PMOS cascodes were in triode there (VDS
+   0.12 V against a VDSsat of 0.19 V), because the output PMOS (W/L 240 at L 0.5u) needed only
+   0.54 V of VSG. Fix: MPO 60u/1u (VSG 0.77 V there); loop gain at 10 Hz 73.9 to 84.1 dB at every
+   corner. Two tries on the way: RCN at 90 kOhm put the mirror branch's NMOS cascode in triode at
+   fast and gave a 14 uV systematic static term, and MNO at 18u/1u put GN 64 mV above GNM, so
+   the mirror branch's floating source carried 5 uA against 22 uA (2 to 4 uV); MNO 30u/1u
+   matches them.
+20. **Sequencing spans that caught the supply's return.** First sequencing run: enh_max_v read
+   VDD in the VDL-first case, because its span ended at 50 us, the instant VDL returns and the
+   channel rightly enables. Fix: each span ends 0.1 us before its supply or enable returns.
