@@ -3,15 +3,17 @@
 * stopped, because a 2 ms run with it running would take an hour.
 .include ../analog/fatchop.spice
 .include setup.inc
-* ramp 1: VDD from 0 over tr from 1 us (else over 1 us); pulse 1: EN low from 10 to 11 us
+* ramp 1: VDD from 0 over tr from 1 us (else in 20 ns); pulse 1: EN low from 10 to 11 us
+* VDL, and with it EN and RST_N, rises in 20 ns in every run: the supply ramp under test is VDD's,
+* and a logic supply crawling up through the kit cells' thresholds stops ngspice at sf, -40 C.
 .param ramp = 0 tr = 10u pulse = 0
 .param enlow = {pulse == 1 ? 0 : vdl}
 .param vcm = {vdd/2} vd = 10m rinp = 2.5k
-Vvdd vdd 0 PWL(0 0 {ramp == 1 ? 1u + tr : 1u} {vdd})
-Vvdl vdl 0 PWL(0 0 1u {vdl})
-Vvdlb vdlb 0 PWL(0 0 1u {vdl})
+Vvdd vdd 0 PWL(0 0 {ramp == 1 ? 1u : 20n} 0 {ramp == 1 ? 1u + tr : 40n} {vdd})
+Vvdl vdl 0 PWL(0 0 20n {vdl})
+Vvdlb vdlb 0 PWL(0 0 20n {vdl})
 Vck  ck_s  0 0
-Vrst rst_s 0 PWL(0 0 1u {vdl})
+Vrst rst_s 0 PWL(0 0 20n {vdl})
 Vtm1 tm1_s 0 {vdl}
 Vtm0 tm0_s 0 0
 Ven  en_s  0 PWL(0 {vdl} 10u {vdl} 10.0001u {enlow} 11u {enlow} 11.0001u {vdl})

@@ -1,7 +1,6 @@
 * fatchop stop reproducer: the whole channel powered up over 1 us
-* The offset set-up (VD = 0, mid-supply, phase B held) with VDD, VDL and the bench's logic supply
-* ramped from 0 over 1 us, 4 us long. At the slow corner some mismatch seeds stop while VDD passes
-* 1.4 to 1.95 V; the channel benches ramp their supplies in 20 ns instead.
+* The offset set-up with the supplies ramped from 0 over 1 us. With the first fc_ls and the bridge
+* at a fixed common mode, 2 of 6 slow seeds stopped while VDD passed 1.4 to 1.95 V.
 .include ../../analog/fatchop.spice
 .include ../setup.inc
 .param vcm = {vdd/2} vd = 0 rinp = 2.5k

@@ -1,11 +1,14 @@
 # fatchop
 
 fatchop is a chopper-stabilized readout channel for a resistive pressure-sensor bridge, as
-product IP on IHP SG13G2: one op-amp in a non-inverting gain of 40 whose network returns to
-the bridge's INN, chopped at 250 kHz at the folded cascode's low-impedance nodes, sg13_hv MOS
-on 3.0 to 3.6 V from -40 to 85 C, with a 1.2 V logic supply for its chop control. Its main
-figure is a residual input offset of at most 50 uV with no trim, ready 40 us after power-down
-release.
+product IP on IHP SG13G2. One op-amp runs in a non-inverting gain of 40 whose network returns to
+the bridge's INN. It is chopped at 250 kHz at the folded cascode's low-impedance nodes: the
+modulator sits at the input pairs, the demodulators sit between the active loads and the
+cascodes, and the Miller capacitors, which return to the cascode sources, filter the chopped
+offset. The analog blocks are sg13_hv MOS with the kit's rppd and cmim on 3.0 to 3.6 V from -40
+to 85 C. The chop controller runs from a 1.2 V logic supply in sg13g2 standard cells. The main
+figure is a residual input offset of at most 50 uV with no trim, with the channel ready 40 us
+after power-down release.
 
 ```
  bridge (off the IP)                  fc_amp (the op-amp with its bias, choppers and control)
@@ -21,91 +24,157 @@ release.
  fc_bias (VDD): self-biased reference, start-up, low-voltage cascode and class-AB bias
 ```
 
-| file | block |
-|---|---|
-| analog/fc_bias.spice | self-biased beta-multiplier reference with level-sensing start-up, low-voltage cascode and class-AB bias |
-| analog/fc_core.spice | input modulator (four CMOS switches) and complementary input pairs |
-| analog/fc_fold.spice | folded cascode with a demodulator between the active load and the cascodes on each summing branch |
-| analog/fc_out.spice | floating class-AB output stage, Miller caps to the cascode sources CP and CN |
-| analog/fc_fb.spice | RG and RF = 39 RG from one rppd unit (RF lines typed out by scripts/fc_fb_rf_units.py) |
-| analog/fc_ls.spice | level shifters 1.2 V to VDD, non-overlapping modulator and demodulator phases, enable with VDL detection |
-| analog/fc_ctrl.spice | chop control: divide-by-2, test-mode hold, reset; sg13g2 standard cells |
-| analog/fc_amp.spice, analog/fatchop.spice | wiring only: the op-amp, and the channel with its network and design values (Gb) |
-| benches/*.sp | plain ngspice decks, one per bench; benches/chopavg.py takes the chop-period averages |
+The gain at the pins is 1 + RF/RG = 40, set by one rppd unit, so V(OUT) - V(INN) =
+40 (V(INP) - V(INN) + Vos). The bridge's own 2.5 kOhm legs divide the signal on the way in, so
+the gain from a 5 kOhm bridge's open-circuit VD to OUT is Gb = 1/2 + 39 RG/(RG + 2.5k) = 33.93
+for RG = 15 kOhm.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V analog supply and ground |
+| VDL | supply | 1.2 V +-10 % logic supply of the chop controller |
+| INP, INN | input | bridge outputs; INP is the op-amp's non-inverting input, INN the bottom of the gain network |
+| OUT | output | channel output, drives the 10 pF ADC input |
+| OUTF | input | top of the gain network, tied to OUT |
+| CLK | input | 500 kHz clock at VDL levels, divided by two for the 250 kHz chop |
+| RST_N | input | reset, active low |
+| EN | input | enable; low is power-down |
+| TM1, TM0 | input | test mode: 00 and 11 chop, 01 holds phase A, 10 holds phase B |
+
+## Blocks
+
+| leaf | file | ports (in order) | what it is |
+|---|---|---|---|
+| fc_bias | analog/fc_bias.spice | VDD VSS ENH ENHB VBN VBP VCN VCP VABN VABP | rppd beta multiplier (5 uA) with a level-sensing start-up, low-voltage cascode bias, class-AB bias |
+| fc_core | analog/fc_core.spice | VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2 | input modulator (four CMOS switches) and complementary input pairs, 2 x 40 uA |
+| fc_fold | analog/fc_fold.spice | VDD VSS DN1 DN2 DP1 DP2 DA DAB DB DBB VBP VCP VCN VBN VABN VABP GP GN CP CN | folded cascode with a demodulator between each active load and its cascodes |
+| fc_out | analog/fc_out.spice | VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT | floating class-AB output stage, Miller caps to CP and CN |
+| fc_fb | analog/fc_fb.spice | OUTF FB REF VSS | RG and RF = 39 RG from one rppd unit (RF lines typed out by scripts/fc_fb_rf_units.py) |
+| fc_ls | analog/fc_ls.spice | VDD VSS VDL PH_L EN_L PHA PHAB PHB PHBB DA DAB DB DBB ENH ENHB | level shifters, break-before-make modulator phases, make-before-break demodulator phases, enable with VDL detection |
+| fc_ctrl | analog/fc_ctrl.spice, rtl/fc_ctrl.sv | VDL VSS CLK RST_N EN TM1 TM0 PH_L EN_L | divide-by-2 with reset and test mode; sg13g2 cells, or the RTL through d_cosim |
+
+analog/fc_amp.spice and analog/fatchop.spice only wire the leaves. The internal nets are the
+enable at VDD levels (ENH, ENHB), the bias lines (VBN, VBP current sources, VCN, VCP cascodes,
+VABN, VABP class-AB), the modulator phases (PHA, PHAB, PHB, PHBB), the demodulator phases (DA,
+DAB, DB, DBB), the folding nodes (DN1, DN2, DP1, DP2), the output pair's gates (GP, GN) and the
+cascode sources where the Miller current returns (CP, CN).
+
+At a chop edge the old modulator phase turns off at once, the demodulators swap about 5 ns
+later with both pairs conducting for 0.6 to 0.8 ns, and the new modulator phase turns on 20 ns
+after the edge. The overlap keeps a path for the folding nodes' current, and it is kept short
+because during it the two cascode sources are tied.
+
+## Using the channel
+
+The bridge connects to INP and INN, and OUTF is tied to OUT at the pin. The channel needs the
+500 kHz clock on CLK, which it divides by two for the 250 kHz chop, and VDL for its controller.
+With EN low the channel is powered down: the bias, the tails and the output pair are off, OUT is
+high-impedance, and the switches are static. A VDL-presence detector in fc_ls holds the channel
+in power-down whenever VDL is absent, whatever EN does. After EN rises the output is within
+0.1 % of its final chop-averaged value in under 40 us. The ADC that follows should average over
+whole chop periods (4 us), because the output carries a chop-frequency triangle of a few tens of
+mV on top of the signal.
+
+The test mode holds one chop phase for production test: TM1 TM0 = 01 holds phase A and 10 holds
+phase B. Half the difference of the two held outputs, divided by Gb, is the raw offset of the
+amplifier, and their mean is the unchopped part of the residual offset.
 
 ## Results
 
-From the last whole `signoff run signoff/fatchop.toml` (commit ec2cd32, on a clean clone,
-2026-12-25, 70 minutes on 8 cores; verdict SIGNOFF OPEN). Every figure is **schematic**: all
-blocks are simulated from their SPICE netlists, and no block is drawn yet. The range is over the
-corners tt, slow and fast (and the mismatch seeds where the row has them).
+These figures come from the whole `signoff run signoff/fatchop.toml` of commit b8e848d, run by
+`.ci/run` on a clean clone with an empty HOME on 2026-12-25. Every figure is **schematic**: all
+blocks are simulated from their SPICE netlists with estimated wire loads, and no block is drawn
+yet. Mismatch rows run 20 seeds (offset) or 10 seeds (gain) at each corner.
 
-| row | limit | figure (schematic) | state |
+| row | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|
+| offset, vos_uv | -50 to 50 uV, core extracted | -8.6 to +10.2 uV | -11.3 to +9.2 uV | -6.8 to +11.5 uV | met on the schematic |
+| gain, gain | 39.6 to 40.4 | 39.952 to 40.097 | 39.946 to 40.096 (9 of 10 seeds) | 39.948 to 40.100 | pending: seed 10 at slow stops in ngspice |
+| wake, t_wake_us | at most 40 us | 13.5 us | 13.5 us | 9.5 us | met |
+| noise, vn_1mhz_nv | at most 30 nV/rtHz, core extracted | 16.6 | 15.6 | 16.9 | met on the schematic (.noise estimate, both held phases) |
+| phase_margin, pm_deg | at least 60 deg | 83.7 to 87.3 | 84.3 to 87.4 | 82.9 to 87.0 | met |
+| idd_on, idd_on_ua | at most 400 uA at tt | 238.9 uA | | | met |
+| idd_off, idd_off_ua | at most 1 uA at fast | | | 0.069 uA | met |
+| function_tt and function, out_err_mv | -6 to 6 mV | -0.024 mV | -0.086 mV | +0.027 mV | met |
+| chopping, chop_periods | at least 10 | 10 | 10 | 10 | met |
+| startup, t_ref_us (10 us ramp, 2 ms ramp, 1 us enable pulse) | at most 40 us | 0, 0, 1.23 us | 0, 0, 1.28 us | 0, 0, 1.17 us | met |
+| model, logic and flow rows | | | | | pending: not built yet |
+| offset_stretch (stretch) | -10 to 10 uV | | | | 3 of 60 seeds outside, printed |
+| ripple (stretch) | at most 50 mVpp at tt | 6.7 to 54.4 mVpp | | | 2 of 20 seeds over, printed |
+
+The project's own rows, from the same run:
+
+| row | limit | figure (tt, slow, fast) | state |
 |---|---|---|---|
-| function_tt, out_err_mv | -6 to 6 mV | 0.010 mV at tt (gain at the pins 40.001) | met |
-| function, out_err_mv | -6 to 6 mV | -0.072 to 0.010 mV | met |
-| chopping, chop_periods | at least 10 | 10 at every corner | met |
-| offset, vos_uv | -50 to 50 uV, core extracted | tt -28.8 to +26.1 uV, fast -27.5 to +14.1 uV (20 seeds each); slow -52.3 to +30.2 uV over 13 seeds, 7 stopped in ngspice | missed at slow; pending |
-| gain, gain | 39.6 to 40.4 | 39.82 to 40.03 over the runs that ended; 8 of 30 stopped in ngspice (1 at tt, 7 at slow) | pending |
-| wake, t_wake_us | at most 40 us | 9.5 to 13.5 us | met |
-| noise, vn_1mhz_nv | at most 30 nV/rtHz, core extracted | 16.8 to 17.9 nV/rtHz (held phases, .noise) | met on the schematic |
-| phase_margin, pm_deg | at least 60 deg | 83.6 to 87.7 deg | met |
-| idd_on, idd_on_ua | at most 400 uA at tt | 239 uA | met |
-| idd_off, idd_off_ua | at most 1 uA at fast | 0.074 uA | met |
-| startup, t_ref_us | at most 40 us | 0, 0 and 0.67 us at tt, 0, 0 and 0.62 us at fast (10 us ramp, 2 ms ramp, enable pulse); at slow the 2 ms ramp run stopped in ngspice | pending |
-| model, logic and flow rows | | not built yet | pending |
-| offset_equal_source (R1), vos_uv | -50 to 50 uV | -1.17 to -0.60 uV (nominal) | met |
-| fold_step (R2), fold_step_mv | at most 150 mV | 246 to 335 mV | missed; pending |
-| loop_broken (R8), lg10_db | at least 60 dB | 53.7 to 80.8 dB (53.7 at fast, 0.2 V common mode) | missed at fast; pending |
-| modulator_dead_time, mod_dead_ns | 10 to 40 ns | 32.6 to 34.3 ns | met |
-| demodulator_gap, dem_gap_ns | 0.5 to 2 ns | 1.15 to 2.38 ns (2.38 at slow) | missed at slow; pending |
-| demodulator_inside, demodulator_before_make | at least 0 ns | 16.7 to 17.6 ns, 14.3 to 15.1 ns | met |
+| offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | 1.83, 0.82, 2.22 uV | met |
+| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 32.3, 30.4, 27.1 mV | met |
+| loop_broken, lg10_db (R8) | at least 60 dB | 74.9 to 82.3, 74.0 to 80.8, 73.9 to 84.1 dB | met |
+| modulator_dead_time, mod_dead_ns | 10 to 40 ns | 21.3, 21.8 to 21.9, 19.7 ns | met |
+| demodulator_overlap, dem_overlap_ns (R15, V3) | 0.5 to 1 ns | 0.71 to 0.74, 0.63 to 0.66, 0.78 to 0.81 ns | met |
+| demodulator_inside, dem_lead_ns | at least 0 ns | 4.6, 4.6 to 4.7, 4.4 to 4.5 ns | met |
+| demodulator_before_make, dem_lag_ns | at least 0 ns | 14.0, 15.1 to 15.2, 11.6 ns | met |
 | phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
-| ringing (inner Miller loop), ring_pct | at most 10 % | 0.020 to 0.121 % | met |
-| ripple (stretch), ripple_mvpp | at most 50 mV | 8.9 to 193 mVpp at tt | printed, gates nothing |
+| ringing, ring_pct (S2) | at most 10 % | 0.018 to 0.047, 0.020 to 0.048, 0.028 to 0.060 % | met |
+| offset_chopping, offset_equal_source_chopping (V4) | at least 2 | 2 | met |
+| gain_chopping (V4) | at least 4 | 4 at every run that ends | pending with the gain row |
+| wake_chopping (V4) | at least 10 | 10 | met |
 
-Also printed: the output pair's quiescent current iq_out_ua 61.4 uA at tt and 92.5 uA at fast
-(design review R3), and the current through the floating class-AB devices in power-down
-igpgn_off_na 0.0002 nA at tt and 0.037 nA at fast (R4), by the supply bench in the same run.
-What is open, and why, is in `signoff/pending`, which `make test` prints.
+Also printed by the same run: the output pair's quiescent current iq_out_ua is 67.2 uA at tt and
+94.7 uA at fast (design review R3), the current through the floating class-AB devices in
+power-down igpgn_off_na is 0.0002 nA at tt and 0.037 nA at fast (R4), the loop's crossover is 51
+to 162 kHz, and V(OUT) at the stability points lies 0.53 V or more from either rail (R7). The
+nominal offset at tt is 0.128 uV (`make demo`), so the switch-charge term of R1 is about -1.7 uV.
+What is open, and why, is in `signoff/pending`, which `make test` prints. The runs outside CI
+(crossings, sequencing, the held-phase split and the stop reproducers) are recorded in
+doc/sweeps.md.
 
 ## Sign-off
 
 The project needs `signoff` (installed on the build machine; `signoff help`), ngspice 45 with
-the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run
-signoff/fatchop.toml` runs every bench at the corners of the locked limits and judges each
-row; its last line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means
-that all that failed stands in `signoff/pending`, each with its reason.
+the kit's OSDI models and Icarus's d_cosim shim, Icarus Verilog 13, and the IHP SG13G2 kit under
+`$PDK_ROOT`. `signoff run signoff/fatchop.toml` runs every bench at the corners of the locked
+limits and judges each row. Its last line is the verdict, and only **SIGNOFF PASS** is signed
+off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, each with its reason.
 
-    make demo    # the channel at typical: function, offset, supply and wake, printed
-    make test    # the short tests of benches/chopavg.py, the whole sign-off, then signoff/pending
+    make test         # the short tests of the project's scripts, the whole sign-off, then signoff/pending
+    make demo         # function, nominal offset, supply and wake at tt in one call (82 s on 8 cores)
+    make static       # outside CI: held-phase split of the offset, 20 seeds at tt, slow and fast
+    make crossings    # outside CI: ls_timing, startup, stability and 4 held-phase seeds at the crossings
+    make sequencing   # outside CI: VDD first, VDL removed, EN toggled, test mode, at slow and fast
+    make stops        # outside CI: the decks that reproduce runs stopping in ngspice
 
-`.ci/run` installs what the project imports and runs `make test`.
+`.ci/run` installs what the project imports, checks for the tools, and runs `make test`. The
+runs outside CI use sweeps/fatchop_sweeps.toml, which includes the sign-off configuration and
+adds the crossing corners, their benches and rows that gate nothing in CI.
 
 ## Bench timings
 
-Wall time of one run of each bench in the whole run above, on one thread each while up to eight
-runs shared the machine's 8 cores (read from the run folders' file times):
+Wall time of each run in the whole run above, on one thread each while up to eight runs shared
+the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
+`.ci/run` took 16.5 minutes; the sign-off's benches took 976 s of wall time and 7,241
+core-seconds, against the budget of 12,000.
 
-| bench | tt | slow | fast | note |
-|---|---|---|---|---|
-| offset (a seed) | 121 to 159 s | 114 to 142 s | 102 to 132 s | 34 us from power-up; over the plan's 45 s ceiling (design review R12) |
-| gain (a seed) | 529 to 572 s | 572 to 600 s | 444 to 513 s | six runs of 26 us, seeds that ran through; over the plan's 150 s ceiling (R12) |
-| function | 248 s | 290 s | 239 s | 64 us |
-| offset_eq | 156 s | 166 s | 134 s | |
-| wake | 380 s | 423 s | 389 s | 115 us in two runs |
-| supply | 197 s | | 184 s | 86 us in two runs |
-| startup | 193 s | 169 s (stopped) | 183 s | four runs, the clock stopped |
-| stability | 345 s | 372 s | 336 s | twelve AC runs, each from a 15 us transient operating point |
-| noise | 71 s | 80 s | 72 s | |
-| ringing | 728 s | 783 s | 724 s | six 13 us runs at steps of at most 0.4 ns |
-| ls_timing | 43 s | 49 s | 40 s | fc_ls alone |
+| bench | runs a corner | tt | slow | fast | note |
+|---|---|---|---|---|---|
+| offset | 20 | 18 to 26 s | 18 to 25 s | 20 to 30 s | 25 us, controller co-simulated |
+| gain | 10 | 120 to 140 s | 121 to 139 s | 118 to 142 s | three stepped runs of 40 to 64 us a seed |
+| function | 1 | 76 s | 76 s | 75 s | 64 us, controller on transistors |
+| offset_eq | 1 | 18 s | 22 s | 18 s | |
+| wake | 1 | 55 s | 63 s | 56 s | 25 us and 50 us |
+| supply | 1 | 77 s | | 70 s | 26 us and 60 us, controller on transistors |
+| startup | 1 | 144 s | 139 s | 136 s | four runs, 2 ms ramp with the clock stopped |
+| stability | 1 | 196 s | 198 s | 192 s | twelve AC runs from a transient operating point |
+| noise | 1 | 45 s | 41 s | 46 s | |
+| ringing | 1 | 109 s | 117 s | 116 s | six current steps from the held operating point |
+| ls_timing | 1 | 7 s | 7 s | 6 s | fc_ls alone |
 
-The whole channel with the kit's standard cells runs at about 3 to 5 s per simulated microsecond,
-so a whole run takes over an hour on 8 cores, against the 30 minutes that CI aims at.
+Per core-second the gain bench is half of the run (3,850), the offset bench a sixth (1,286).
 
 ## Documents
 
-- docs/review.md: one row for each finding of the design review, with the test or run that
-  shows it handled and its result.
-- docs/failures.md: each design failure met, with its cause and fix.
+- doc/design_review.rst: one row for each finding of the design review, with the test or run
+  that shows it handled and its result.
+- doc/failures.md: each design failure met, with its cause and fix.
+- doc/sweeps.md: the runs outside CI, with the commit that made them.

@@ -121,7 +121,9 @@ Each entry: what failed, in which run, its cause and its fix.
      through. The startup bench's 2 ms ramp at slow stopped the same way at 0.874 ms (VDD at
      1.31 V, node inp); with the bridge excited from VDD (its common mode VDD/2 all along the
      ramp, as in a ratiometric sensor) it ran through. Fix in the benches: the supplies rise in
-     20 ns but in the startup bench, and the bridge is excited from VDD.
+     20 ns but in the startup bench, and the bridge is excited from VDD. With these and the
+     redrawn fc_ls the reproducer (1 us ramp) ran 16 of 16 slow seeds (`make stops`, commit
+     634ab5c), so it no longer reproduces the stop.
    - *The old fc_ls's slow restorers.* With the controller co-simulated, 2 of 10 slow offset
      seeds still stopped about 20 ns after a clock edge, while a slow ramp of fc_ls's delay chain
      was crossing a restoring inverter (hv devices, node inp reported). The redrawn fc_ls (entry
