@@ -1,0 +1,75 @@
+# Runs outside CI
+
+These runs use sweeps/fatchop_sweeps.toml, which takes the channel's cells, benches, options and
+rows from signoff/fatchop.toml and adds the crossing corners, the held-phase bench, the
+sequencing bench and the stop reproducers. Every figure is from the schematic netlists. The
+circuits are those of the whole CI run in the README (commit b8e848d): the runs below were made
+at commit 634ab5c, which changed only documents and the sequencing and static benches' set-up
+since, and the startup crossings at commit 410883a, which changed the startup bench.
+
+## Crossings (`make crossings`)
+
+The corners are slow at 3.6 V (ss, -40 C, VDL 1.08 V), fast at 3.0 V (ff, 85 C, VDL 1.32 V),
+sf at -40 C with 3.6 V and VDL 1.08 V, fs at 85 C with 3.0 V and VDL 1.32 V, and passives against
+transistors (ss MOS with the fast resistors and capacitors at -40 C and 3.0 V, ff MOS with the
+slow ones at 85 C and 3.6 V). Each row of signoff/fatchop.toml that the bench feeds is judged
+there.
+
+| crossing | dead time (ns) | overlap (ns) | duty error (ns) | phase margin (deg) | loop gain at 10 Hz (dB) | t_ref (us) | static term, 4 seeds (uV) |
+|---|---|---|---|---|---|---|---|
+| slow, 3.6 V | 18.0 | 0.66 to 0.72 | 0.35 | 84.2 to 87.4 | 74.2 to 81.0 | 0, 0, 1.22 | -1.2 to 2.2 |
+| fast, 3.0 V | 23.8 | 0.77 to 0.80 | 0.13 | 83.0 to 87.0 | 73.6 to 83.9 | 0, 0, 1.21 | 0.0 to 4.9 |
+| sf, -40 C | 15.2 to 15.3 | 0.63 to 0.67 | 0.15 | 83.4 to 87.0 | 76.1 to 82.9 | 0, 0, 1.11 | -0.5 to 3.1 |
+| fs, 85 C | 28.3 to 28.4 | 0.79 to 0.82 | 0.42 | 83.9 to 87.5 | 73.4 to 81.8 | stops in ngspice | -0.3 to 4.4 |
+| ss, fast passives | 18.5 | 0.56 to 0.60 | 0.34 | 82.8 to 86.8 | 77.4 to 84.4 | 0, 0, 1.07 | -1.1 to 3.1 |
+| ff, slow passives | 23.2 | 0.88 to 0.91 | 0.08 | 84.4 to 87.6 | 72.7 to 80.5 | 0, 0, 1.39 | 0.0 to 3.7 |
+
+Every row is met at every crossing (modulator_dead_time, demodulator_overlap,
+demodulator_inside, demodulator_before_make, phase_complements, phase_margin, loop_broken,
+startup), but one run. The startup bench at fs stops in ngspice 5.6 ns into its 20 ns VDL ramp
+(node clk), while VDL is at about 0.37 V and the kit cells power up. With the VDL ramp at 100 ns,
+300 ns or 1 us it runs at fs (t_ref 0, 0 and 1.33 us) but stops at sf instead, and 20 ns is the
+ramp that runs at tt, slow, fast and sf (design failure notes, runs that stop in ngspice). This
+case is listed in signoff/pending under crossings. The held-phase bench with 4 seeds gives the
+raw offset's sigma 609 to 669 uV and the chopped residual -2.1 to +9.1 uV over the six
+crossings (four seeds are too few for a three-sigma figure, and the stretch row's 2.3 mV is
+printed only).
+
+## Held-phase split of the offset (`make static`)
+
+One transient per seed holds phase A, then phase B, then chops. Over the offset row's 20 seeds:
+
+| corner | raw offset (uV) | static term (uV) | chopped residual (uV) | chopped less static (uV) |
+|---|---|---|---|---|
+| tt | -953 to +1070, sigma 573 | -6.1 to +7.3, sigma 3.8 | -8.6 to +10.2, sigma 5.2 | -2.5 to +2.9, sigma 1.5 |
+| slow | -915 to +1104, sigma 568 | -7.9 to +6.4, sigma 3.9 | -11.2 to +9.2, sigma 5.5 | -3.3 to +4.3, sigma 2.0 |
+| fast | -977 to +1031, sigma 573 | -5.9 to +7.6, sigma 3.7 | -6.8 to +11.5, sigma 4.9 | -0.9 to +3.9, sigma 1.4 |
+
+The raw offset's three sigma is 1.7 mV (stretch row raw_offset, at most 3 mV) and the static
+term's sigma 3.7 to 3.9 uV (stretch row static_term, at most 4 uV). The chopped residuals agree
+with the offset bench of the whole run seed by seed to within 0.01 uV.
+
+## Sequencing (`make sequencing`)
+
+The controller runs on the kit's transistor cells, and the bench's logic cells share the
+channel's VDL. Each case prints ENH's highest value and the supply current over the span in
+which the channel must be off, and the averaged output error 30 us or more after the event.
+
+| case | slow: ENH, current, error | fast: ENH, current, error |
+|---|---|---|
+| VDD first, VDL absent for 50 us | 0.6 nV, 0.029 uA, -0.086 mV | 0.11 uV, 0.018 uA, +0.027 mV |
+| VDL removed for 20 us while enabled | 0.6 nV, 0.083 uA, -0.086 mV | 0.11 uV, 0.070 uA, +0.027 mV |
+| EN low for 10 us while chopping | 2.8 nV, 0.132 uA, -0.089 mV | 0.12 uV, 0.188 uA, +0.027 mV |
+| phase A held for 10 us, then chopping | -, -, -0.088 mV | -, -, +0.027 mV |
+
+Every case meets its rows in sweeps/fatchop_sweeps.toml (sequencing_disabled at most 0.3 V,
+sequencing_current at most 1 uA, sequencing_return within 6 mV) at both corners. The error is
+the function row's measure, so each case returns to the function bench's figure at its corner
+(-0.086 mV at slow, +0.027 mV at fast in the whole run).
+
+## Stop reproducers (`make stops`)
+
+At the slow corner, 16 mismatch seeds each: the kit flip-flop clocked through a kit inverter from
+a 5 ns edge stops at 8 of 16 seeds; from a 0.1 ns edge it runs all 16; the inverter alone runs
+all 16; the whole channel powered up over 1 us runs all 16. `make stops` ends with an error
+because the first of these stops, as it is meant to.
