@@ -410,6 +410,37 @@ def ringing(folder, args):
             show("ring_pct", 100 * late / early)
 
 
+# sequencing case: span (us) in which the channel must be off, where ENH and the supply current
+# are read, or None. The current is printed as a magnitude: with VDL absent the output still
+# settles through the network, and a few nA flow back into VDD.
+SEQUENCING_SPANS = {
+    "vdl_first": (40.0, 49.9),
+    "vdl_removed": (50.0, 59.9),
+    "en_toggle": (45.0, 49.9),
+    "test_mode": None,
+}
+
+
+def sequencing(folder, args):
+    """For each case: enh_max_v and idd_span_ua over its off span, then out_err_mv, the function
+    bench's error, over the last --periods chop periods."""
+    for case, span in SEQUENCING_SPANS.items():
+        path = Path(folder) / f"seq_{case}.dat"
+        table = read_wrdata(path)
+        time = column(table, "time")
+        if span is not None:
+            start, stop = span[0] * 1e-6, span[1] * 1e-6
+            inside = (time >= start) & (time <= stop)
+            if np.count_nonzero(inside) < 2:
+                raise MeasureError(f"{path}: too few time points from {span[0]} to {span[1]} us")
+            supply = column(table, "idd", path) + column(table, "idl", path)
+            show("enh_max_v", float(np.max(column(table, "enh", path)[inside])))
+            show("idd_span_ua", abs(integral(time, supply, start, stop)) / (stop - start) * 1e6)
+        windows = last_windows(time, column(table, "pha", path), args.periods)
+        out, inp, inn = (column(table, name, path) for name in ("v(out)", "v(inp)", "v(inn)"))
+        show("out_err_mv", (mean_over(time, out - inn, windows) - 40 * mean_over(time, inp - inn, windows)) * 1e3)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
@@ -437,6 +468,8 @@ def main(argv=None):
     p.add_argument("--periods", type=int, default=2)
     p.add_argument("--held-periods", type=int, default=1)
     p.add_argument("--settle-us", type=float, default=10.0)
+    p = sub.add_parser("sequencing")
+    p.add_argument("--periods", type=int, default=2)
     p = sub.add_parser("ringing")
     p.add_argument("--step-us", type=float, default=0.5)
     p.add_argument("--span-us", type=float, default=0.5)

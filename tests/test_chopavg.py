@@ -478,3 +478,37 @@ def test_static_run_cut_short_fails(tmp_path):
     lines = (tmp_path / "static.dat").read_text().splitlines()
     (tmp_path / "static.dat").write_text("\n".join(lines[:int(45e-6 / 5e-9)]) + "\n")
     assert run("static", tmp_path).returncode == 1
+
+
+def sequencing_records(folder, error=2e-3, enh_peak=0.2, current=-0.5e-6, missing=None):
+    """Four sequencing runs: OUT - INN = 40 (INP - INN) + error over the last periods, ENH with one
+    peak inside each off span, and a steady supply current (negative: flowing back into VDD)."""
+    t = grid(90e-6, step=20e-9)
+    inn = np.full_like(t, 1.645)
+    inp = inn + 10e-3
+    for case, span in chopavg.SEQUENCING_SPANS.items():
+        if case == missing:
+            continue
+        enh = np.zeros_like(t)
+        if span is not None:
+            enh[np.argmin(abs(t - (span[0] + 1) * 1e-6))] = enh_peak
+            enh[np.argmin(abs(t - (span[1] + 0.05) * 1e-6))] = 3.0   # the channel enabling after the span
+        write(folder / f"seq_{case}.dat", {"time": t, "v(out)": inn + 40 * (inp - inn) + error + triangle(t, 0.05),
+                                            "v(inp)": inp, "v(inn)": inn, "v(vdl)": np.full_like(t, 1.2),
+                                            "pha": square(t), "enh": enh, "idd": np.full_like(t, current),
+                                            "idl": np.zeros_like(t)})
+
+
+def test_sequencing_known_enable_current_and_error(tmp_path):
+    sequencing_records(tmp_path)
+    done = run("sequencing", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["enh_max_v"] == pytest.approx([0.2] * 3, abs=1e-9)
+    assert got["idd_span_ua"] == pytest.approx([0.5] * 3, rel=1e-3)
+    assert got["out_err_mv"] == pytest.approx([2.0] * 4, abs=0.02)
+
+
+def test_sequencing_missing_case_fails(tmp_path):
+    sequencing_records(tmp_path, missing="en_toggle")
+    assert run("sequencing", tmp_path).returncode == 1
