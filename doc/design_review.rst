@@ -28,25 +28,25 @@ results, and ``signoff sim`` runs are named with their bench and corner.
      - high
      - RG 15 kOhm, charge-balanced CMOS switches at VDD/2, the term in the offset budget
      - bench offset_eq (INP's leg raised to IM's source resistance) beside bench offset; row offset_equal_source
-     - offset_eq 1.83 uV at tt, 0.82 at slow, 2.22 at fast (whole run of commit b8e848d); beside the nominal offset at tt of 0.128 uV (make demo) the switch-charge term is about -1.7 uV; row met at every corner
+     - offset_eq 1.83 uV at tt, 0.82 at slow, 2.22 at fast (whole run of commit f192f6b); beside the nominal offset at tt of 0.128 uV (make demo) the switch-charge term is about -1.7 uV; row met at every corner
    * - R2
      - The modulator's dead time leaves the current-mode demodulators without a path
      - high
      - the demodulators get their own phases inside the modulator's dead time (made before they break since R15)
      - row fold_step (function bench, folding nodes' largest excursion at a chop edge, at most 150 mV)
-     - fold_step 32.3 mV at tt, 30.4 at slow, 27.1 at fast (whole run of commit b8e848d); met. The first landing's 246 to 335 mV is R15
+     - fold_step 32.3 mV at tt, 30.4 at slow, 27.1 at fast (whole run of commit f192f6b); met. The first landing's 246 to 335 mV is R15
    * - R3
      - The class-AB bias had no source
      - medium
      - fc_bias makes VABN and VABP once for fc_fold and fc_out
      - supply bench prints iq_out_ua, the output pair's quiescent current
-     - iq_out_ua 67.2 uA at tt and 94.7 uA at fast (supply bench, whole run of commit b8e848d)
+     - iq_out_ua 67.2 uA at tt and 94.7 uA at fast (supply bench, whole run of commit f192f6b)
    * - R4
      - Power-down path through the floating class-AB devices
      - high
      - their gates go to the rails in power-down
      - row idd_off at fast; supply bench prints igpgn_off_na
-     - igpgn_off_na 0.0002 nA at tt and 0.037 nA at fast; idd_off 0.069 uA at fast, row met (whole run of commit b8e848d)
+     - igpgn_off_na 0.0002 nA at tt and 0.037 nA at fast; idd_off 0.069 uA at fast, row met (whole run of commit f192f6b)
    * - R5
      - Enable undefined without the logic supply
      - high
@@ -64,31 +64,31 @@ results, and ``signoff sim`` runs are named with their bench and corner.
      - medium
      - VD = +10, +10, -10 mV at the three common modes
      - stability bench prints vout at each point
-     - V(OUT) 0.54, 1.99 and 2.76 V at tt, 0.54, 1.84 and 2.45 V at slow (VDD 3.0 V), 0.53, 2.13 and 3.07 V at fast (VDD 3.6 V), in both phases: at least 0.53 V from either rail (whole run of commit b8e848d)
+     - V(OUT) 0.54, 1.99 and 2.76 V at tt, 0.54, 1.84 and 2.45 V at slow (VDD 3.0 V), 0.53, 2.13 and 3.07 V at fast (VDD 3.6 V), in both phases: at least 0.53 V from either rail (whole run of commit f192f6b)
    * - R8
      - Benches could not reach their points: OUT and the network's end were one node
      - medium
      - the top's OUTF pin, tied to OUT but in the stability bench
      - row loop_broken (loop gain at 10 Hz through the probe, at least 60 dB)
-     - 74.9 to 82.3 dB at tt, 74.0 to 80.8 at slow, 73.9 to 84.1 at fast (whole run of commit b8e848d); row loop_broken met at every corner, where the first landing gave 53.7 dB at fast (design failure notes, loop gain at fast)
+     - 74.9 to 82.3 dB at tt, 74.0 to 80.8 at slow, 73.9 to 84.1 at fast (whole run of commit f192f6b); row loop_broken met at every corner, where the first landing gave 53.7 dB at fast (design failure notes, loop gain at fast)
    * - R9
      - Noise row against the channel's noise
      - medium
      - RG 15 kOhm; the row on the amplifier as a follower; the channel's floor from the model
      - row noise (noise bench, held phases, .noise estimate)
-     - 16.6 nV/rtHz at tt, 15.6 at slow, 16.9 at fast in both held phases (whole run of commit b8e848d); met on the schematic, the extracted core is still to come (pending part drawn_core). That each held switch's noise contribution is positive is not checked yet. The channel's floor comes with the model (pending part model)
+     - 16.6 nV/rtHz at tt, 15.6 at slow, 16.9 at fast in both held phases (whole run of commit f192f6b); met on the schematic, the extracted core is still to come (pending part drawn_core). That each held switch's noise contribution is positive is not checked yet. The channel's floor comes with the model (pending part model)
    * - R10
      - RF's distributed capacitance in the loop
      - high
      - RF as 39 series rppd units, so the distributed pole is simulated
      - row phase_margin (stability bench, both held phases, three common modes)
-     - phase margin 82.9 to 87.4 deg over the corners, phases and common modes (whole run of commit b8e848d); met
+     - phase margin 82.9 to 87.4 deg over the corners, phases and common modes (whole run of commit f192f6b); met
    * - R11
      - Start-up shown only for a fast ramp
      - high
      - 10 us and 2 ms ramps and a 1 us enable pulse
      - row startup (three values)
-     - t_ref_us 0, 0 and 1.23 us at tt, 0, 0 and 1.28 us at slow, 0, 0 and 1.17 us at fast (whole run of commit b8e848d); met, the slow 2 ms ramp included (design failure notes, runs that stop)
+     - t_ref_us 0, 0 and 1.23 us at tt, 0, 0 and 1.28 us at slow, 0, 0 and 1.17 us at fast (whole run of commit f192f6b); met, the slow 2 ms ramp included (design failure notes, runs that stop)
    * - R12
      - CI time: a gain sample needs about 200 s from a cold start
      - medium
@@ -100,7 +100,7 @@ results, and ``signoff sim`` runs are named with their bench and corner.
      - low
      - ripple about pi GBW T Vos_raw; stretch row
      - stretch row ripple
-     - ripple 6.7 to 54.4 mVpp over the 20 seeds at tt (whole run of commit b8e848d); printed, 2 seeds over 50 mVpp
+     - ripple 6.7 to 54.4 mVpp over the 20 seeds at tt (whole run of commit f192f6b); printed, 2 seeds over 50 mVpp
    * - R14
      - Offset divided by the wrong gain
      - medium
@@ -118,31 +118,31 @@ results, and ``signoff sim`` runs are named with their bench and corner.
      - medium
      - a current step into OUT with the choppers held
      - row ringing (at most 10 % residual ringing)
-     - ring_pct 0.018 to 0.060 % over the six points at each corner (whole run of commit b8e848d); met
+     - ring_pct 0.018 to 0.060 % over the six points at each corner (whole run of commit f192f6b); met
    * - R15
      - The demodulators' gap still starved the folding nodes: 246 to 335 mV at each chop edge
      - high
      - fc_ls sets the new demodulator pair at once and releases the old one only once the new one conducts, through a resistor
      - rows demodulator_overlap (0.5 to 1 ns), demodulator_inside, demodulator_before_make (ls_timing) and fold_step (function)
-     - overlap 0.71 to 0.74 ns at tt, 0.63 to 0.66 at slow, 0.78 to 0.81 at fast; starts 4.4 to 4.7 ns after the modulator's turn-off and ends 11.6 to 15.2 ns before its turn-on; fold_step 27.1 to 32.3 mV (whole run of commit b8e848d); all met. At the crossings: 0.56 to 0.91 ns, dead time 15.2 to 28.4 ns (make crossings, commit 634ab5c)
+     - overlap 0.71 to 0.74 ns at tt, 0.63 to 0.66 at slow, 0.78 to 0.81 at fast; starts 4.4 to 4.7 ns after the modulator's turn-off and ends 11.6 to 15.2 ns before its turn-on; fold_step 27.1 to 32.3 mV (whole run of commit f192f6b); all met. At the crossings: 0.56 to 0.91 ns, dead time 15.2 to 28.4 ns (make crossings, commit 634ab5c)
    * - R16
      - The residual offset is a static, unchopped term: sigma 12.4 uV, worst -52.3 uV at slow
      - high
      - the static term traced to the NMOS cascodes by turning mismatch off per group (design failure notes); four times the cascodes', pairs', mirror's and sources' gate area; longer mirror and sources
      - row offset (20 seeds a corner); static bench (make static) prints raw, static, chopped and dynamic terms per seed
-     - offset -8.6 to +10.2 uV at tt, -11.3 to +9.2 at slow, -6.8 to +11.5 at fast over 20 seeds each (whole run of commit b8e848d): under the 25 uV target. Static bench: static term sigma 3.8, 3.9 and 3.7 uV, chopped less static sigma 1.5, 2.0 and 1.4 uV at tt, slow, fast (make static, commit 634ab5c); doc/sweeps.md
+     - offset -8.6 to +10.2 uV at tt, -11.3 to +9.2 at slow, -6.8 to +11.5 at fast over 20 seeds each (whole run of commit f192f6b): under the 25 uV target. Static bench: static term sigma 3.8, 3.9 and 3.7 uV, chopped less static sigma 1.5, 2.0 and 1.4 uV at tt, slow, fast (make static, commit 634ab5c); doc/sweeps.md
    * - R17
      - Runs stop in ngspice at switching edges ("timestep too small", step 6e-21 s)
      - high
      - causes cut out in small decks and removed in the benches and fc_ls: default reltol, no node shunts, supplies in 20 ns, bridge excited from VDD, 0.1 ns logic edges, controller co-simulated, fc_ls with four slow ramps in place of sixteen slow stages
      - every run of the whole sign-off; reproducers in benches/stops (make stops)
-     - every run of the whole sign-off ends but one: gain at slow, seed 10, stops 51.5 us into its VDD - 0.2 V run (whole run of commit b8e848d; pending). Reproducers (make stops, slow, 16 seeds): the kit flip-flop behind a kit inverter with a 5 ns input edge stops at 8 of 16 seeds, with a 0.1 ns edge at none; the channel powered up over 1 us now runs all 16 (make stops, commit 634ab5c); crossing startup at fs stops (pending, part crossings)
+     - every run of the whole sign-off ends but one: gain at slow, seed 10, stops 51.5 us into its VDD - 0.2 V run (whole run of commit f192f6b; pending). Reproducers (make stops, slow, 16 seeds): the kit flip-flop behind a kit inverter with a 5 ns input edge stops at 8 of 16 seeds, with a 0.1 ns edge at none; the channel powered up over 1 us now runs all 16 (make stops, commit 634ab5c); crossing startup at fs stops (pending, part crossings)
    * - R18
      - CI does not fit: about 31,000 core-seconds
      - high
      - controller co-simulated through d_cosim, gain points as steps within one run, shorter power-up, fewer edges in fc_ls
      - README, bench timings (whole run's core-seconds)
-     - whole .ci/run 16.5 minutes; the sign-off's benches 976 s of wall time and 7,241 core-seconds on 8 cores (whole run of commit b8e848d), against 12,000
+     - whole .ci/run 14.8 minutes; the sign-off's benches 872 s of wall time and 6,440 core-seconds on 8 cores (whole run of commit f192f6b), against 12,000
    * - R19
      - The first command of the README fails: make demo stops after its first bench
      - medium
@@ -154,7 +154,7 @@ results, and ``signoff sim`` runs are named with their bench and corner.
      - medium
      - ceilings from a measured d_cosim run; the 2 ms start-up ramp with the clock stopped
      - README, bench timings
-     - offset run 18 to 30 s and gain seed 118 to 142 s (whole run of commit b8e848d), inside the 45 s and under twice the 120 s guide ceilings; every other run at most 198 s; the 2 ms ramp runs with the clock stopped
+     - offset run 17 to 21 s and gain seed 106 to 144 s (whole run of commit f192f6b), inside the 45 s ceiling and at most 1.2 times the 120 s one; every other run at most 173 s; the 2 ms ramp runs with the clock stopped
    * - V2
      - The bound on the raw offset was already broken: one seed at 3.8 mV
      - high
@@ -166,10 +166,10 @@ results, and ``signoff sim`` runs are named with their bench and corner.
      - high
      - overlap 0.5 to 1 ns counted while both switches conduct
      - row demodulator_overlap at every corner
-     - 0.63 to 0.81 ns at every corner (whole run of commit b8e848d); met
+     - 0.63 to 0.81 ns at every corner (whole run of commit f192f6b); met
    * - V4
      - A d_cosim controller can start unknown and draws no supply current
      - high
      - RST_N low across a clock edge in every d_cosim bench; supply, start-up, function and sequencing on transistor cells
      - rows offset_chopping, offset_equal_source_chopping, gain_chopping, wake_chopping, chopping; row idd_off on transistor cells
-     - chop_periods 2 (offset, offset_eq), 4 (gain, every run that ends), 10 (wake, function) (whole run of commit b8e848d); idd_off 0.069 uA at fast on transistor cells; met but for the stopped gain run
+     - chop_periods 2 (offset, offset_eq), 4 (gain, every run that ends), 10 (wake, function) (whole run of commit f192f6b); idd_off 0.069 uA at fast on transistor cells; met but for the stopped gain run

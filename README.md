@@ -83,7 +83,7 @@ amplifier, and their mean is the unchopped part of the residual offset.
 
 ## Results
 
-These figures come from the whole `signoff run signoff/fatchop.toml` of commit b8e848d, run by
+These figures come from the whole `signoff run signoff/fatchop.toml` of commit f192f6b, run by
 `.ci/run` on a clean clone with an empty HOME on 2026-12-25. Every figure is **schematic**: all
 blocks are simulated from their SPICE netlists with estimated wire loads, and no block is drawn
 yet. Mismatch rows run 20 seeds (offset) or 10 seeds (gain) at each corner.
@@ -153,24 +153,25 @@ adds the crossing corners, their benches and rows that gate nothing in CI.
 
 Wall time of each run in the whole run above, on one thread each while up to eight runs shared
 the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
-`.ci/run` took 16.5 minutes; the sign-off's benches took 976 s of wall time and 7,241
+`.ci/run` took 14.8 minutes; the sign-off's benches took 872 s of wall time and 6,440
 core-seconds, against the budget of 12,000.
 
 | bench | runs a corner | tt | slow | fast | note |
 |---|---|---|---|---|---|
-| offset | 20 | 18 to 26 s | 18 to 25 s | 20 to 30 s | 25 us, controller co-simulated |
-| gain | 10 | 120 to 140 s | 121 to 139 s | 118 to 142 s | three stepped runs of 40 to 64 us a seed |
-| function | 1 | 76 s | 76 s | 75 s | 64 us, controller on transistors |
-| offset_eq | 1 | 18 s | 22 s | 18 s | |
-| wake | 1 | 55 s | 63 s | 56 s | 25 us and 50 us |
-| supply | 1 | 77 s | | 70 s | 26 us and 60 us, controller on transistors |
-| startup | 1 | 144 s | 139 s | 136 s | four runs, 2 ms ramp with the clock stopped |
-| stability | 1 | 196 s | 198 s | 192 s | twelve AC runs from a transient operating point |
-| noise | 1 | 45 s | 41 s | 46 s | |
-| ringing | 1 | 109 s | 117 s | 116 s | six current steps from the held operating point |
-| ls_timing | 1 | 7 s | 7 s | 6 s | fc_ls alone |
+| offset | 20 | 17 to 21 s | 18 to 21 s | 17 to 21 s | 25 us, controller co-simulated |
+| gain | 10 | 108 to 121 s | 112 to 144 s | 106 to 124 s | three stepped runs of 40 to 64 us a seed |
+| function | 1 | 66 s | 64 s | 59 s | 64 us, controller on transistors |
+| offset_eq | 1 | 17 s | 17 s | 18 s | |
+| wake | 1 | 51 s | 51 s | 55 s | 25 us and 50 us |
+| supply | 1 | 62 s | | 61 s | 26 us and 60 us, controller on transistors |
+| startup | 1 | 115 s | 119 s | 117 s | four runs, 2 ms ramp with the clock stopped |
+| stability | 1 | 165 s | 173 s | 164 s | twelve AC runs from a transient operating point |
+| noise | 1 | 36 s | 38 s | 34 s | |
+| ringing | 1 | 103 s | 109 s | 101 s | six current steps from the held operating point |
+| ls_timing | 1 | 6 s | 6 s | 6 s | fc_ls alone |
 
-Per core-second the gain bench is half of the run (3,850), the offset bench a sixth (1,286).
+In core-seconds the gain bench is about half of the run (3,510) and the offset bench a sixth
+(1,117).
 
 ## Documents
 

@@ -3,9 +3,9 @@
 These runs use sweeps/fatchop_sweeps.toml, which takes the channel's cells, benches, options and
 rows from signoff/fatchop.toml and adds the crossing corners, the held-phase bench, the
 sequencing bench and the stop reproducers. Every figure is from the schematic netlists. The
-circuits are those of the whole CI run in the README (commit b8e848d): the runs below were made
-at commit 634ab5c, which changed only documents and the sequencing and static benches' set-up
-since, and the startup crossings at commit 410883a, which changed the startup bench.
+circuits are those of the whole CI run in the README (commit f192f6b). The runs below were made
+at commit 634ab5c, whose circuits and benches are the same but for the startup bench, and the
+startup crossings at commit 410883a, which changed it.
 
 ## Crossings (`make crossings`)
 
