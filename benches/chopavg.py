@@ -185,6 +185,11 @@ def edge_excursion(time, y, edges, before, after):
 
 # ---------------------------------------------------------------- the benches' figures
 
+def error_at_pins(time, out, inp, inn, windows):
+    """<OUT - INN> - 40 <INP - INN> over the windows: the channel's error against a gain of 40 at the pins."""
+    return mean_over(time, out - inn, windows) - 40 * mean_over(time, inp - inn, windows)
+
+
 def show(name, value):
     if value is None or not math.isfinite(value):
         print(f"{name} = inf")
@@ -203,7 +208,7 @@ def function(folder, args):
     print(f"chop_periods = {len(windows)}")
     if not windows:
         raise MeasureError("PHA does not chop in the measured window")
-    err = mean_over(time, out - inn, windows) - 40 * mean_over(time, inp - inn, windows)
+    err = error_at_pins(time, out, inp, inn, windows)
     show("out_err_mv", err * 1e3)
     show("gain_pins", mean_over(time, out - inn, windows) / mean_over(time, inp - inn, windows))
     low, high = float(np.min(pha)), float(np.max(pha))
@@ -438,7 +443,7 @@ def sequencing(folder, args):
             show("idd_span_ua", abs(integral(time, supply, start, stop)) / (stop - start) * 1e6)
         windows = last_windows(time, column(table, "pha", path), args.periods)
         out, inp, inn = (column(table, name, path) for name in ("v(out)", "v(inp)", "v(inn)"))
-        show("out_err_mv", (mean_over(time, out - inn, windows) - 40 * mean_over(time, inp - inn, windows)) * 1e3)
+        show("out_err_mv", error_at_pins(time, out, inp, inn, windows) * 1e3)
 
 
 def main(argv=None):
