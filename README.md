@@ -68,7 +68,9 @@ because during it the two cascode sources are tied.
 
 ## Using the channel
 
-The bridge connects to INP and INN, and OUTF is tied to OUT at the pin. The channel needs the
+The bridge connects to INP and INN, and OUTF is tied to OUT at the pin. The benches excite the
+bridge from VDD, as in a ratiometric sensor, so that no input is driven above a supply that is
+still rising; a bridge on another supply should not come up before VDD. The channel needs the
 500 kHz clock on CLK, which it divides by two for the 250 kHz chop, and VDL for its controller.
 With EN low the channel is powered down: the bias, the tails and the output pair are off, OUT is
 high-impedance, and the switches are static. A VDL-presence detector in fc_ls holds the channel
