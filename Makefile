@@ -1,13 +1,16 @@
 # fatchop: chopper-stabilized bridge readout channel on IHP SG13G2
 CONFIG = signoff/fatchop.toml
+CORE_CONFIG = signoff/fatchop_core.toml
 SWEEPS = sweeps/fatchop_sweeps.toml
 RTL = rtl/fc_ctrl.sv rtl/fc_ctrl_cosim.sv
 CORES := $(shell nproc)
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS = slow_high_supply,fast_low_supply,sf_cold,fs_hot,ss_fast_passives,ff_slow_passives
 
-.PHONY: test pytest signoff demo rtl static crossings sequencing stops
+.PHONY: test pytest signoff demo rtl layout rules static crossings sequencing stops
 
-test: pytest signoff
+test: pytest rules signoff
 
 rtl: build/fc_ctrl.vvp
 
@@ -15,12 +18,27 @@ build/fc_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# fc_core drawn from the kit's PCells; the GDS stays under build/
+layout: build/gds/fc_core.gds
+
+build/gds/fc_core.gds: layout/fc_core.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/fc_core.py
+
+# LU.b and the wide-line spacing, measured on the drawn core by the project's own script
+rules: layout
+	python3 scripts/kit_rules.py build/gds/fc_core.gds
+
 pytest:
 	python3 -m pytest -q tests
 
-# the whole sign-off; only SIGNOFF PASS is signed off, and signoff/pending lists what is open
-signoff: rtl
-	signoff run $(CONFIG); status=$$?; echo "---- signoff/pending (open items) ----"; cat signoff/pending; exit $$status
+# the whole sign-off, the drawn core alone first and then the channel with the core extracted;
+# only SIGNOFF PASS is signed off, and signoff/pending lists what is open
+signoff: rtl layout
+	signoff run $(CORE_CONFIG); core=$$?; \
+	signoff run $(CONFIG); status=$$?; \
+	echo "---- signoff/pending (open items) ----"; cat signoff/pending; \
+	[ $$core -eq 0 ] && exit $$status || exit $$core
 
 # function, nominal offset, supply and wake at tt in one call; the rows' states are printed,
 # and the target fails only when a figure could not be measured
