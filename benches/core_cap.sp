@@ -1,4 +1,5 @@
 * fatchop core_cap: capacitance at IP and IM in each held phase, with the channel's sources and the fold's input
+* dcap_ff is printed four times: IP and IM each in phase A less phase B, then IP less IM in A and in B
 * phase 1 holds A, 2 holds B; drive 1 excites IP's source, 2 excites IM's
 .param phase = 1 drive = 1
 .param vcm = {vdd/2} f_meas = 10k
@@ -88,11 +89,15 @@ let cap_ip_b = 1e15*imag(ac3.vmeter_ip#branch/ac3.v(ip))/omega
 let cap_im_b = 1e15*imag(ac4.vmeter_im#branch/ac4.v(im))/omega
 let dcap_ip = cap_ip_a - cap_ip_b
 let dcap_im = cap_im_a - cap_im_b
+let dcap_a = cap_ip_a - cap_im_a
+let dcap_b = cap_ip_b - cap_im_b
 echo "cap_ip_a_ff = $&cap_ip_a"
 echo "cap_ip_b_ff = $&cap_ip_b"
 echo "cap_im_a_ff = $&cap_im_a"
 echo "cap_im_b_ff = $&cap_im_b"
 echo "dcap_ff = $&dcap_ip"
 echo "dcap_ff = $&dcap_im"
+echo "dcap_ff = $&dcap_a"
+echo "dcap_ff = $&dcap_b"
 .endc
 .end
