@@ -48,7 +48,7 @@ for RG = 15 kOhm.
 | leaf | file | ports (in order) | what it is |
 |---|---|---|---|
 | fc_bias | analog/fc_bias.spice | VDD VSS ENH ENHB VBN VBP VCN VCP VABN VABP | rppd beta multiplier (5 uA) with a level-sensing start-up, low-voltage cascode bias, class-AB bias |
-| fc_core | analog/fc_core.spice | VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2 | input modulator (four CMOS switches) and complementary input pairs, 2 x 40 uA |
+| fc_core | analog/fc_core.spice, layout/fc_core.py | VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2 | input modulator (four CMOS switches) and complementary input pairs, 2 x 40 uA; drawn (doc/fc_core_layout.png, made by scripts/layout_png.py) |
 | fc_fold | analog/fc_fold.spice | VDD VSS DN1 DN2 DP1 DP2 DA DAB DB DBB VBP VCP VCN VBN VABN VABP GP GN CP CN | folded cascode with a demodulator between each active load and its cascodes |
 | fc_out | analog/fc_out.spice | VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT | floating class-AB output stage, Miller caps to CP and CN |
 | fc_fb | analog/fc_fb.spice | OUTF FB REF VSS | RG and RF = 39 RG from one rppd unit (RF lines typed out by scripts/fc_fb_rf_units.py) |
