@@ -190,3 +190,13 @@ Each entry: what failed, in which run, its cause and its fix.
 20. **Sequencing spans that caught the supply's return.** First sequencing run: enh_max_v read
    VDD in the VDL-first case, because its span ended at 50 us, the instant VDL returns and the
    channel rightly enables. Fix: each span ends 0.1 us before its supply or enable returns.
+21. **INA and INB unequal in the first drawn core.** Extraction of the first cut (Magic,
+   capacitance only): 98.0 fF of wiring on INA against 97.4 fF on INB, and IP coupled 0.17 fF
+   more to INA than to INB, while the capacitance row allows 2 fF between phases. Cause: the
+   TP and TN columns in Metal3 crossed one row of their array whole and the other in part, so
+   they ran over the gates of one input only; the upper rows' drain rails were not the lower
+   rows' turned by 180 degrees; the IP track crossed only INA's strips; and the NMOS tail sat
+   under the B units, its dummies' ties under the A units. Fix: every column crosses both rows
+   whole, the rails are point-symmetric, each input track runs on past the other output's
+   strips, and the tail keeps 3 um below the pair with its dummies tied along the bottom. After
+   it INA has 98.29 fF and INB 98.17 fF, and IP couples 0.437 fF to INA and 0.423 fF to INB.
