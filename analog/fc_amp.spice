@@ -28,7 +28,8 @@ xfold VDD VSS dn1 dn2 dp1 dp2 da dab db dbb vbp vcp vcn vbn vabn vabp gp gn cp c
 xout  VDD VSS gp gn cp cn vabn vabp enh enhb OUT fc_out
 
 * estimated wire loads: control to shifters (20 um), shifters to switches (150 um),
-* bias lines across the amplifier (300 um), core to fold (40 um), fold to output (60 um)
+* bias lines across the amplifier (300 um), fold to output (60 um); the core's drains are
+* drawn, and their wiring comes with the core's extraction
 Cw_phl   ph_l  VSS 4f
 Cw_enl   en_l  VSS 4f
 Cw_pha   pha   VSS 30f
@@ -47,10 +48,6 @@ Cw_vcn   vcn   VSS 60f
 Cw_vcp   vcp   VSS 60f
 Cw_vabn  vabn  VSS 60f
 Cw_vabp  vabp  VSS 60f
-Cw_dn1   dn1   VSS 8f
-Cw_dn2   dn2   VSS 8f
-Cw_dp1   dp1   VSS 8f
-Cw_dp2   dp2   VSS 8f
 Cw_gp    gp    VSS 12f
 Cw_gn    gn    VSS 12f
 Cw_cp    cp    VSS 12f
