@@ -21,9 +21,12 @@ build/fc_ctrl.vvp: $(RTL)
 # fc_core drawn from the kit's PCells; the GDS stays under build/
 layout: build/gds/fc_core.gds
 
+# Each run gets its own TMPDIR: the kit's PCell library writes its preprocessed code to the
+# temporary folder under fixed names, so two runs at once (the planted faults) clash there.
 build/gds/fc_core.gds: layout/fc_core.py
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/fc_core.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) \
+	klayout -zz -rd out=$@ -r layout/fc_core.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # LU.b and the wide-line spacing, measured on the drawn core by the project's own script
 rules: layout

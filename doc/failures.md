@@ -192,7 +192,7 @@ Each entry: what failed, in which run, its cause and its fix.
    channel rightly enables. Fix: each span ends 0.1 us before its supply or enable returns.
 21. **INA and INB unequal in the first drawn core.** Extraction of the first cut (Magic,
    capacitance only): 98.0 fF of wiring on INA against 97.4 fF on INB, and IP coupled 0.17 fF
-   more to INA than to INB, while the capacitance row allows 2 fF between phases. Cause: the
+   more to INA than to INB. Cause: the
    TP and TN columns in Metal3 crossed one row of their array whole and the other in part, so
    they ran over the gates of one input only; the upper rows' drain rails were not the lower
    rows' turned by 180 degrees; the IP track crossed only INA's strips; and the NMOS tail sat
@@ -200,3 +200,9 @@ Each entry: what failed, in which run, its cause and its fix.
    whole, the rails are point-symmetric, each input track runs on past the other output's
    strips, and the tail keeps 3 um below the pair with its dummies tied along the bottom. After
    it INA has 98.29 fF and INB 98.17 fF, and IP couples 0.437 fF to INA and 0.423 fF to INB.
+22. **The planted layout fault's build failed.** First run of fatchop_core's faults: KLayout
+   stopped with "No such file or directory: /tmp/ptap1_code_pre.py" in one of the two fault
+   builds. Cause: the kit's PCell library writes each preprocessed generator to the temporary
+   folder under a fixed name and deletes it after loading, so two KLayout runs at once (the
+   two faults build in parallel) remove each other's files. Fix: `make layout` gives each run
+   its own TMPDIR; both faults are then caught (LVS, and the capacitance row at -92 fF).
