@@ -9,9 +9,14 @@ reason for none, the test or run that covers it and what that gave.
 
 Severity is *high* where the finding breaks a binding row of the specification, *medium* where it
 breaks a project row or the sign-off itself, and *low* where it leaves a figure unreported.
-Figures are from the schematic netlists (no block is drawn yet) and name the run that made them:
-"whole run" is the whole ``signoff run signoff/fatchop.toml`` of the commit named in the README's
-results, and ``signoff sim`` runs are named with their bench and corner.
+Rows L1 to L3 cover the drawn core: R1's charge term as the core's wiring can spoil it, and the
+two kit rules that the project also measures with its own script.
+
+Figures name the run that made them and its netlist. "Whole run" is a whole
+``signoff run signoff/fatchop.toml`` of the commit named; until fc_core was drawn every block was
+simulated from its schematic (the runs of commit f192f6b), and since then the channel's benches
+simulate fc_core's extraction (capacitance only) with the other blocks on their schematics.
+``signoff sim`` runs are named with their bench and corner.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +178,21 @@ results, and ``signoff sim`` runs are named with their bench and corner.
      - RST_N low across a clock edge in every d_cosim bench; supply, start-up, function and sequencing on transistor cells
      - rows offset_chopping, offset_equal_source_chopping, gain_chopping, wake_chopping, chopping; row idd_off on transistor cells
      - chop_periods 2 (offset, offset_eq), 4 (gain, every run that ends), 10 (wake, function) (whole run of commit f192f6b); idd_off 0.069 uA at fast on transistor cells; met but for the stopped gain run
+   * - L1
+     - R1 in the drawn core: a capacitance that differs between IP and IM, or between the phases, moves charge into unequal source impedances at every chop edge; one slipped letter in the NMOS pair's pattern (ABBB for ABBA) puts 92 fF between them
+     - high
+     - both pairs common-centroid (ABBA over BAAB, point-symmetric rails, every column crossing both rows whole), the modulator mirrored about its centre, IP and IM tracks each run past the other output's strips (failure notes, entry 21)
+     - row input_cap_phase in signoff/fatchop_core.toml (bench core_cap: phase A less B at IP and at IM, IP less IM in each phase, at most 30 fF from the offset budget); planted fault pattern_slip
+     - -0.17 to +0.11 fF at tt, slow and fast on the extracted core, against 809 to 815 fF at each input (signoff run of fatchop_core, commit 6bb04b7); the planted slip is caught by LVS and by the row at -92.3 fF
+   * - L2
+     - Latch-up: the kit's deck passes an N+ area when any part of it lies within 20 um of a substrate tie, so a long NMOS row's far end can sit 25 um away
+     - medium
+     - p+ rings to VSS around the NMOS pair with its tail and around the PMOS pair's well; the project's script measures the farthest point of every N+ area from its nearest contacted tie
+     - scripts/kit_rules.py on the drawn core in make test; its tests (tests/test_kit_rules.py) place N+ at 19.5 and 20.5 um, 15 and 30 um, and a long strip with its far end at 25 um
+     - worst 14.6 um, at the middle of the NMOS pair (make rules, commit 6bb04b7); met
+   * - L3
+     - Wide-line spacing: the wide rails and columns of the core need 0.22 um (Metal1) and 0.24 um (Metal2 to 5) beside them over a run above 1 um
+     - low
+     - none needed: the rails and columns were drawn with 0.44 um or more beside them
+     - scripts/kit_rules.py in make test; the kit's DRC in signoff/fatchop_core.toml
+     - no space under 0.44 um (Metal1) or 0.48 um (Metal2, Metal3) beside a wide line, no line wider than 10 um, nothing on Metal4, Metal5 or TopMetal2 (make rules, commit 6bb04b7); DRC zero errors

@@ -66,6 +66,31 @@ later with both pairs conducting for 0.6 to 0.8 ns, and the new modulator phase 
 after the edge. The overlap keeps a path for the folding nodes' current, and it is kept short
 because during it the two cascode sources are tied.
 
+## Layout of fc_core
+
+![fc_core](doc/fc_core_layout.png)
+
+fc_core is drawn by layout/fc_core.py from the kit's nmosHV and pmosHV PCells, with its wires as
+the script's own rectangles on Metal1 to Metal3. From the top: the PMOS tail in a VDD well, the
+PMOS pair in its own well at TP, the modulator, then the NMOS pair with its tail. Each pair is a
+common-centroid array of two rows, ABBA over BAAB, with a one-finger dummy at every row end
+(NMOS units 20u/2u of two fingers, PMOS units 40u/2u of four). The NMOS pair and tail sit in one
+p+ ring to VSS; the PMOS pair's well has an n+ ring to TP and a p+ ring to VSS outside it. The
+four switches are mirrored about the modulator's centre line (SA1 with SA2, SB2 with SB1), so
+that IP and IM, and INA and INB, see each other's wiring in the mirror.
+
+| figure | value | run |
+|---|---|---|
+| size | 55.1 x 95.2 um, 5,247 um2 | signoff run signoff/fatchop_core.toml |
+| wiring capacitance | 302 fF (capacitance only) | the same run |
+| INA, INB wiring | 98.29 fF, 98.17 fF | extracted netlist |
+| input capacitance, phase A less B and IP less IM | -0.17 to +0.11 fF (limit 30 fF) | bench core_cap, tt, slow, fast, extracted |
+| LU.b, farthest N+ from a substrate tie | 14.6 um (limit 20 um) | make rules |
+
+DRC (the kit's KLayout deck) finds no error and LVS matches all 14 devices. The planted layout
+fault, tests/faults/core_pattern_slip.patch, draws the NMOS pair's lower row ABBB for ABBA, and
+is caught by LVS and by the input-capacitance row (-92.3 fF).
+
 ## Using the channel
 
 The bridge connects to INP and INN, and OUTF is tied to OUT at the pin. The benches excite the
@@ -136,11 +161,17 @@ doc/sweeps.md.
 
 The project needs `signoff` (installed on the build machine; `signoff help`), ngspice 45 with
 the kit's OSDI models and Icarus's d_cosim shim, Icarus Verilog 13, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run signoff/fatchop.toml` runs every bench at the corners of the locked
-limits and judges each row. Its last line is the verdict, and only **SIGNOFF PASS** is signed
-off. SIGNOFF OPEN means that all that failed stands in `signoff/pending`, each with its reason.
+`$PDK_ROOT`, with KLayout, Magic and Netgen for the drawn core. `signoff run
+signoff/fatchop_core.toml` judges fc_core alone: the kit's DRC, LVS against analog/fc_core.spice,
+its capacitance-only extraction, the core's own row and its planted layout fault.
+`signoff run signoff/fatchop.toml` runs every bench of the channel, with fc_core extracted, at the
+corners of the locked limits and judges each row. The last line of each is the verdict, and only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
+`signoff/pending`, each with its reason.
 
-    make test         # the short tests of the project's scripts, the whole sign-off, then signoff/pending
+    make test         # the short tests of the project's scripts, the kit rules, both sign-offs, signoff/pending
+    make layout       # fc_core's GDS from layout/fc_core.py, under build/gds
+    make rules        # LU.b and the wide-line spacing on the drawn core (scripts/kit_rules.py)
     make demo         # function, nominal offset, supply and wake at tt in one call (82 s on 8 cores)
     make static       # outside CI: held-phase split of the offset, 20 seeds at tt, slow and fast
     make crossings    # outside CI: ls_timing, startup, stability and 4 held-phase seeds at the crossings
