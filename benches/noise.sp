@@ -2,7 +2,7 @@
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the
 * held-phase .noise is an estimate of the chopped amplifier's white floor.
 .include ../analog/fatchop.spice
-.include logic_in.inc
+.include logic_static.inc
 .include sources.inc
 * phase 1 holds A, 2 holds B
 .param phase = 1

@@ -2,7 +2,7 @@
 * The stability bench's probe leaves the inner Miller loop (OUT, Miller caps, CP/CN, GP/GN)
 * closed; a current step into OUT shows that loop in the time domain.
 .include ../analog/fatchop.spice
-.include setup.inc
+.include setup_held.inc
 .include sources.inc
 * phase 1 holds A, 2 holds B; cm 1, 2, 3 selects 0.2 V, VDD/2, VDD - 0.2 V
 .param phase = 1 cm = 1 t_step = 0.2u

@@ -1,15 +1,5 @@
 * the channel in its measurement set-up: bridge, logic input cells, 10 pF load
 * Each deck sets vcm, vd and rinp, its supplies and logic sources, and ties or probes OUTF.
-* The bridge is excited from VDD, so its common mode is vcm/vdd of the supply at every instant,
-* as in a ratiometric sensor; no input is then driven above a supply that is still rising.
-* A bench may step VD to vd_step at t_step.
-.param vd_step = {vd} t_step = 1
-Ebcm vcm 0 vdd 0 {vcm/vdd}
-Vbdp bp vcm PWL(0 {vd/2} {t_step} {vd/2} {t_step + 5n} {vd_step/2})
-Vbdn vcm bn PWL(0 {vd/2} {t_step} {vd/2} {t_step + 5n} {vd_step/2})
-Rbp bp inp {rinp}
-Rbn bn inn 2.5k
+.include bridge.inc
 .include logic_in.inc
-
-Xdut vdd 0 vdl inp inn out outf clk rst_n en tm1 tm0 fatchop
-Cl out 0 10p
+.include dut.inc

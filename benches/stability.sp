@@ -2,7 +2,7 @@
 * Tian's two runs give T = (Tv Ti - 1)/(Tv + Ti + 2). Far above crossover T rounds to 0, so
 * its magnitude gets a 1e-30 floor before dB.
 .include ../analog/fatchop.spice
-.include setup.inc
+.include setup_held.inc
 .include sources.inc
 * phase 1 holds A, 2 holds B; cm 1, 2, 3 selects 0.2 V, VDD/2, VDD - 0.2 V
 .param phase = 1 cm = 1 vac = 1 iac = 0

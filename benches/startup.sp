@@ -4,19 +4,21 @@
 .include ../analog/fatchop.spice
 .include setup.inc
 * ramp 1: VDD from 0 over tr from 1 us (else in 20 ns); pulse 1: EN low from 10 to 11 us
-* VDL, and with it EN and RST_N, rises in 20 ns in every run: the supply ramp under test is VDD's,
-* and a logic supply crawling up through the kit cells' thresholds stops ngspice at sf, -40 C.
+* VDL, and with it every logic input, steps up in 0.1 ns at 20 ns in every run: the supply ramp
+* under test is VDD's, and a logic supply that crawls up stops ngspice while the kit cells'
+* devices are all below threshold (at sf, -40 C, in 20 ns; with fc_core extracted at slow, 10.8 ns
+* into a 20 ns ramp, in TM1's input buffer).
 .param ramp = 0 tr = 10u pulse = 0
 .param enlow = {pulse == 1 ? 0 : vdl}
 .param vcm = {vdd/2} vd = 10m rinp = 2.5k
 Vvdd vdd 0 PWL(0 0 {ramp == 1 ? 1u : 20n} 0 {ramp == 1 ? 1u + tr : 40n} {vdd})
-Vvdl vdl 0 PWL(0 0 20n {vdl})
-Vvdlb vdlb 0 PWL(0 0 20n {vdl})
+Vvdl vdl 0 PWL(0 0 19.9n 0 20n {vdl})
+Vvdlb vdlb 0 PWL(0 0 19.9n 0 20n {vdl})
 Vck  ck_s  0 0
-Vrst rst_s 0 PWL(0 0 20n {vdl})
-Vtm1 tm1_s 0 {vdl}
+Vrst rst_s 0 PWL(0 0 19.9n 0 20n {vdl})
+Vtm1 tm1_s 0 PWL(0 0 19.9n 0 20n {vdl})
 Vtm0 tm0_s 0 0
-Ven  en_s  0 PWL(0 {vdl} 10u {vdl} 10.0001u {enlow} 11u {enlow} 11.0001u {vdl})
+Ven  en_s  0 PWL(0 0 19.9n 0 20n {vdl} 10u {vdl} 10.0001u {enlow} 11u {enlow} 11.0001u {vdl})
 Vtie outf out 0
 .save v(vdd) v(en) v(xdut.xamp.xbias.sr)
 .control

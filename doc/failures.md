@@ -206,3 +206,18 @@ Each entry: what failed, in which run, its cause and its fix.
    folder under a fixed name and deletes it after loading, so two KLayout runs at once (the
    two faults build in parallel) remove each other's files. Fix: `make layout` gives each run
    its own TMPDIR; both faults are then caught (LVS, and the capacitance row at -92 fF).
+23. **Runs that stopped once fc_core was extracted.** First whole run with the extracted core
+   (commit 1046977): every gain and offset run ended, and the gain run that had stopped at slow
+   (seed 10) ran, but two others stopped. The stability bench's operating-point transient at tt
+   stopped in one case of six (VDD - 0.2 V; phase A with the 1 us ramp, phase B with a 20 ns
+   one), and then every later case of that run; the start-up bench at slow stopped 10.8 ns into
+   its 2 ms run, inside TM1's input buffer at the bench's own logic supply, while that supply
+   was still below the cells' thresholds. Cause: the bench's own logic input cells, whose
+   supply crawls up with their inputs (the start-up bench's 20 ns VDL ramp; optran, which ramps
+   every source). In a small deck of the failing stability case, wiring the static inputs
+   straight from their sources let it run, while other steps (2, 10 ns) and ramps (5 ns to
+   1 us) only moved the stop (10 ns broke the fast corner in all three held-phase benches).
+   Fix: the held-phase benches (stability, noise, ringing) take their static logic inputs
+   straight from their sources (benches/logic_static.inc), and the start-up bench steps VDL and
+   its logic inputs up in 0.1 ns at 20 ns, as the logic edges elsewhere.
+
