@@ -81,7 +81,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - medium
      - RG 15 kOhm; the row on the amplifier as a follower; the channel's floor from the model
      - row noise (noise bench, held phases, .noise estimate)
-     - 16.6 nV/rtHz at tt, 15.6 at slow, 16.9 at fast in both held phases (whole run of commit f192f6b); met on the schematic, the extracted core is still to come (pending part drawn_core). That each held switch's noise contribution is positive is not checked yet. The channel's floor comes with the model (pending part model)
+     - 16.6 nV/rtHz at tt, 15.5 at slow, 16.9 at fast in both held phases with fc_core extracted (whole run of commit f2e3dfa), 16.6, 15.6 and 16.9 on the schematic (commit f192f6b); met; the channel's floor waits for the model (pending part model). That each held switch's noise contribution is positive is not checked yet. The channel's floor comes with the model (pending part model)
    * - R10
      - RF's distributed capacitance in the loop
      - high
@@ -105,7 +105,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - low
      - ripple about pi GBW T Vos_raw; stretch row
      - stretch row ripple
-     - ripple 6.7 to 54.4 mVpp over the 20 seeds at tt (whole run of commit f192f6b); printed, 2 seeds over 50 mVpp
+     - ripple 6.9 to 77.0 mVpp over the 20 seeds at tt with fc_core extracted (whole run of commit f2e3dfa), 6 seeds over 50 mVpp; 6.7 to 54.4 mVpp and 2 over on the schematic (commit f192f6b); printed
    * - R14
      - Offset divided by the wrong gain
      - medium
@@ -135,19 +135,19 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - the static term traced to the NMOS cascodes by turning mismatch off per group (design failure notes); four times the cascodes', pairs', mirror's and sources' gate area; longer mirror and sources
      - row offset (20 seeds a corner); static bench (make static) prints raw, static, chopped and dynamic terms per seed
-     - offset -8.6 to +10.2 uV at tt, -11.3 to +9.2 at slow, -6.8 to +11.5 at fast over 20 seeds each (whole run of commit f192f6b): under the 25 uV target. Static bench: static term sigma 3.8, 3.9 and 3.7 uV, chopped less static sigma 1.5, 2.0 and 1.4 uV at tt, slow, fast (make static, commit 634ab5c); doc/sweeps.md
+     - with fc_core extracted, offset -7.6 to +6.8 uV at tt, -9.3 to +6.9 at slow, -6.4 to +8.6 at fast over 20 seeds each (whole run of commit f2e3dfa); on the schematic -8.6 to +10.2, -11.3 to +9.2 and -6.8 to +11.5 uV (commit f192f6b): under the 25 uV target. Static bench: static term sigma 3.8, 3.9 and 3.7 uV, chopped less static sigma 1.5, 2.0 and 1.4 uV at tt, slow, fast (make static, commit 634ab5c); doc/sweeps.md
    * - R17
      - Runs stop in ngspice at switching edges ("timestep too small", step 6e-21 s)
      - high
-     - causes cut out in small decks and removed in the benches and fc_ls: default reltol, no node shunts, supplies in 20 ns, bridge excited from VDD, 0.1 ns logic edges, controller co-simulated, fc_ls with four slow ramps in place of sixteen slow stages
+     - causes cut out in small decks and removed in the benches and fc_ls: default reltol, no node shunts, supplies in 20 ns, bridge excited from VDD, 0.1 ns logic edges, controller co-simulated, fc_ls with four slow ramps in place of sixteen slow stages, held-phase benches with static logic inputs, the start-up bench's logic supply stepped in 0.1 ns
      - every run of the whole sign-off; reproducers in benches/stops (make stops)
-     - every run of the whole sign-off ends but one: gain at slow, seed 10, stops 51.5 us into its VDD - 0.2 V run (whole run of commit f192f6b; pending). Reproducers (make stops, slow, 16 seeds): the kit flip-flop behind a kit inverter with a 5 ns input edge stops at 8 of 16 seeds, with a 0.1 ns edge at none; the channel powered up over 1 us now runs all 16 (make stops, commit 634ab5c); crossing startup at fs stops (pending, part crossings)
+     - every run of the whole sign-off ends (whole run of commit f2e3dfa, fc_core extracted); the gain run that stopped at slow, seed 10, on the schematic (commit f192f6b) runs, and the two runs that stopped once the core was extracted (a stability case at tt, the start-up bench at slow) were traced to the benches' own logic input cells and run (failure notes, entry 23). Reproducers (make stops, slow, 16 seeds): the kit flip-flop behind a kit inverter with a 5 ns input edge stops at 8 of 16 seeds, with a 0.1 ns edge at none; the channel powered up over 1 us now runs all 16 (make stops, commit 634ab5c); crossing startup at fs stops (pending, part crossings, schematic runs)
    * - R18
      - CI does not fit: about 31,000 core-seconds
      - high
      - controller co-simulated through d_cosim, gain points as steps within one run, shorter power-up, fewer edges in fc_ls
      - README, bench timings (whole run's core-seconds)
-     - whole .ci/run 14.8 minutes; the sign-off's benches 872 s of wall time and 6,440 core-seconds on 8 cores (whole run of commit f192f6b), against 12,000
+     - whole .ci/run 16.6 minutes with fc_core extracted and its own sign-off; the channel's benches 968 s of wall time and 7,276 core-seconds on 8 cores (whole run of commit f2e3dfa), against 12,000; 14.8 minutes and 6,440 core-seconds on the schematic (commit f192f6b)
    * - R19
      - The first command of the README fails: make demo stops after its first bench
      - medium
@@ -183,16 +183,16 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - both pairs common-centroid (ABBA over BAAB, point-symmetric rails, every column crossing both rows whole), the modulator mirrored about its centre, IP and IM tracks each run past the other output's strips (failure notes, entry 21)
      - row input_cap_phase in signoff/fatchop_core.toml (bench core_cap: phase A less B at IP and at IM, IP less IM in each phase, at most 30 fF from the offset budget); planted fault pattern_slip
-     - -0.17 to +0.11 fF at tt, slow and fast on the extracted core, against 809 to 815 fF at each input (signoff run of fatchop_core, commit 6bb04b7); the planted slip is caught by LVS and by the row at -92.3 fF
+     - -0.17 to +0.11 fF at tt, slow and fast on the extracted core, against 809 to 815 fF at each input (signoff run of fatchop_core in the whole run of commit f2e3dfa); the planted slip is caught by LVS and by the row at -92.3 fF
    * - L2
      - Latch-up: the kit's deck passes an N+ area when any part of it lies within 20 um of a substrate tie, so a long NMOS row's far end can sit 25 um away
      - medium
      - p+ rings to VSS around the NMOS pair with its tail and around the PMOS pair's well; the project's script measures the farthest point of every N+ area from its nearest contacted tie
      - scripts/kit_rules.py on the drawn core in make test; its tests (tests/test_kit_rules.py) place N+ at 19.5 and 20.5 um, 15 and 30 um, and a long strip with its far end at 25 um
-     - worst 14.6 um, at the middle of the NMOS pair (make rules, commit 6bb04b7); met
+     - worst 14.6 um, at the middle of the NMOS pair (make rules in the whole run of commit f2e3dfa); met
    * - L3
      - Wide-line spacing: the wide rails and columns of the core need 0.22 um (Metal1) and 0.24 um (Metal2 to 5) beside them over a run above 1 um
      - low
      - none needed: the rails and columns were drawn with 0.44 um or more beside them
      - scripts/kit_rules.py in make test; the kit's DRC in signoff/fatchop_core.toml
-     - no space under 0.44 um (Metal1) or 0.48 um (Metal2, Metal3) beside a wide line, no line wider than 10 um, nothing on Metal4, Metal5 or TopMetal2 (make rules, commit 6bb04b7); DRC zero errors
+     - no space under 0.44 um (Metal1) or 0.48 um (Metal2, Metal3) beside a wide line, no line wider than 10 um, nothing on Metal4, Metal5 or TopMetal2 (make rules in the whole run of commit f2e3dfa); DRC zero errors

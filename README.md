@@ -110,52 +110,68 @@ amplifier, and their mean is the unchopped part of the residual offset.
 
 ## Results
 
-These figures come from the whole `signoff run signoff/fatchop.toml` of commit f192f6b, run by
-`.ci/run` on a clean clone with an empty HOME on 2026-12-25. Every figure is **schematic**: all
-blocks are simulated from their SPICE netlists with estimated wire loads, and no block is drawn
-yet. Mismatch rows run 20 seeds (offset) or 10 seeds (gain) at each corner.
+These figures come from the whole `signoff run` of both configurations at commit f2e3dfa, run by
+`.ci/run` on a clean clone with an empty HOME on 2026-12-25. fc_core is simulated from its
+extraction (**extracted**: Magic, capacitance only, from the GDS of layout/fc_core.py); every
+other block from its SPICE netlist with estimated wire loads. The columns marked schematic give
+the same rows from the last run with fc_core on its schematic (commit f192f6b). Mismatch rows run
+20 seeds (offset) or 10 seeds (gain) at each corner.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| offset, vos_uv | -50 to 50 uV, core extracted | -8.6 to +10.2 uV | -11.3 to +9.2 uV | -6.8 to +11.5 uV | met on the schematic |
-| gain, gain | 39.6 to 40.4 | 39.952 to 40.097 | 39.946 to 40.096 (9 of 10 seeds) | 39.948 to 40.100 | pending: seed 10 at slow stops in ngspice |
+| offset, vos_uv, extracted | -50 to 50 uV | -7.6 to +6.8 uV | -9.3 to +6.9 uV | -6.4 to +8.6 uV | met |
+| offset, vos_uv, schematic | | -8.6 to +10.2 uV | -11.3 to +9.2 uV | -6.8 to +11.5 uV | met |
+| noise, vn_1mhz_nv, extracted | at most 30 nV/rtHz | 16.6 | 15.5 | 16.9 | met (.noise estimate, both held phases) |
+| noise, vn_1mhz_nv, schematic | | 16.6 | 15.6 | 16.9 | met |
+| gain, gain | 39.6 to 40.4 | 39.979 to 40.139 | 39.974 to 40.156 | 39.975 to 40.133 | met, every run ends |
 | wake, t_wake_us | at most 40 us | 13.5 us | 13.5 us | 9.5 us | met |
-| noise, vn_1mhz_nv | at most 30 nV/rtHz, core extracted | 16.6 | 15.6 | 16.9 | met on the schematic (.noise estimate, both held phases) |
 | phase_margin, pm_deg | at least 60 deg | 83.7 to 87.3 | 84.3 to 87.4 | 82.9 to 87.0 | met |
 | idd_on, idd_on_ua | at most 400 uA at tt | 238.9 uA | | | met |
 | idd_off, idd_off_ua | at most 1 uA at fast | | | 0.069 uA | met |
-| function_tt and function, out_err_mv | -6 to 6 mV | -0.024 mV | -0.086 mV | +0.027 mV | met |
+| function_tt and function, out_err_mv | -6 to 6 mV | -0.130 mV | -0.158 mV | -0.068 mV | met |
 | chopping, chop_periods | at least 10 | 10 | 10 | 10 | met |
 | startup, t_ref_us (10 us ramp, 2 ms ramp, 1 us enable pulse) | at most 40 us | 0, 0, 1.23 us | 0, 0, 1.28 us | 0, 0, 1.17 us | met |
 | model, logic and flow rows | | | | | pending: not built yet |
-| offset_stretch (stretch) | -10 to 10 uV | | | | 3 of 60 seeds outside, printed |
-| ripple (stretch) | at most 50 mVpp at tt | 6.7 to 54.4 mVpp | | | 2 of 20 seeds over, printed |
+| offset_stretch (stretch) | -10 to 10 uV | | | | met at every seed (extracted) |
+| ripple (stretch) | at most 50 mVpp at tt | 6.9 to 77.0 mVpp | | | 6 of 20 seeds over, printed |
 
-The project's own rows, from the same run:
+Every row but offset and noise comes from the run with fc_core extracted. The ripple follows each
+seed's raw offset, and the extracted core's unit devices draw their mismatch apart, so its seeds
+are not the schematic's (there 2 of 20 were over, at most 54.4 mVpp).
+
+The drawn core alone, from `signoff run signoff/fatchop_core.toml` in the same CI run: DRC zero
+errors, LVS match, 5,247 um2 and 302 fF of wiring, and the row below; SIGNOFF PASS.
+
+| row | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|
+| input_cap_phase, dcap_ff (design review R1, L1) | -30 to 30 fF | -0.16 to +0.11 | -0.16 to +0.11 | -0.17 to +0.11 | met |
+
+The project's own rows of the channel, from the same run:
 
 | row | limit | figure (tt, slow, fast) | state |
 |---|---|---|---|
-| offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | 1.83, 0.82, 2.22 uV | met |
-| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 32.3, 30.4, 27.1 mV | met |
+| offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | 0.71, -0.64, 1.55 uV | met |
+| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 31.5, 32.2, 30.1 mV | met |
 | loop_broken, lg10_db (R8) | at least 60 dB | 74.9 to 82.3, 74.0 to 80.8, 73.9 to 84.1 dB | met |
 | modulator_dead_time, mod_dead_ns | 10 to 40 ns | 21.3, 21.8 to 21.9, 19.7 ns | met |
 | demodulator_overlap, dem_overlap_ns (R15, V3) | 0.5 to 1 ns | 0.71 to 0.74, 0.63 to 0.66, 0.78 to 0.81 ns | met |
 | demodulator_inside, dem_lead_ns | at least 0 ns | 4.6, 4.6 to 4.7, 4.4 to 4.5 ns | met |
 | demodulator_before_make, dem_lag_ns | at least 0 ns | 14.0, 15.1 to 15.2, 11.6 ns | met |
 | phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
-| ringing, ring_pct (S2) | at most 10 % | 0.018 to 0.047, 0.020 to 0.048, 0.028 to 0.060 % | met |
+| ringing, ring_pct (S2) | at most 10 % | 0.018 to 0.047, 0.021 to 0.048, 0.028 to 0.060 % | met |
 | offset_chopping, offset_equal_source_chopping (V4) | at least 2 | 2 | met |
-| gain_chopping (V4) | at least 4 | 4 at every run that ends | pending with the gain row |
+| gain_chopping (V4) | at least 4 | 4 | met |
 | wake_chopping (V4) | at least 10 | 10 | met |
 
 Also printed by the same run: the output pair's quiescent current iq_out_ua is 67.2 uA at tt and
 94.7 uA at fast (design review R3), the current through the floating class-AB devices in
-power-down igpgn_off_na is 0.0002 nA at tt and 0.037 nA at fast (R4), the loop's crossover is 51
-to 162 kHz, and V(OUT) at the stability points lies 0.53 V or more from either rail (R7). The
-nominal offset at tt is 0.128 uV (`make demo`), so the switch-charge term of R1 is about -1.7 uV.
-What is open, and why, is in `signoff/pending`, which `make test` prints. The runs outside CI
-(crossings, sequencing, the held-phase split and the stop reproducers) are recorded in
-doc/sweeps.md.
+power-down igpgn_off_na is 0.0002 nA at tt and 0.037 nA at fast (R4), the loop's
+crossover, 51 to 162 kHz, and V(OUT) at the stability points, 0.53 V or more from either rail
+(R7). The nominal offset at tt is -2.58 uV with fc_core extracted (`signoff sim` of the offset
+bench, no mismatch) against 0.128 uV on the schematic. What is open, and why, is in
+`signoff/pending`, which `make test` prints. The runs outside CI (crossings, sequencing, the
+held-phase split and the stop reproducers) are recorded in doc/sweeps.md with their commits;
+they were made with fc_core on its schematic.
 
 ## Sign-off
 
@@ -184,27 +200,29 @@ adds the crossing corners, their benches and rows that gate nothing in CI.
 
 ## Bench timings
 
-Wall time of each run in the whole run above, on one thread each while up to eight runs shared
-the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
-`.ci/run` took 14.8 minutes; the sign-off's benches took 872 s of wall time and 6,440
-core-seconds, against the budget of 12,000.
+Wall time of each run in the whole run above (fc_core extracted), on one thread each while up
+to eight runs shared the machine's 8 cores, read from the run folders' file times by
+scripts/run_times.py. The whole `.ci/run` took 16.6 minutes; the channel's benches took 968 s of
+wall time and 7,276 core-seconds, against the budget of 12,000, and the drawn core's sign-off
+(DRC, LVS, extraction, its row and its planted fault) about 20 s.
 
 | bench | runs a corner | tt | slow | fast | note |
 |---|---|---|---|---|---|
-| offset | 20 | 17 to 21 s | 18 to 21 s | 17 to 21 s | 25 us, controller co-simulated |
-| gain | 10 | 108 to 121 s | 112 to 144 s | 106 to 124 s | three stepped runs of 40 to 64 us a seed |
-| function | 1 | 66 s | 64 s | 59 s | 64 us, controller on transistors |
-| offset_eq | 1 | 17 s | 17 s | 18 s | |
-| wake | 1 | 51 s | 51 s | 55 s | 25 us and 50 us |
-| supply | 1 | 62 s | | 61 s | 26 us and 60 us, controller on transistors |
-| startup | 1 | 115 s | 119 s | 117 s | four runs, 2 ms ramp with the clock stopped |
-| stability | 1 | 165 s | 173 s | 164 s | twelve AC runs from a transient operating point |
-| noise | 1 | 36 s | 38 s | 34 s | |
-| ringing | 1 | 103 s | 109 s | 101 s | six current steps from the held operating point |
-| ls_timing | 1 | 6 s | 6 s | 6 s | fc_ls alone |
+| offset | 20 | 20 to 21 s | 20 to 22 s | 22 to 23 s | 25 us, controller co-simulated |
+| gain | 10 | 124 to 132 s | 135 to 142 s | 127 to 136 s | three stepped runs of 40 to 64 us a seed |
+| function | 1 | 73 s | 73 s | 72 s | 64 us, controller on transistors |
+| offset_eq | 1 | 22 s | 22 s | 23 s | |
+| wake | 1 | 59 s | 60 s | 60 s | 25 us and 50 us |
+| supply | 1 | 76 s | | 74 s | 26 us and 60 us, controller on transistors |
+| startup | 1 | 138 s | 137 s | 134 s | four runs, 2 ms ramp with the clock stopped |
+| stability | 1 | 182 s | 182 s | 181 s | twelve AC runs from a transient operating point |
+| noise | 1 | 36 s | 39 s | 37 s | |
+| ringing | 1 | 114 s | 117 s | 109 s | six current steps from the held operating point |
+| ls_timing | 1 | 5 s | 5 s | 5 s | fc_ls alone |
 
-In core-seconds the gain bench is about half of the run (3,510) and the offset bench a sixth
-(1,117).
+In core-seconds the gain bench is about half of the run (3,964) and the offset bench a sixth
+(1,274). The extracted core (84 devices, dummies included, in place of 12) made the runs about 15 %
+longer than on the schematic.
 
 ## Documents
 
