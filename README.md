@@ -77,7 +77,9 @@ common-centroid array of two rows, ABBA over BAAB, with a one-finger dummy at ev
 (NMOS units 20u/2u of two fingers, PMOS units 40u/2u of four). The NMOS pair and tail sit in one
 p+ ring to VSS; the PMOS pair's well has an n+ ring to TP and a p+ ring to VSS outside it. The
 four switches are mirrored about the modulator's centre line (SA1 with SA2, SB2 with SB1), so
-that IP and IM, and INA and INB, see each other's wiring in the mirror.
+that INA and INB see each other's wiring in the mirror. IP's and IM's tracks run at two heights,
+because one crossing can't be drawn as its own mirror, and each runs on past the other output's
+strips; their wiring differs by 0.07 fF (2.89 against 2.81 fF in the extracted netlist).
 
 | figure | value | run |
 |---|---|---|
