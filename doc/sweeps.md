@@ -35,6 +35,18 @@ raw offset's sigma 609 to 669 uV and the chopped residual -2.1 to +9.1 uV over t
 crossings (four seeds are too few for a three-sigma figure, and the stretch row's 2.3 mV is
 printed only).
 
+The crossings were run again at commit 4f4de54, with fc_core extracted and the start-up bench's
+logic supply stepped up in 0.1 ns (design failure notes, entry 23). Dead time, overlap, phase
+margin and loop gain are those of the table within 0.1 (fc_ls alone, and a loop that the core's
+wiring does not move). The start-up bench now runs at fs (t_ref 0, 0 and 1.33 us) and at every
+other crossing but sf, where it stops in ngspice 1.2 ns after EN falls for the 1 us enable
+pulse (10.0012 us, node inp, step 6e-21 s); its three other runs end there. This case is listed
+in signoff/pending under crossings. The held-phase bench with 4 seeds gives a static term with a
+sigma of 2.3 to 2.8 uV (row static_term, at most 4 uV, met), a chopped residual of -8.1 to +3.1 uV,
+and a raw offset whose three sigma over 4 seeds reaches 3.09 mV at ff with the slow passives, 2 of
+the 12 figures over the stretch row's 3 mV (printed only). The extracted core's unit devices draw
+their mismatch apart, so these four seeds are not the schematic's four.
+
 ## Held-phase split of the offset (`make static`)
 
 One transient per seed holds phase A, then phase B, then chops. Over the offset row's 20 seeds:
