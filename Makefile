@@ -45,23 +45,23 @@ signoff: rtl layout
 
 # function, nominal offset, supply and wake at tt in one call; the rows' states are printed,
 # and the target fails only when a figure could not be measured
-demo: rtl
+demo: rtl layout
 	signoff sim $(CONFIG) function offset supply wake --corner tt --samples 0 -j $(CORES) --out build/demo; \
 	python3 scripts/demo_figures.py build/demo function offset supply wake
 
 # outside CI: the held-phase split of the offset over the offset row's seeds
-static: rtl
+static: rtl layout
 	signoff sim $(SWEEPS) static --corner tt,slow,fast --samples 20 -j $(CORES) --out build/static
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
-crossings: rtl
+crossings: rtl layout
 	signoff sim $(SWEEPS) ls_timing startup stability --corner $(CROSSINGS) -j $(CORES) --out build/crossings; \
 	signoff sim $(SWEEPS) static --corner $(CROSSINGS) --samples 4 -j $(CORES) --out build/crossings_static
 
 # outside CI: VDD first, VDL removed, EN toggled, test mode entered and left
-sequencing: rtl
+sequencing: rtl layout
 	signoff sim $(SWEEPS) sequencing --corner slow,fast -j $(CORES) --out build/sequencing
 
 # outside CI: the decks that reproduce runs stopping in ngspice
-stops:
+stops: layout
 	signoff sim $(SWEEPS) flipflop_edge flipflop_fast_edge inverter_edge supply_ramp --corner slow --samples 16 -j $(CORES) --out build/stops
