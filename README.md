@@ -190,7 +190,7 @@ corners of the locked limits and judges each row. The last line of each is the v
     make test         # the short tests of the project's scripts, the kit rules, both sign-offs, signoff/pending
     make layout       # fc_core's GDS from layout/fc_core.py, under build/gds
     make rules        # LU.b and the wide-line spacing on the drawn core (scripts/kit_rules.py)
-    make demo         # function, nominal offset, supply and wake at tt in one call (82 s on 8 cores)
+    make demo         # function, nominal offset, supply and wake at tt in one call (75 s on 8 cores)
     make static       # outside CI: held-phase split of the offset, 20 seeds at tt, slow and fast
     make crossings    # outside CI: ls_timing, startup, stability and 4 held-phase seeds at the crossings
     make sequencing   # outside CI: VDD first, VDL removed, EN toggled, test mode, at slow and fast
