@@ -46,6 +46,9 @@ foreach ph 1 2
     let pm = 180 + ph_fc
     echo "fc_khz = $&fc_khz"
     echo "pm_deg = $&pm"
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_{$ph}_{$c}.dat tdb tph
   end
 end
 .endc
