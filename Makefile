@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS = slow_high_supply,fast_low_supply,sf_cold,fs_hot,ss_fast_passives,ff_slow_passives
 
-.PHONY: test pytest signoff demo rtl layout rules static crossings sequencing stops
+.PHONY: test pytest signoff demo rtl layout rules logic flow static crossings sequencing stops
 
 test: pytest rules signoff
 
@@ -17,6 +17,17 @@ rtl: build/fc_ctrl.vvp
 build/fc_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# the controller's self-checking bench and reset test in Icarus, on the RTL and on the gates
+# of analog/fc_ctrl.spice
+logic:
+	python3 scripts/logic_bench.py --out build/logic
+
+# fc_ctrl through the kit's ORFS flow into build/flow, which ends with build/flow/fc_ctrl.spice
+flow: build/flow/fc_ctrl.spice
+
+build/flow/fc_ctrl.spice: rtl/fc_ctrl.sv $(wildcard flow/*) scripts/flow.sh scripts/ctrl_netlist.py
+	scripts/flow.sh build/flow
 
 # fc_core drawn from the kit's PCells; the GDS stays under build/
 layout: build/gds/fc_core.gds
@@ -37,7 +48,7 @@ pytest:
 
 # the whole sign-off, the drawn core alone first and then the channel with the core extracted;
 # only SIGNOFF PASS is signed off, and signoff/pending lists what is open
-signoff: rtl layout
+signoff: rtl layout flow
 	signoff run $(CORE_CONFIG); core=$$?; \
 	signoff run $(CONFIG); status=$$?; \
 	echo "---- signoff/pending (open items) ----"; cat signoff/pending; \
