@@ -79,7 +79,7 @@ def read_netlist(path):
             raise NetlistError(f"{path}: unreadable statement: {statement[:80]}")
         cell, instance, connections = found.groups()
         pins = {}
-        for part in connections.split(","):
+        for part in connections.split(",") if connections.strip() else []:
             pin = re.fullmatch(r"\s*\.(\w+)\s*\(\s*(" + IDENT + r")?\s*\)\s*", part)
             if not pin:
                 raise NetlistError(f"{path}: unreadable connection in {instance}: {part.strip()}")
