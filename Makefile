@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS = slow_high_supply,fast_low_supply,sf_cold,fs_hot,ss_fast_passives,ff_slow_passives
 
-.PHONY: test pytest signoff demo rtl layout rules logic flow static crossings sequencing stops
+.PHONY: test pytest signoff demo rtl layout rules logic flow static crossings sequencing stops ctrl_edges
 
 test: pytest rules signoff
 
@@ -72,6 +72,10 @@ crossings: rtl layout
 # outside CI: VDD first, VDL removed, EN toggled, test mode entered and left
 sequencing: rtl layout
 	signoff sim $(SWEEPS) sequencing --corner slow,fast -j $(CORES) --out build/sequencing
+
+# outside CI: the standard-cell controller's delay from CLK to each edge of PH_L, and its duty error
+ctrl_edges:
+	signoff sim $(SWEEPS) ctrl_edges --corner tt,slow,fast -j $(CORES) --out build/ctrl_edges
 
 # outside CI: the decks that reproduce runs stopping in ngspice
 stops: layout

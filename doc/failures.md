@@ -221,3 +221,28 @@ Each entry: what failed, in which run, its cause and its fix.
    straight from their sources (benches/logic_static.inc), and the start-up bench steps VDL and
    its logic inputs up in 0.1 ns at 20 ns, as the logic edges elsewhere.
 
+24. **Output buffers sized for a slack of -980 ns.** First flow run of fc_ctrl: the SDC gave
+   PH_L and EN_L an output delay of 1000 ns (settle within half a clock period) and bounded the
+   inputs' combinational paths with `set_max_delay 20`. OpenSTA subtracts the output delay from
+   a max-delay bound too, so EN to EN_L had to arrive by -980 ns, and the flow's repair put a
+   buf_16 on EN_L, a buf_8 on PH_L and another buf_8 before them. Fix: the outputs carry an
+   output delay of 0 and `set_max_delay 20` to them, from CLK and from the static and
+   asynchronous inputs alike; the flow then keeps a buf_1 on each output (route DRC 0, setup
+   slack 18.4 ns at slow, hold slack 0.28 ns at fast, scripts/flow.sh).
+25. **No room for the platform's power grid.** Second flow run: with the core sized from the
+   cells' area the core was 22 um wide, and pdngen stopped with PDN-0185 because the platform's
+   TopMetal1 stripes (offset 13.6 um) and ring do not fit. Fix: a fixed 95 um die with a 60 um
+   core (DIE_AREA, CORE_AREA in flow/config.mk); the grid is the platform's own.
+26. **The logic bench failing on a correct controller.** First runs of tb/fc_ctrl_tb.sv on the
+   RTL, three causes in the bench. Icarus evaluates PH_L's continuous assignment once for each
+   input that changes in a time step, so a test-mode change (01 to 00) showed PH_L pulses of
+   zero width that no circuit has: the bench now takes PH_L's edges 1 ps after each change.
+   Icarus 13 returns 1 from `$isunknown` on a concatenation of known bits, so the fc_ls model
+   saw unknown phases: it tests the reduction XOR for x instead. And the random sequence pulsed
+   EN low for a few nanoseconds, or dropped the logic supply 12 ns into a chop edge, which
+   leaves the behavioural modulator's dead time at 6 ns: the random clears and supply losses
+   now last at least 100 ns, and the model judges dead time and overlap only while ENH is high.
+   The bench then gave 0 failures, and each of eight edited copies of the RTL (the decode
+   swapped, the divider on the falling edge, a synchronous clear, EN_L from EN alone, the clear
+   from RST_N alone, a clear to 1, the test mode over the clear, hold as TM1 or TM0) gave
+   between 893 and 29822.
