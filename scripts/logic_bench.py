@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Run fc_ctrl's self-checking bench and its reset test in Icarus, on the RTL and on the gates of
-fc_ctrl's SPICE subcircuit with the kit's cell models, and print their figures."""
+"""fc_ctrl's Icarus benches on the RTL and on the gates of its SPICE subcircuit."""
 import argparse
 import os
 import re

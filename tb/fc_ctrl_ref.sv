@@ -1,4 +1,4 @@
-// Reference model of fc_ctrl: rising clock edges counted since the last clear
+// fc_ctrl_ref: reference model of fc_ctrl, rising clock edges counted since the last clear
 `timescale 1ns / 1ps
 
 module fc_ctrl_ref (

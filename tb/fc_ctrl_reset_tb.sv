@@ -1,7 +1,4 @@
-// Reset test of fc_ctrl: from power-up with the divider unknown, through RST_N low across
-// clock edges and then EN low, into every test mode. Each sample of PH_L and EN_L that is X
-// or Z is counted, and each known value that differs from the function as a mismatch. It
-// runs on the RTL and on the flow's netlist with the kit's cell models.
+// fc_ctrl_reset_tb: unknown outputs from power-up through reset and every test mode
 `timescale 1ns / 1ps
 
 module fc_ctrl_reset_tb;

@@ -1,8 +1,4 @@
-// Self-checking bench of fc_ctrl driving a behavioural fc_ls. Directed sequences cover the
-// chop, each test mode entered and left from both phases, the asynchronous clears and a missing
-// logic supply; a fixed-seed random sequence follows. The outputs are compared with
-// fc_ctrl_ref after every event, and the chop's edges, the modulator's phases and the pulses
-// that fc_ls receives are checked as they happen. The bench prints failures only at its end.
+// fc_ctrl_tb: self-checking bench of fc_ctrl driving a behavioural fc_ls
 `timescale 1ns / 1ps
 
 module fc_ctrl_tb;
@@ -33,7 +29,7 @@ module fc_ctrl_tb;
     );
 
     int failures = 0;
-    int seed = 5;
+    int random_seed = 5;
 
     task automatic fail(input string what);
         failures++;
@@ -273,7 +269,7 @@ module fc_ctrl_tb;
     // ---- fixed-seed random sequence ----
 
     function automatic int pick(input int count);
-        return {$random(seed)} % count;
+        return {$random(random_seed)} % count;
     endfunction
 
     // Input changes fall inside a window of whole clock cycles. Test-mode changes stay at least

@@ -1,5 +1,4 @@
-// Behavioural fc_ls: the phases that PH_L and EN_L set, with the chop drive's timing, and the
-// checks that the drive needs from them. Faults are counted in faults.
+// fc_ls_model: behavioural chop drive, with the checks it makes on PH_L and EN_L
 `timescale 1ns / 1ps
 
 module fc_ls_model #(
