@@ -23,6 +23,10 @@ from pathlib import Path
 
 import numpy as np
 
+# the held-phase tester's arithmetic lives in the model package at the project's root
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import tester  # noqa: E402
+
 
 class MeasureError(Exception):
     """A figure could not be measured from the waveforms."""
@@ -349,42 +353,54 @@ def held_windows(time, clock, start, stop, count, settle):
     return windows[::-1]
 
 
-def static(folder, args):
-    """raw_uv, static_uv, chopped_uv and dynamic_uv of one run held in A (TM = 01), then held in B
-    (TM = 10), then chopping (TM = 00): the states are read from TM1 and TM0, and each held state
-    must show PHA static at its own level (high in A, low in B)."""
-    path = Path(folder) / "static.dat"
+def phase_shown(time, pha, windows):
+    """The state PHA showed over the windows: a (high throughout), b (low throughout) or chopping."""
+    swing = np.max(pha) - np.min(pha)
+    if swing < 0.5:
+        raise MeasureError(f"PHA swings {swing:.3g} V in the whole run, so no phase can be read from it")
+    inside = (time >= windows[0][0]) & (time <= windows[-1][1])
+    high = pha[inside] > np.min(pha) + swing / 2
+    return "a" if np.all(high) else "b" if not np.any(high) else "chopping"
+
+
+# averaging of the held-phase run: settling after each change of state, whole periods averaged
+STATIC_WINDOWS = {"settle_us": 10.0, "held_periods": 1, "periods": 2}
+
+
+def static_readings(path, settle_us, held_periods, periods):
+    """The held-phase tester's readings of one run held in A (TM = 01), then in B (TM = 10), then
+    chopping (TM = 00), with the windows of each: the states asked for are read from TM1 and TM0, and
+    each reading carries the state that PHA showed."""
     table = read_wrdata(path)
     time, pha, clock = column(table, "time"), column(table, "pha", path), column(table, "v(clk)", path)
     out, vcm = column(table, "v(out)", path), column(table, "v(vcm)", path)
     tm1, tm0 = column(table, "v(tm1)", path), column(table, "v(tm0)", path)
-    gb = log_value(folder, "gb")
-    settle = args.settle_us * 1e-6
     a_spans, b_spans = level_spans(time, tm0, True), level_spans(time, tm1, True)
     if len(a_spans) != 1 or len(b_spans) != 1:
         raise MeasureError(f"{path}: {len(a_spans)} spans held in A and {len(b_spans)} in B, not one of each")
     (a_start, a_stop), (b_start, b_stop) = a_spans[0], b_spans[0]
     if a_stop > b_start + 20e-9:
         raise MeasureError(f"{path}: phase B is held before phase A")
-    means = {}
-    swing = np.max(pha) - np.min(pha)
-    for name, (start, stop), want_high in (("a", (a_start, a_stop), True), ("b", (b_start, b_stop), False)):
-        windows = held_windows(time, clock, start, stop, args.held_periods, settle)
-        inside = (time >= windows[0][0]) & (time <= windows[-1][1])
-        high = pha[inside] > np.min(pha) + swing / 2
-        if swing < 0.5 or not (np.all(high) if want_high else not np.any(high)):
-            raise MeasureError(f"{path}: PHA is not held {'high' if want_high else 'low'} while phase {name.upper()} is held")
-        means[name] = mean_over(time, out, windows) - mean_over(time, vcm, windows)
+    settle = settle_us * 1e-6
+    windows = {state: held_windows(time, clock, start, stop, held_periods, settle)
+               for state, (start, stop) in (("a", a_spans[0]), ("b", b_spans[0]))}
     chop = chop_windows(time, pha, start=b_stop + settle)
-    if len(chop) < args.periods:
-        raise MeasureError(f"{path}: {len(chop)} whole chop periods after phase B, fewer than the {args.periods} asked for")
-    chopped = (mean_over(time, out, chop[-args.periods:]) - mean_over(time, vcm, chop[-args.periods:])) / gb
-    raw = (means["a"] - means["b"]) / (2 * gb)
-    held = (means["a"] + means["b"]) / 2 / gb
-    show("raw_uv", raw * 1e6)
-    show("static_uv", held * 1e6)
-    show("chopped_uv", chopped * 1e6)
-    show("dynamic_uv", (chopped - held) * 1e6)
+    if len(chop) < periods:
+        raise MeasureError(f"{path}: {len(chop)} whole chop periods after phase B, fewer than the {periods} asked for")
+    windows["chopping"] = chop[-periods:]
+    readings = [tester.Reading(state, phase_shown(time, pha, spans), mean_over(time, out, spans) - mean_over(time, vcm, spans))
+                for state, spans in windows.items()]
+    return readings, windows, table
+
+
+def static(folder, args):
+    """raw_uv, static_uv, chopped_uv and dynamic_uv from the held-phase tester, of one run held in A,
+    then in B, then chopping (static_readings)."""
+    readings, _, _ = static_readings(Path(folder) / "static.dat", args.settle_us, args.held_periods, args.periods)
+    try:
+        tester.show(tester.terms(readings, log_value(folder, "gb")))
+    except tester.TesterError as error:
+        raise MeasureError(str(error)) from None
 
 
 def residual_pp(time, y, ta, tb, degree=2):
@@ -470,9 +486,9 @@ def main(argv=None):
     p.add_argument("--periods", type=int, default=2)
     p.add_argument("--off-after-us", type=float, default=50.0)
     p = sub.add_parser("static")
-    p.add_argument("--periods", type=int, default=2)
-    p.add_argument("--held-periods", type=int, default=1)
-    p.add_argument("--settle-us", type=float, default=10.0)
+    p.add_argument("--periods", type=int, default=STATIC_WINDOWS["periods"])
+    p.add_argument("--held-periods", type=int, default=STATIC_WINDOWS["held_periods"])
+    p.add_argument("--settle-us", type=float, default=STATIC_WINDOWS["settle_us"])
     p = sub.add_parser("sequencing")
     p.add_argument("--periods", type=int, default=2)
     p = sub.add_parser("ringing")

@@ -1,0 +1,1 @@
+"""fatchop's error-and-noise model, its command bench and the held-phase tester."""
