@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS = slow_high_supply,fast_low_supply,sf_cold,fs_hot,ss_fast_passives,ff_slow_passives
 
-.PHONY: test pytest signoff demo rtl layout rules static crossings sequencing stops
+.PHONY: test pytest signoff demo rtl layout rules static crossings sequencing stops records
 
 test: pytest rules signoff
 
@@ -52,6 +52,12 @@ demo: rtl layout
 # outside CI: the held-phase split of the offset over the offset row's seeds
 static: rtl layout
 	signoff sim $(SWEEPS) static --corner tt,slow,fast --samples 20 -j $(CORES) --out build/static
+
+# outside CI: the model's records, its gain over VD at three common modes and corners, and the
+# tester's terms over the offset row's seeds, as CSV files in build/records
+records: static
+	signoff sim $(SWEEPS) model_records --corner tt,slow,fast -j $(CORES) --out build/model_records
+	python3 -m model.records offset build/static build/records
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
 crossings: rtl layout
