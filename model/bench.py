@@ -1,16 +1,8 @@
 #!/usr/bin/env python3
 """The model's command bench: block runs at one corner, the model's parameters from them, its figures.
 
-signoff runs it from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the
-corner's values set. Each deck runs in its own folder under SIGNOFF_DIR, one ngspice at a time on
-one thread:
-
-    network    fc_fb at the working voltages of a 10 mV input: RG, RF, the network's noise
-    follower   fc_amp as a unity-gain follower into 10 pF, held in A and in B: H(f) and .noise
-    static     held in A, held in B, chopping at VD = 0 (benches/static.inc): the tester's terms
-    chop       chopping at VD = 10 mV (the offset run): the transistors' averaged output
-
-    python3 -m model.bench
+signoff runs it from the project's root with the corner in SIGNOFF_* (python3 -m model.bench). Each
+deck runs in its own folder under SIGNOFF_DIR, one ngspice at a time on one thread.
 """
 import math
 import os
@@ -20,8 +12,6 @@ import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
-
-import numpy as np
 
 from model import amplifier, channel, network, noise, parameters, tester
 
@@ -238,22 +228,25 @@ def transistors_out(folder):
     return out - chopavg.mean_over(table["time"], chopavg.column(table, "v(vcm)", path), windows), len(windows)
 
 
-def extract(corner, chop=True, vcm_follower="{vdd/2}"):
+def extract(corner, chop=True):
     """Runs the decks and returns the model's parameters (and the transistors' figure when chop)."""
     init = prepare(corner)
 
+    # network at the working voltages of a 10 mV input
     folder = run(corner, init, "network", "fc_fb at the working voltages", "model_network.inc",
                  params=[f"vd_net = {VD}", "vcm_net = {vdd/2}"], outputs=["network_noise.dat", "network_dc.dat"])
     rg, rf, net_flicker, net_alpha = network_values(folder, corner.temp)
 
+    # held follower, phase A then B
     folder = run(corner, init, "follower", "the held amplifier as a follower", "model_follower.inc",
-                 params=[f"vcm_follower = {vcm_follower}"],
+                 params=["vcm_follower = {vdd/2}"],
                  outputs=["follower_a.dat", "follower_b.dat", "noise_a.dat", "noise_b.dat"])
     log = (folder / "run.log").read_text(errors="replace")
     for phase in ("a", "b"):
         noise_terms(log, phase)
     amp = worst_of([follower_phase(folder, phase) for phase in ("a", "b")])
 
+    # held in A, held in B, chopping at VD = 0
     folder = run(corner, init, "static", "held in A, held in B, chopping", "static.inc",
                  outputs=["static.dat"], stop=56e-6)
     terms, gb, ip, im = static_values(folder, rf)
@@ -266,6 +259,7 @@ def extract(corner, chop=True, vcm_follower="{vdd/2}"):
         "net_flicker": net_flicker, "net_alpha": net_alpha,
         "vd_v": VD, "transistors_out_v": math.nan,
     }
+    # transistors' averaged output at 10 mV
     if chop:
         folder = run(corner, init, "chop", "chopping at a 10 mV bridge input", "model_chop.inc",
                      outputs=["offset.dat"], stop=25e-6)

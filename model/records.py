@@ -91,38 +91,49 @@ def linearity(out_folder):
     print(f"note: the linearity record is {path}")
 
 
+TERMS = ("raw_uv", "static_uv", "chopped_uv", "dynamic_uv")
 FIGURE = re.compile(r"(?m)^\s*(raw_uv|static_uv|chopped_uv|dynamic_uv)\s*=\s*(\S+)\s*$")
+RUN_FOLDER = re.compile(r"(.+?)(?:_sample_(\d+))?")
 
 
 def offset(runs, out_folder):
     """The tester's terms of each held-phase run under a `signoff sim ... static` output folder (its
-    post.log files), written as offset_spread.csv with a summary line a corner."""
-    logs = sorted(Path(runs).glob("spec/static/**/post.log"))
-    if not logs:
-        raise bench.BenchError(f"{runs}: no held-phase run with a post.log")
+    post.log files), written as offset_spread.csv with a summary line a corner. A run that printed no
+    terms (it stopped, or the tester refused it) is written as such, and makes the command fail."""
+    folders = sorted(path for path in Path(runs).glob("spec/static/*") if path.is_dir())
+    if not folders:
+        raise bench.BenchError(f"{runs}: no held-phase run folder")
+    table, failed = {}, []
+    for folder in folders:
+        run = RUN_FOLDER.fullmatch(folder.name)
+        log = folder / "post.log"
+        found = dict(FIGURE.findall(log.read_text(errors="replace"))) if log.is_file() else {}
+        key = (run.group(1), int(run.group(2) or 0))
+        table[key] = {name: float(value) for name, value in found.items()} if len(found) == len(TERMS) else None
+        if table[key] is None:
+            failed.append(folder.name)
+
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
-    table = {}
-    for log in logs:
-        found = dict(FIGURE.findall(log.read_text(errors="replace")))
-        if len(found) != 4:
-            raise bench.BenchError(f"{log}: the tester's four terms are not all there")
-        parts = log.parent.relative_to(Path(runs) / "spec" / "static").parts
-        table[parts] = {name: float(value) for name, value in found.items()}
     path = out_folder / "offset_spread.csv"
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["corner", "run", "raw_uv", "static_uv", "chopped_uv", "dynamic_uv"])
-        for parts, terms in table.items():
-            writer.writerow([parts[0], "/".join(parts[1:])] + [f"{terms[name]:.6g}" for name in ("raw_uv", "static_uv", "chopped_uv", "dynamic_uv")])
-    for corner in sorted({parts[0] for parts in table}):
-        runs_here = [terms for parts, terms in table.items() if parts[0] == corner]
+        writer.writerow(["corner", "sample"] + list(TERMS) + ["state"])
+        for (corner, sample), terms in sorted(table.items()):
+            values = [f"{terms[name]:.6g}" for name in TERMS] if terms else [""] * len(TERMS)
+            writer.writerow([corner, sample] + values + ["measured" if terms else "no terms"])
+
+    for corner in sorted({corner for corner, _ in table}):
+        measured = [terms for (name, _), terms in table.items() if name == corner and terms]
         summary = []
-        for name in ("raw_uv", "static_uv", "chopped_uv", "dynamic_uv"):
-            values = np.array([terms[name] for terms in runs_here])
-            summary.append(f"{name} {values.min():.4g} to {values.max():.4g} (sigma {values.std(ddof=1) if len(values) > 1 else math.nan:.3g})")
-        print(f"{corner}, {len(runs_here)} runs: " + ", ".join(summary))
+        for name in TERMS:
+            values = np.array([terms[name] for terms in measured])
+            sigma = values.std(ddof=1) if len(values) > 1 else math.nan
+            summary.append(f"{name} {values.min():.4g} to {values.max():.4g} (sigma {sigma:.3g})" if len(values) else f"{name} none")
+        print(f"{corner}, {len(measured)} runs measured: " + ", ".join(summary))
     print(f"note: the offset record is {path}")
+    if failed:
+        raise bench.BenchError(f"no tester terms from {', '.join(failed)}")
 
 
 def main(argv=None):
