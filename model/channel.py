@@ -85,6 +85,9 @@ def report(p):
         ("ip_na", p["ip_a"] * 1e9),
         ("im_na", p["im_a"] * 1e9),
     ]
+    bad = [name for name, value in figures if not math.isfinite(value)]
+    if bad:
+        raise ValueError(f"the model gives no finite {', '.join(bad)}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     print(NOTE)

@@ -223,3 +223,10 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path, edit):
     done = model_main(path)
     assert done.returncode == 1 and "model:" in done.stderr
     assert "err_pct" not in done.stdout
+
+
+def test_transistors_output_of_zero_gives_no_error_figure(tmp_path):
+    path = tmp_path / "parameters.txt"
+    parameters.write(path, parameter_values(transistors_out_v=0.0), "test")
+    done = model_main(path)
+    assert done.returncode == 1 and "err_pct" not in done.stdout

@@ -221,3 +221,23 @@ Each entry: what failed, in which run, its cause and its fix.
    straight from their sources (benches/logic_static.inc), and the start-up bench steps VDL and
    its logic inputs up in 0.1 ns at 20 ns, as the logic edges elsewhere.
 
+24. **Open-loop gain read as negative at slow.** Model bench, first run at slow: the extraction
+   stopped because Re(1/A) was -3.77e-8 from 0.1 to 100 Hz in both held phases, where tt gives
+   +1.85e-9 (A0 of 174.7 dB). The reading was right: at slow the follower's gain is 1 + 3.8e-8 at low
+   frequencies, so the open-loop gain rises through infinity below 0.1 Hz and comes back negative,
+   an open-loop pole in the right half-plane near GBW/|A0| = 0.14 Hz from a positive-feedback path
+   inside the amplifier (which path was not looked for). Closed, the loop is stable while |A0| > 1,
+   and the gain error 1/(beta A0) is 1.3e-6. Fix in the model: A0 keeps its sign, the phase with the
+   smaller |A0| is taken, and the bench prints a0 beside a0_db. The circuit is unchanged.
+25. **White floor read 11 % low.** Model bench at tt: S = Sw + K/f fitted to the held follower's
+   .noise from 0.1 Hz to 100 kHz gave 13.4 nV/rtHz, while the spectrum lies at 15.5 nV/rtHz from 150
+   to 250 kHz. Cause: the held amplifier's 1/f part falls as f^-1.04 to f^-1.07, and a slope of
+   exactly -1 over five decades leaves too little for the white term. Fix: the fit takes the exponent
+   alpha as a third parameter (S = Sw + K/f^alpha), which gives 15.1 nV/rtHz, alpha 1.042 and a
+   14 kHz corner at tt; the chop's baseband sum and the band integral use the same alpha.
+26. **The command bench's netlist lacks the benches' own kit cells.** First held-phase deck written
+   for the model bench: "unknown subckt: sg13g2_inv_1" (the clock's input cell of
+   benches/logic_in.inc). Cause: the netlist that signoff writes for a command bench holds the listed
+   cells and the kit cells they use, while a deck bench also gets the kit cells that its deck
+   instantiates. Fix: the model bench copies each kit cell that its decks use and the netlist lacks
+   from the kit's standard-cell SPICE into its run folder (kit_cells.spice).
