@@ -17,9 +17,12 @@ from model import network, noise, parameters
 
 F_CHOP = 250e3
 NOISE_BAND = (0.1, 10.0)
-NOTE = ("note: the noise figures are estimates from .noise with the choppers held, because ngspice's "
-        "devices are silent in transient and it has no periodic noise analysis; the chop moves the "
-        "held 1/f noise to the odd harmonics of 250 kHz, and all of it is taken as chopped")
+NOTE = ("note: the noise figures are estimates from .noise with the choppers held, because ngspice's devices "
+        "are silent in transient and it has no periodic noise analysis. The chop moves the held 1/f noise to "
+        "the odd harmonics of 250 kHz, so the amplifier's baseband density is the held spectrum at those "
+        "harmonics weighted 8/(pi n)^2, which keeps its white floor and adds a small remainder of the 1/f "
+        "part; every device's 1/f noise is taken as chopped. The network's own 1/f noise at the 10 mV "
+        "working current is added unchopped.")
 
 
 @dataclass
