@@ -85,7 +85,7 @@ def linearity(out_folder):
                 writer.writerow([corner.name, f"{vcm:.4f}", f"{row['vd'] * 1e3:.1f}", f"{nodes.out:.9f}",
                                  f"{(nodes.out - vcm) * 1e3:.6f}", f"{(nodes.out - nodes.inn) / (nodes.inp - nodes.inn):.6f}",
                                  f"{row['rg']:.3f}", f"{row['rf'] / row['rg']:.7f}", f"{deviation * 1e6:.3f}"])
-            print(f"gain = {gain_at_pins(rows, polarity):.6g}")
+            print(f"gain = {gain_at_pins(rows, polarity):.7g}")
             print(f"line_dev_uv = {np.max(np.abs(out - line)) * 1e6:.4g}")
             print(f"vd_span_mv = {(vd.max() - vd.min()) * 1e3:.4g}")
     print(f"note: the linearity record is {path}")
