@@ -85,3 +85,45 @@ At the slow corner, 16 mismatch seeds each: the kit flip-flop clocked through a 
 a 5 ns edge stops at 8 of 16 seeds; from a 0.1 ns edge it runs all 16; the inverter alone runs
 all 16; the whole channel powered up over 1 us runs all 16. `make stops` ends with an error
 because the first of these stops, as it is meant to.
+
+## Held-phase split with fc_core extracted (`make records`)
+
+`make records` runs `make static` first: the same held-phase run over the offset row's 20 seeds at
+each corner, with fc_core extracted, and the held-phase tester (model/tester.py) computing each
+seed's terms. The runs were made with the benches of commit 3ebfca5, and every one of the 60 ran
+through. `python3 -m model.records offset` writes each seed's terms to
+build/records/offset_spread.csv.
+
+| corner | raw offset (uV) | static term (uV) | chopped residual (uV) | chopped less static (uV) |
+|---|---|---|---|---|
+| tt | -1559 to +1275, sigma 791 | -6.4 to +7.7, sigma 3.4 | -7.6 to +6.9, sigma 4.4 | -3.7 to +3.4, sigma 1.6 |
+| slow | -1517 to +1248, sigma 776 | -9.1 to +6.5, sigma 3.7 | -9.1 to +7.1, sigma 4.8 | -3.9 to +4.7, sigma 2.1 |
+| fast | -1590 to +1290, sigma 795 | -5.1 to +8.8, sigma 3.4 | -6.4 to +8.6, sigma 4.2 | -3.1 to +2.8, sigma 1.3 |
+
+The static term's sigma is 3.4 to 3.7 uV (stretch row static_term, at most 4 uV, met) and the raw
+offset's three sigma about its mean is 2.52 to 2.59 mV (stretch row raw_offset, at most 3 mV, met).
+The extracted core's unit devices draw their mismatch apart from the schematic's, so these seeds are
+not those of the table above, and the raw offset's sigma is larger (791 against 573 uV at tt).
+
+## The model's linearity (`make records`)
+
+The model bench's runs at each corner (fc_amp as a held follower, fc_fb at the working voltages of
+a 10 mV input, the held-phase run, fc_core extracted) give the model's parameters. Then fc_fb is
+swept over VD from -40 to +40 mV in 1 mV steps at each common mode of the gain row, and the model
+solves the channel at each point with that point's RG and RF, so the record holds the rppd's
+voltage coefficient. A0 and GBW come from the follower at VDD/2 at all three common modes, because
+the follower's output can't sit 0.2 V from a rail. Points where OUT would come within 0.3 V of a
+rail are left out. Each corner's record is build/records/linearity_CORNER.csv (VCM, VD, OUT, the
+gain at the pins, RG, RF/RG and the deviation from a straight line at OUT). The runs were made at
+commit 674334d with the model_records bench of sweeps/fatchop_sweeps.toml.
+
+| corner | gain at 0.2 V, VDD/2, VDD - 0.2 V (5 to 25 mV) | largest deviation from a line at OUT (uV) | VD kept (mV) |
+|---|---|---|---|
+| tt | 40.00006, 40.00006, 39.99993 | 0.40, 1.80, 0.40 | 3 to 40, -39 to 39, -40 to -3 |
+| slow | 40.00012, 40.00012, 40.00000 | 0.41, 1.38, 0.41 | 3 to 40, -34 to 34, -40 to -3 |
+| fast | 40.00003, 40.00003, 39.99991 | 0.40, 1.87, 0.40 | 3 to 40, -40 to 40, -40 to -3 |
+
+With the amplifier's |A0| of 148 dB or more, the gain is set by RF/RG, which moves by about 2 ppm
+over the range (38.99992 to 39.00008 at tt), so the nominal channel is linear to 2 uV at OUT. On
+transistors the gain row spreads from 39.974 to 40.156 over its 10 seeds at the three corners (the
+whole run in the README), and the model at nominal holds no mismatch.
