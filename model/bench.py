@@ -135,10 +135,18 @@ def run(corner, init, name, title, body, params=(), outputs=(), stop=None):
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=environment)
     seconds = time.monotonic() - start
+    check(folder, done.returncode, outputs, stop)
+    print(f"note: {name} ran in {seconds:.0f} s")
+    return folder
+
+
+def check(folder, returncode, outputs, stop=None):
+    """A run ended: ngspice exited 0 and logged no error or stop, wrote every output, and a transient
+    reached its stop time."""
     text = (folder / "run.log").read_text(errors="replace")
     stopped = STOPPED.search(text)
-    if done.returncode != 0 or stopped:
-        raise BenchError(f"{folder / 'run.log'}: ngspice " + (f"says '{stopped.group(0).strip()}'" if stopped else f"exited {done.returncode}"))
+    if returncode != 0 or stopped:
+        raise BenchError(f"{folder / 'run.log'}: ngspice " + (f"says '{stopped.group(0).strip()}'" if stopped else f"exited {returncode}"))
     for output in outputs:
         if not (folder / output).is_file():
             raise BenchError(f"{folder / output}: not written")
@@ -146,8 +154,6 @@ def run(corner, init, name, title, body, params=(), outputs=(), stop=None):
         end = chopavg.read_wrdata(folder / outputs[0])["time"][-1]
         if end < stop * (1 - 1e-9):
             raise BenchError(f"{folder / outputs[0]}: the run ends at {end * 1e6:.4g} us, before {stop * 1e6:.4g} us")
-    print(f"note: {name} ran in {seconds:.0f} s")
-    return folder
 
 
 # ---------------------------------------------------------------- the parameters from each run

@@ -230,3 +230,35 @@ def test_transistors_output_of_zero_gives_no_error_figure(tmp_path):
     parameters.write(path, parameter_values(transistors_out_v=0.0), "test")
     done = model_main(path)
     assert done.returncode == 1 and "err_pct" not in done.stdout
+
+
+# ---------------------------------------------------------------- a run's end
+
+def finished_run(folder, log="Note: Simulation executed from .control section\n", stop_us=25.0):
+    (folder / "run.log").write_text(log)
+    time = np.linspace(0, stop_us * 1e-6, 50)
+    (folder / "offset.dat").write_text(" time v(out)\n" + "".join(f" {t:.9e} 1.65\n" for t in time))
+
+
+def test_a_run_that_ended_passes(tmp_path):
+    finished_run(tmp_path)
+    bench.check(tmp_path, 0, ["offset.dat"], stop=25e-6)
+
+
+@pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small; time = 1.2e-05, timestep = 6.25e-21\n",
+                                 "Error: unknown subckt: xbck clk ck_s vdlb 0 sg13g2_inv_1\n",
+                                 "noise simulation(s) aborted\n"])
+def test_a_run_that_stopped_or_erred_fails(tmp_path, log):
+    finished_run(tmp_path, log=log)
+    with pytest.raises(bench.BenchError, match="ngspice says"):
+        bench.check(tmp_path, 0, ["offset.dat"], stop=25e-6)
+
+
+def test_a_run_cut_short_or_missing_an_output_fails(tmp_path):
+    finished_run(tmp_path, stop_us=12.0)
+    with pytest.raises(bench.BenchError, match="ends at 12 us"):
+        bench.check(tmp_path, 0, ["offset.dat"], stop=25e-6)
+    with pytest.raises(bench.BenchError, match="not written"):
+        bench.check(tmp_path, 0, ["offset.dat", "static.dat"])
+    with pytest.raises(bench.BenchError, match="exited 1"):
+        bench.check(tmp_path, 1, ["offset.dat"])
