@@ -17,6 +17,9 @@ from model import bench, network, tester
 
 VD_STEPS = (5e-3, 25e-3)
 RAIL_MARGIN = 0.3
+TERMS = ("raw_uv", "static_uv", "chopped_uv", "dynamic_uv")
+FIGURE = re.compile(r"(?m)^\s*(raw_uv|static_uv|chopped_uv|dynamic_uv)\s*=\s*(\S+)\s*$")
+RUN_FOLDER = re.compile(r"(.+?)(?:_sample_(\d+))?")
 
 
 def common_modes(vdd):
@@ -89,11 +92,6 @@ def linearity(out_folder):
             print(f"line_dev_uv = {np.max(np.abs(out - line)) * 1e6:.4g}")
             print(f"vd_span_mv = {(vd.max() - vd.min()) * 1e3:.4g}")
     print(f"note: the linearity record is {path}")
-
-
-TERMS = ("raw_uv", "static_uv", "chopped_uv", "dynamic_uv")
-FIGURE = re.compile(r"(?m)^\s*(raw_uv|static_uv|chopped_uv|dynamic_uv)\s*=\s*(\S+)\s*$")
-RUN_FOLDER = re.compile(r"(.+?)(?:_sample_(\d+))?")
 
 
 def offset(runs, out_folder):
