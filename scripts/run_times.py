@@ -4,8 +4,10 @@
     python3 scripts/run_times.py build/signoff/fatchop
 
 Each run folder holds the deck signoff wrote (run.sp) and the log ngspice wrote (run.log); a run's
-time is the log's last change less the deck's. Every run ran on one thread, so the sum over runs
-is the run's core-seconds.
+time is the log's last change less the deck's. A command bench's folder holds its command line
+(command.log.cmd) and its output (command.log) instead, and the decks it runs below it are part of
+its time. Every run ran on one thread but the flow, which runs ORFS on up to NUM_CORES threads, so
+the sum over runs is the run's core-seconds with the flow counted once at its wall time.
 """
 import sys
 from collections import defaultdict
@@ -14,7 +16,16 @@ from pathlib import Path
 
 def run_times(top):
     times = defaultdict(list)
+    commands = [cmd.parent for cmd in Path(top).glob("**/command.log.cmd")]
+    for folder in commands:
+        log = folder / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"{folder}: no command.log")
+        bench, corner = folder.parent.name, folder.name.split("_sample_")[0]
+        times[(bench, corner)].append(log.stat().st_mtime - (folder / "command.log.cmd").stat().st_mtime)
     for deck in sorted(Path(top).glob("**/run.sp")):
+        if any(folder in deck.parents for folder in commands):
+            continue
         log = deck.with_name("run.log")
         if not log.is_file():
             raise SystemExit(f"{deck.parent}: no run.log")

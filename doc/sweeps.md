@@ -47,6 +47,21 @@ and a raw offset whose three sigma over 4 seeds reaches 3.09 mV at ff with the s
 the 12 figures over the stretch row's 3 mV (printed only). The extracted core's unit devices draw
 their mismatch apart, so these four seeds are not the schematic's four.
 
+The crossings were run a third time once fc_ctrl's subcircuit came from the flow's netlist
+(`make crossings` started at commit 8e361a9; its held-phase part ran after the merge of commit
+9997205, which moved the same held-phase run into benches/static.inc). The start-up bench now runs
+at all six crossings, sf included (t_ref 0, 0 and 1.11 us there, at most 1.39 us anywhere). The
+stability bench runs at five and stops at sf in the operating-point transient of its fifth case
+(phase B held, VCM = VDD - 0.2 V), with every node nan and ngspice naming node inp. A small deck of
+that case alone stops the same way. It runs with the hand-written controller, and it also runs
+with the flow's netlist once any one of four changes is made to it (the hold buffer as a buf_1,
+the flip-flop as a dfrbp_1, the input buffers or the output buffers left out), so this stop
+follows the numerics of the controller's netlist, as the start-up bench's stop at sf did before.
+The case stays listed in signoff/pending under crossings. Dead time (15.2 to 28.4 ns), overlap
+(0.56 to 0.91 ns), phase margin (82.8 to 87.6 deg at the five crossings that ran) and loop gain at
+10 Hz (72.7 to 84.4 dB) meet their rows. The held-phase bench with 4 seeds gives a static term
+with a sigma of 2.9 to 3.6 uV and a chopped residual of -8.4 to +5.3 uV.
+
 ## Held-phase split of the offset (`make static`)
 
 One transient per seed holds phase A, then phase B, then chops. Over the offset row's 20 seeds:
