@@ -80,8 +80,8 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - Noise row against the channel's noise
      - medium
      - RG 15 kOhm; the row on the amplifier as a follower; the channel's floor from the model
-     - row noise (noise bench, held phases, .noise estimate)
-     - 16.6 nV/rtHz at tt, 15.5 at slow, 16.9 at fast in both held phases with fc_core extracted (whole run of commit f2e3dfa), 16.6, 15.6 and 16.9 on the schematic (commit f192f6b); met; the channel's floor waits for the model (pending part model). That each held switch's noise contribution is positive is not checked yet. The channel's floor comes with the model (pending part model)
+     - row noise (noise bench, held phases, .noise estimate); row channel_floor (model bench: the held amplifier's white level, 4kT RG (39/40)^2 and RF/40 at the corner's temperature); the model bench fails when any device's noise term in the held follower's .noise is negative or nan
+     - noise 16.6 nV/rtHz at tt, 15.5 at slow, 16.9 at fast in both held phases with fc_core extracted; channel floor 21.7, 19.9 and 22.6 nV/rtHz (model); no negative or nan noise term at any corner (whole run of commit c156feb); both rows met
    * - R10
      - RF's distributed capacitance in the loop
      - high
@@ -105,13 +105,13 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - low
      - ripple about pi GBW T Vos_raw; stretch row
      - stretch row ripple
-     - ripple 6.9 to 77.0 mVpp over the 20 seeds at tt with fc_core extracted (whole run of commit f2e3dfa), 6 seeds over 50 mVpp; 6.7 to 54.4 mVpp and 2 over on the schematic (commit f192f6b); printed
+     - ripple 3.9 to 46.8 mVpp over the 20 seeds at tt (whole run of commit c156feb, whose mismatch draws differ from the earlier runs'), none over 50 mVpp; 6.9 to 77.0 mVpp and 6 over at commit f2e3dfa; 6.7 to 54.4 mVpp and 2 over on the schematic (commit f192f6b); printed
    * - R14
      - Offset divided by the wrong gain
      - medium
      - Gb from the network's design values, printed by the benches
-     - offset bench divides by gb; test_offset_known_mean_and_ripple; the tester's known-offset test comes with the logic
-     - gb = 33.9286 printed by every offset run; test_offset_known_mean_and_ripple passes; the tester's known-offset test is not built yet (pending part logic)
+     - offset bench divides by gb; test_offset_known_mean_and_ripple; the held-phase tester's test_known_offset_recovered_from_a_record (100 uV planted in a synthetic record, recovered within 2 %, where dividing by 40 or a factor of 2 fails)
+     - gb = 33.9286 printed by every offset run; both tests pass (make test, commit c156feb)
    * - S1
      - Start-up and wake rows pass a channel that never starts
      - high
@@ -135,19 +135,19 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - the static term traced to the NMOS cascodes by turning mismatch off per group (design failure notes); four times the cascodes', pairs', mirror's and sources' gate area; longer mirror and sources
      - row offset (20 seeds a corner); static bench (make static) prints raw, static, chopped and dynamic terms per seed
-     - with fc_core extracted, offset -7.6 to +6.8 uV at tt, -9.3 to +6.9 at slow, -6.4 to +8.6 at fast over 20 seeds each (whole run of commit f2e3dfa); on the schematic -8.6 to +10.2, -11.3 to +9.2 and -6.8 to +11.5 uV (commit f192f6b): under the 25 uV target. Static bench: static term sigma 3.8, 3.9 and 3.7 uV, chopped less static sigma 1.5, 2.0 and 1.4 uV at tt, slow, fast (make static, commit 634ab5c); doc/sweeps.md
+     - with fc_core extracted, offset -7.2 to +4.8 uV at tt, -8.1 to +3.9 at slow, -6.3 to +5.9 at fast over 20 seeds each (whole run of commit c156feb), -7.6 to +6.8, -9.3 to +6.9 and -6.4 to +8.6 uV at commit f2e3dfa; on the schematic -8.6 to +10.2, -11.3 to +9.2 and -6.8 to +11.5 uV (commit f192f6b): under the 25 uV target. Static bench: static term sigma 3.8, 3.9 and 3.7 uV, chopped less static sigma 1.5, 2.0 and 1.4 uV at tt, slow, fast (make static, commit 634ab5c); doc/sweeps.md
    * - R17
      - Runs stop in ngspice at switching edges ("timestep too small", step 6e-21 s)
      - high
      - causes cut out in small decks and removed in the benches and fc_ls: default reltol, no node shunts, supplies in 20 ns, bridge excited from VDD, 0.1 ns logic edges, controller co-simulated, fc_ls with four slow ramps in place of sixteen slow stages, held-phase benches with static logic inputs, the start-up bench's logic supply stepped in 0.1 ns
      - every run of the whole sign-off; reproducers in benches/stops (make stops)
-     - every run of the whole sign-off ends (whole run of commit f2e3dfa, fc_core extracted); the gain run that stopped at slow, seed 10, on the schematic (commit f192f6b) runs, and the two runs that stopped once the core was extracted (a stability case at tt, the start-up bench at slow) were traced to the benches' own logic input cells and run (failure notes, entry 23). Reproducers (make stops, slow, 16 seeds): the kit flip-flop behind a kit inverter with a 5 ns input edge stops at 8 of 16 seeds, with a 0.1 ns edge at none; the channel powered up over 1 us now runs all 16 (make stops, commit 634ab5c); crossing startup at sf stops in its enable pulse (make crossings, commit 4f4de54; pending, part crossings)
+     - every run of the whole sign-off ends (whole run of commit f2e3dfa, fc_core extracted); the gain run that stopped at slow, seed 10, on the schematic (commit f192f6b) runs, and the two runs that stopped once the core was extracted (a stability case at tt, the start-up bench at slow) were traced to the benches' own logic input cells and run (failure notes, entry 23). Reproducers (make stops, slow, 16 seeds): the kit flip-flop behind a kit inverter with a 5 ns input edge stops at 8 of 16 seeds, with a 0.1 ns edge at none; the channel powered up over 1 us now runs all 16 (make stops, commit 634ab5c); with the controller from the flow's netlist (commit c156feb) every run of the whole sign-off ends again; at the crossings the start-up bench now runs at sf, and the stability bench stops there in one operating-point transient, which one-cell changes to the controller each let run (make crossings, commit 8e361a9; pending, part crossings)
    * - R18
      - CI does not fit: about 31,000 core-seconds
      - high
      - controller co-simulated through d_cosim, gain points as steps within one run, shorter power-up, fewer edges in fc_ls
      - README, bench timings (whole run's core-seconds)
-     - whole .ci/run 16.6 minutes with fc_core extracted and its own sign-off; the channel's benches 968 s of wall time and 7,276 core-seconds on 8 cores (whole run of commit f2e3dfa), against 12,000; 14.8 minutes and 6,440 core-seconds on the schematic (commit f192f6b)
+     - whole .ci/run 22.1 minutes with fc_core extracted, the model, logic and flow benches and four planted faults; the channel's runs 9,123 core-seconds on 8 cores, against 12,000 (whole run of commit c156feb); 16.6 minutes and 7,276 core-seconds before the model and the logic (commit f2e3dfa)
    * - R19
      - The first command of the README fails: make demo stops after its first bench
      - medium
@@ -177,7 +177,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - RST_N low across a clock edge in every d_cosim bench; supply, start-up, function and sequencing on transistor cells
      - rows offset_chopping, offset_equal_source_chopping, gain_chopping, wake_chopping, chopping; row idd_off on transistor cells
-     - chop_periods 2 (offset, offset_eq), 4 (gain, every run that ends), 10 (wake, function) (whole run of commit f192f6b); idd_off 0.069 uA at fast on transistor cells; met but for the stopped gain run
+     - chop_periods 2 (offset, offset_eq), 4 (gain), 10 (wake, function); idd_off 0.097 uA at fast on the flow's transistor cells (whole run of commit c156feb); met. The controller's reset test in Icarus counts no unknown output after reset, on the RTL and on the flow's gates (row logic_unknown)
    * - L1
      - R1 in the drawn core: a capacitance that differs between IP and IM, or between the phases, moves charge into unequal source impedances at every chop edge; one slipped letter in the NMOS pair's pattern (ABBB for ABBA) puts 92 fF between them
      - high

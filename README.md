@@ -53,7 +53,7 @@ for RG = 15 kOhm.
 | fc_out | analog/fc_out.spice | VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT | floating class-AB output stage, Miller caps to CP and CN |
 | fc_fb | analog/fc_fb.spice | OUTF FB REF VSS | RG and RF = 39 RG from one rppd unit (RF lines typed out by scripts/fc_fb_rf_units.py) |
 | fc_ls | analog/fc_ls.spice | VDD VSS VDL PH_L EN_L PHA PHAB PHB PHBB DA DAB DB DBB ENH ENHB | level shifters, break-before-make modulator phases, make-before-break demodulator phases, enable with VDL detection |
-| fc_ctrl | analog/fc_ctrl.spice, rtl/fc_ctrl.sv | VDL VSS CLK RST_N EN TM1 TM0 PH_L EN_L | divide-by-2 with reset and test mode; sg13g2 cells, or the RTL through d_cosim |
+| fc_ctrl | rtl/fc_ctrl.sv, analog/fc_ctrl.spice (written by scripts/ctrl_netlist.py from the flow's netlist) | VDL VSS CLK RST_N EN TM1 TM0 PH_L EN_L | divide-by-2 with reset and test mode; the flow's sg13g2 cells, or the RTL through d_cosim |
 
 analog/fc_amp.spice and analog/fatchop.spice only wire the leaves. The internal nets are the
 enable at VDD levels (ENH, ENHB), the bias lines (VBN, VBP current sources, VCN, VCP cascodes,
@@ -108,38 +108,44 @@ mV on top of the signal.
 
 The test mode holds one chop phase for production test: TM1 TM0 = 01 holds phase A and 10 holds
 phase B. Half the difference of the two held outputs, divided by Gb, is the raw offset of the
-amplifier, and their mean is the unchopped part of the residual offset.
+amplifier, and their mean is the unchopped part of the residual offset. model/tester.py computes
+both, and the chopped residual, from the three averaged outputs, and fails when a record does not
+hold the phase it is labelled with. doc/datasheet.md is the channel's datasheet.
 
 ## Results
 
-These figures come from the whole `signoff run` of both configurations at commit f2e3dfa, run by
-`.ci/run` on a clean clone with an empty HOME on 2026-12-25. fc_core is simulated from its
-extraction (**extracted**: Magic, capacitance only, from the GDS of layout/fc_core.py); every
-other block from its SPICE netlist with estimated wire loads. The columns marked schematic give
-the same rows from the last run with fc_core on its schematic (commit f192f6b). Mismatch rows run
-20 seeds (offset) or 10 seeds (gain) at each corner.
+These figures come from the whole `signoff run` of both configurations at commit c156feb, run by
+`.ci/run` on a clean clone with an empty HOME on 2026-12-25; both end in **SIGNOFF PASS**. fc_core
+is simulated from its extraction (**extracted**: Magic, capacitance only, from the GDS of
+layout/fc_core.py), every other block from its SPICE netlist with estimated wire loads, and fc_ctrl
+from the flow's netlist (function, supply and start-up benches) or as its RTL through d_cosim.
+Figures marked **model** come from the error-and-noise model. Mismatch rows run 20 seeds (offset)
+or 10 seeds (gain) at each corner. doc/datasheet.md gives the same figures with their curves.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| offset, vos_uv, extracted | -50 to 50 uV | -7.6 to +6.8 uV | -9.3 to +6.9 uV | -6.4 to +8.6 uV | met |
-| offset, vos_uv, schematic | | -8.6 to +10.2 uV | -11.3 to +9.2 uV | -6.8 to +11.5 uV | met |
-| noise, vn_1mhz_nv, extracted | at most 30 nV/rtHz | 16.6 | 15.5 | 16.9 | met (.noise estimate, both held phases) |
-| noise, vn_1mhz_nv, schematic | | 16.6 | 15.6 | 16.9 | met |
-| gain, gain | 39.6 to 40.4 | 39.979 to 40.139 | 39.974 to 40.156 | 39.975 to 40.133 | met, every run ends |
+| offset, vos_uv | -50 to 50 uV | -7.2 to +4.8 uV | -8.1 to +3.9 uV | -6.3 to +5.9 uV | met |
+| gain, gain | 39.6 to 40.4 | 39.919 to 40.038 | 39.910 to 40.043 | 39.918 to 40.037 | met, every run ends |
 | wake, t_wake_us | at most 40 us | 13.5 us | 13.5 us | 9.5 us | met |
+| noise, vn_1mhz_nv | at most 30 nV/rtHz | 16.6 | 15.5 | 16.9 | met (.noise estimate, both held phases) |
 | phase_margin, pm_deg | at least 60 deg | 83.7 to 87.3 | 84.3 to 87.4 | 82.9 to 87.0 | met |
 | idd_on, idd_on_ua | at most 400 uA at tt | 238.9 uA | | | met |
-| idd_off, idd_off_ua | at most 1 uA at fast | | | 0.069 uA | met |
-| function_tt and function, out_err_mv | -6 to 6 mV | -0.130 mV | -0.158 mV | -0.068 mV | met |
+| idd_off, idd_off_ua | at most 1 uA at fast | | | 0.097 uA | met |
+| model, err_pct (model against extracted) | -0.5 to 0.5 % at tt | +0.0037 % | (+0.0078 %) | (-0.0049 %) | met |
+| function_tt and function, out_err_mv | -6 to 6 mV | -0.140 mV | -0.159 mV | -0.071 mV | met |
 | chopping, chop_periods | at least 10 | 10 | 10 | 10 | met |
 | startup, t_ref_us (10 us ramp, 2 ms ramp, 1 us enable pulse) | at most 40 us | 0, 0, 1.23 us | 0, 0, 1.28 us | 0, 0, 1.17 us | met |
-| model, logic and flow rows | | | | | pending: not built yet |
-| offset_stretch (stretch) | -10 to 10 uV | | | | met at every seed (extracted) |
-| ripple (stretch) | at most 50 mVpp at tt | 6.9 to 77.0 mVpp | | | 6 of 20 seeds over, printed |
+| logic_bench, failures; logic_unknown, reset_unknowns | 0 | 0; 0 | | | met |
+| route_drc, route_drc_violations | 0 | 0 | | | met |
+| setup_slow, hold_slow; setup_fast, hold_fast (ns, 5 % derate) | at least 0 | 18.42, 0.79; 19.27, 0.28 | | | met |
+| offset_stretch (stretch) | -10 to 10 uV | | | | met at every seed |
+| ripple (stretch) | at most 50 mVpp at tt | 3.9 to 46.8 mVpp | | | met at every seed, printed |
 
-Every row but offset and noise comes from the run with fc_core extracted. The ripple follows each
-seed's raw offset, and the extracted core's unit devices draw their mismatch apart, so its seeds
-are not the schematic's (there 2 of 20 were over, at most 54.4 mVpp).
+The model's agreement is judged at tt. The logic and flow rows are figures of one run each, with
+no analog corner. The mismatch draws of this run differ from the runs before the flow's controller
+netlist came in, because the seeds are drawn over every device of the netlist, so the gain,
+offset and ripple of each seed moved (the gain row was 39.974 to 40.156 and the ripple 6.9 to
+77.0 mVpp at commit f2e3dfa).
 
 The drawn core alone, from `signoff run signoff/fatchop_core.toml` in the same CI run: DRC zero
 errors, LVS match, 5,247 um2 and 302 fF of wiring, and the row below; SIGNOFF PASS.
@@ -152,8 +158,9 @@ The project's own rows of the channel, from the same run:
 
 | row | limit | figure (tt, slow, fast) | state |
 |---|---|---|---|
+| channel_floor, floor_nv (model, design review R9) | at most 30 nV/rtHz | 21.7, 19.9, 22.6 | met (.noise estimate) |
 | offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | 0.71, -0.64, 1.55 uV | met |
-| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 31.5, 32.2, 30.1 mV | met |
+| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 28.9, 33.5, 29.4 mV | met |
 | loop_broken, lg10_db (R8) | at least 60 dB | 74.9 to 82.3, 74.0 to 80.8, 73.9 to 84.1 dB | met |
 | modulator_dead_time, mod_dead_ns | 10 to 40 ns | 21.3, 21.8 to 21.9, 19.7 ns | met |
 | demodulator_overlap, dem_overlap_ns (R15, V3) | 0.5 to 1 ns | 0.71 to 0.74, 0.63 to 0.66, 0.78 to 0.81 ns | met |
@@ -167,64 +174,126 @@ The project's own rows of the channel, from the same run:
 
 Also printed by the same run: the output pair's quiescent current iq_out_ua is 67.2 uA at tt and
 94.7 uA at fast (design review R3), the current through the floating class-AB devices in
-power-down igpgn_off_na is 0.0002 nA at tt and 0.037 nA at fast (R4), the loop's
-crossover, 51 to 162 kHz, and V(OUT) at the stability points, 0.53 V or more from either rail
-(R7). The nominal offset at tt is -2.58 uV with fc_core extracted (`signoff sim` of the offset
-bench, no mismatch) against 0.128 uV on the schematic. What is open, and why, is in
-`signoff/pending`, which `make test` prints. The runs outside CI (crossings, sequencing, the
-held-phase split and the stop reproducers) are recorded in doc/sweeps.md with their commits;
-they were made with fc_core on its schematic.
+power-down igpgn_off_na is 0.0002 nA at tt and 0.037 nA at fast (R4), the loop's crossover, 51 to
+162 kHz, and V(OUT) at the stability points, 0.53 V or more from either rail (R7). The model
+bench prints the 0.1 to 10 Hz noise at the pins, 0.072, 0.066 and 0.074 uVrms at tt, slow and
+fast (an estimate from .noise with the choppers held), and the held-phase tester's terms of the
+nominal channel. What is open, and why, is in `signoff/pending`, which `make test` prints. The
+runs outside CI (crossings, sequencing, the held-phase split, the model's records and the stop
+reproducers) are recorded in doc/sweeps.md with their commits.
+
+## The controller and its flow
+
+rtl/fc_ctrl.sv is checked by a self-checking testbench (tb/fc_ctrl_tb.sv) that drives it into a
+behavioural model of fc_ls (tb/fc_ls_model.sv) and compares it with a reference model written
+apart from it (tb/fc_ctrl_ref.sv). Directed sequences (chopping in 00 and 11, each held phase
+entered from either phase and left three ways, EN and RST_N clearing in every test mode, VDL lost)
+are followed by 3,000 random steps from a fixed seed. The bench checks every output against the
+reference, a PH_L edge at each rising CLK and none at a falling one, a 4 us period with 50 % duty,
+and, in the fc_ls model, the modulator's dead time, the demodulators' overlap and the rest state
+in power-down. The reset test (tb/fc_ctrl_reset_tb.sv) counts every unknown output from power-up
+through reset and every test mode. scripts/logic_bench.py runs both on the RTL and on the gates of
+the flow's netlist with the kit's Verilog cell models (`make logic`).
+
+scripts/flow.sh takes fc_ctrl through the kit's stock ORFS flow (platform ihp-sg13g2, the slow and
+fast Liberty corners, a 5 % derate in flow/fc_ctrl.sdc) and times each corner alone on the routed
+result. The controller is 14 cells on a 95 um die, whose size the platform's power grid sets.
+scripts/ctrl_netlist.py writes analog/fc_ctrl.spice from the flow's final netlist, and the
+sign-off checks that the committed file equals the one rebuilt by `make flow`. Both edges of PH_L
+take one path of cells (flip-flop, hold buffer, inverter, OAI, AND, output buffer), and the
+delay from CLK to PH_L is 0.83, 1.23 and 0.64 ns at tt, slow and fast with a duty error under
+0.04 ns (`make ctrl_edges`).
+
+## The model
+
+model/ holds the error-and-noise model in Python. The model bench (`python3 -m model.bench`, bench
+model) measures at each corner fc_fb's ratio and RG at the working voltages, fc_amp as a held
+follower (A = H/(1 - H) from its closed-loop gain, and its .noise spectrum), the held-phase run
+(held in A, held in B, then chopping, read by the tester) and a chopping run at VD = 10 mV. The
+model then solves the channel's linear network (bridge arms, RG, RF, A0, the static term as the
+offset and the bias currents while chopping) for <V(OUT)> - VCM and compares it with that run. It
+also fits the held spectrum as Sw + K/f^alpha, moves the 1/f part to the odd harmonics of the
+chop, and gives the 0.1 to 10 Hz noise and the channel's thermal floor. `make records` runs the
+records too long for CI: the model's gain over VD from -40 to +40 mV at the three common modes and
+the tester over the offset row's seeds.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults whose first lines say that it is a deliberate test
+bug. signoff applies it to a copy of the project and checks that the named row then fails.
+
+| fault | slip | caught by | figure under the fault |
+|---|---|---|---|
+| core_pattern_slip (fatchop_core) | NMOS pair's lower row drawn ABBB for ABBA | LVS, and row input_cap_phase | -92.3 fF |
+| rf_unit_short | XRF38 ends at FB, so RF is 38 units (the model's ratio reads 38) | row function_tt | -8.69 mV at tt |
+| ls_interlock_slip | fc_ls's phase-B release interlock wired to DAB for DA | row demodulator_overlap | down to -2.86 ns, at the B-to-A edge |
+| tm_decode_swap | test mode 01 holds phase B and 10 phase A | row logic_bench | 16,328 failures |
+
+The figures are those that the fault runs of the CI run above printed.
 
 ## Sign-off
 
 The project needs `signoff` (installed on the build machine; `signoff help`), ngspice 45 with
-the kit's OSDI models and Icarus's d_cosim shim, Icarus Verilog 13, and the IHP SG13G2 kit under
-`$PDK_ROOT`, with KLayout, Magic and Netgen for the drawn core. `signoff run
-signoff/fatchop_core.toml` judges fc_core alone: the kit's DRC, LVS against analog/fc_core.spice,
-its capacitance-only extraction, the core's own row and its planted layout fault.
-`signoff run signoff/fatchop.toml` runs every bench of the channel, with fc_core extracted, at the
-corners of the locked limits and judges each row. The last line of each is the verdict, and only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
+the kit's OSDI models and Icarus's d_cosim shim, Icarus Verilog 13, the IHP SG13G2 kit under
+`$PDK_ROOT` with KLayout, Magic and Netgen for the drawn core, and OpenROAD, Yosys and
+OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow) for the controller. The scripts and
+the model use Python with numpy and scipy, and the datasheet's plots matplotlib.
+`signoff run signoff/fatchop_core.toml` judges fc_core alone: the kit's DRC, LVS against
+analog/fc_core.spice, its capacitance-only extraction, the core's own row and its planted layout
+fault. `signoff run signoff/fatchop.toml` runs every bench of the channel, with fc_core extracted,
+at the corners of the locked limits, the model, logic and flow benches, the rebuilt controller
+netlist and the planted faults, and judges each row. The last line of each is the verdict, and
+only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, each with its reason.
 
     make test         # the short tests of the project's scripts, the kit rules, both sign-offs, signoff/pending
     make layout       # fc_core's GDS from layout/fc_core.py, under build/gds
     make rules        # LU.b and the wide-line spacing on the drawn core (scripts/kit_rules.py)
+    make flow         # fc_ctrl through ORFS into build/flow, and its SPICE netlist
+    make logic        # the controller's testbench and reset test in Icarus
     make demo         # function, nominal offset, supply and wake at tt in one call (75 s on 8 cores)
     make static       # outside CI: held-phase split of the offset, 20 seeds at tt, slow and fast
+    make records      # outside CI: make static, then the model's gain record, as CSV files in build/records
     make crossings    # outside CI: ls_timing, startup, stability and 4 held-phase seeds at the crossings
     make sequencing   # outside CI: VDD first, VDL removed, EN toggled, test mode, at slow and fast
+    make ctrl_edges   # outside CI: the controller's delay from CLK to PH_L and its duty error
     make stops        # outside CI: the decks that reproduce runs stopping in ngspice
 
 `.ci/run` installs what the project imports, checks for the tools, and runs `make test`. The
 runs outside CI use sweeps/fatchop_sweeps.toml, which includes the sign-off configuration and
 adds the crossing corners, their benches and rows that gate nothing in CI.
+`python3 scripts/datasheet_plots.py --spec build/signoff/fatchop/spec` draws the datasheet's
+curves from a whole run's folders (and `--records build/records` for the model's gain record).
 
 ## Bench timings
 
-Wall time of each run in the whole run above (fc_core extracted), on one thread each while up
-to eight runs shared the machine's 8 cores, read from the run folders' file times by
-scripts/run_times.py. The whole `.ci/run` took 16.6 minutes; the channel's benches took 968 s of
-wall time and 7,276 core-seconds, against the budget of 12,000, and the drawn core's sign-off
-(DRC, LVS, extraction, its row and its planted fault) about 20 s.
+Wall time of each run in the whole run above, on one thread each while up to eight runs shared
+the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
+`.ci/run` took 22.1 minutes (1,328 s): 19.4 minutes for the channel's benches, 75 s for its
+planted faults, about 20 s for the drawn core's sign-off and 40 s for `make flow`. The channel's
+runs, its faults included, took 9,123 core-seconds against the budget of 12,000.
 
 | bench | runs a corner | tt | slow | fast | note |
 |---|---|---|---|---|---|
-| offset | 20 | 20 to 21 s | 20 to 22 s | 22 to 23 s | 25 us, controller co-simulated |
-| gain | 10 | 124 to 132 s | 135 to 142 s | 127 to 136 s | three stepped runs of 40 to 64 us a seed |
-| function | 1 | 73 s | 73 s | 72 s | 64 us, controller on transistors |
-| offset_eq | 1 | 22 s | 22 s | 23 s | |
-| wake | 1 | 59 s | 60 s | 60 s | 25 us and 50 us |
-| supply | 1 | 76 s | | 74 s | 26 us and 60 us, controller on transistors |
-| startup | 1 | 138 s | 137 s | 134 s | four runs, 2 ms ramp with the clock stopped |
-| stability | 1 | 182 s | 182 s | 181 s | twelve AC runs from a transient operating point |
-| noise | 1 | 36 s | 39 s | 37 s | |
-| ringing | 1 | 114 s | 117 s | 109 s | six current steps from the held operating point |
+| offset | 20 | 24 to 29 s | 25 to 30 s | 24 to 29 s | 25 us, controller co-simulated |
+| gain | 10 | 151 to 164 s | 155 to 162 s | 149 to 157 s | three stepped runs of 40 to 64 us a seed |
+| function | 1 | 72 s | 88 s | 90 s | 64 us, controller on transistors |
+| offset_eq | 1 | 24 s | 24 s | 26 s | |
+| wake | 1 | 71 s | 71 s | 70 s | 25 us and 50 us |
+| supply | 1 | 84 s | | 87 s | 26 us and 60 us, controller on transistors |
+| startup | 1 | 161 s | 160 s | 159 s | four runs, 2 ms ramp with the clock stopped |
+| stability | 1 | 212 s | 224 s | 218 s | twelve AC runs from a transient operating point |
+| noise | 1 | 50 s | 48 s | 43 s | |
+| ringing | 1 | 127 s | 129 s | 123 s | six current steps from the held operating point |
 | ls_timing | 1 | 5 s | 5 s | 5 s | fc_ls alone |
+| model | 1 | 128 s | 127 s | 122 s | network, held follower, held-phase run, 10 mV run |
+| logic | 1 | 1 s | | | Icarus, RTL and gates |
+| flow | 1 | 40 s | | | ORFS on up to 8 threads, counted at its wall time |
 
-In core-seconds the gain bench is about half of the run (3,964) and the offset bench a sixth
-(1,274). The extracted core (84 devices, dummies included, in place of 12) made the runs about 15 %
-longer than on the schematic.
+In core-seconds the gain bench is about half of the run (4,666) and the offset bench a sixth
+(1,560). The runs took about a fifth longer than at commit f2e3dfa (gain seeds 124 to 142 s there),
+where the controller's netlist was the hand-written one and the mismatch draws were other; which
+of the two, or the machine, made the difference was not looked into.
 
 ## Documents
 
@@ -232,3 +301,5 @@ longer than on the schematic.
   that shows it handled and its result.
 - doc/failures.md: each design failure met, with its cause and fix.
 - doc/sweeps.md: the runs outside CI, with the commit that made them.
+- doc/datasheet.md: the channel's datasheet, with its curves (PNG files in doc/, drawn by
+  scripts/datasheet_plots.py).

@@ -92,18 +92,94 @@ is labelled with.
 
 ## Results
 
-RESULTS_TABLE
+The figures come from one whole sign-off, `.ci/run` on a clean clone of commit c156feb
+(`signoff run` of signoff/fatchop.toml and signoff/fatchop_core.toml, both ending in SIGNOFF PASS).
+Mismatch rows run 20 seeds (offset) or 10 seeds (gain) at each corner with fixed seeds, and give
+the range over the seeds. The netlist column says what was simulated.
+
+| parameter | condition | limit | tt | slow | fast | netlist |
+|---|---|---|---|---|---|---|
+| residual input offset | VD = 0, VCM = VDD/2, chopping, 20 seeds, bridge volts | within 50 uV | -7.2 to +4.8 uV | -8.1 to +3.9 uV | -6.3 to +5.9 uV | extracted |
+| gain at the pins | 5 to 25 mV, VCM 0.2 V, VDD/2, VDD - 0.2 V, 10 seeds | 40 within 1 % | 39.919 to 40.038 | 39.910 to 40.043 | 39.918 to 40.037 | extracted |
+| main function, output error at the pins | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.140 mV | -0.159 mV | -0.071 mV | extracted |
+| wake-up to 0.1 % | VD = 10 mV, from EN rising | at most 40 us | 13.5 us | 13.5 us | 9.5 us | extracted |
+| reference start-up | 10 us and 2 ms VDD ramps, 1 us enable pulse | at most 40 us | 0, 0, 1.23 us | 0, 0, 1.28 us | 0, 0, 1.17 us | extracted |
+| amplifier's input noise at 1 MHz | follower, choppers held in A and B (.noise estimate) | at most 30 nV/rtHz | 16.6 | 15.5 | 16.9 | extracted |
+| channel's in-band thermal floor | amplifier, RG and RF/40 at the pins (.noise estimate) | at most 30 nV/rtHz | 21.7 | 19.9 | 22.6 | model |
+| 0.1 to 10 Hz noise at the pins | chopped (.noise estimate) | | 0.072 uVrms | 0.066 uVrms | 0.074 uVrms | model |
+| loop phase margin | choppers held in A and B, three common modes | at least 60 deg | 83.7 to 87.3 | 84.3 to 87.4 | 82.9 to 87.0 | extracted |
+| loop crossover | the same six points | | 59 to 131 kHz | 51 to 109 kHz | 71 to 162 kHz | extracted |
+| supply current, enabled | VDD and VDL, chopping | at most 400 uA at tt | 238.9 uA | | 324.4 uA | extracted |
+| supply current, powered down | EN low, clock running | at most 1 uA at fast | | | 0.097 uA | extracted |
+| output ripple (stretch) | VD = 0, 20 seeds | at most 50 mVpp at tt | 3.9 to 46.8 mVpp | | | extracted |
+| model against transistors | <V(OUT)> - VCM at VD = 10 mV | within 0.5 % | +0.0037 % | +0.0078 % | -0.0049 % | model and extracted |
+
+The fast corner's enabled current is from the same supply bench and is not a row of the
+specification. The amplifier's own parameters, as the model bench measured them at each corner
+(nominal, no mismatch), were as follows.
+
+| parameter | tt | slow | fast | netlist |
+|---|---|---|---|---|
+| unity-gain bandwidth of the held amplifier | 4.5 MHz | 3.8 MHz | 5.5 MHz | extracted |
+| white input noise, held, and its 1/f corner | 15.1 nV/rtHz, 14 kHz | 13.9 nV/rtHz, 13 kHz | 15.7 nV/rtHz, 15 kHz | extracted |
+| RF/RG, and RG | 39.0000, 15.03 kOhm | 39.0000, 16.37 kOhm | 39.0000, 13.68 kOhm | schematic |
+| raw offset, static term, chopped residual | -0.12, +0.24, -2.58 uV | -1.05, -1.08, -3.78 uV | 0.00, +0.96, -1.09 uV | extracted |
+| input bias current while chopping, IP and IM | 0.074, -0.132 nA | 0.063, -0.101 nA | 0.081, -0.152 nA | extracted |
+
+The held amplifier's open-loop gain is above 148 dB at DC at every corner (model bench), so the
+gain error at the pins is set by the network, and the loop gain at 10 Hz is 74 to 84 dB through
+it (stability bench). At slow the DC gain reads negative: the open-loop gain passes through
+infinity below 0.1 Hz, from a positive-feedback path inside the amplifier that was not traced.
+The closed loop is stable there, as the phase margin, ringing and wake-up rows show.
+
+The controller, through the kit's OpenROAD flow (scripts/flow.sh, in the same run), has no
+routing violation and a setup slack of 18.4 ns (slow) and 19.3 ns (fast) and a hold slack of
+0.79 ns (slow) and 0.28 ns (fast), with a 5 % derate. Its self-checking testbench and reset test
+report no failure and no unknown output, on the RTL and on the flow's gates.
 
 ## Curves
 
-CURVES
+Each curve is drawn by scripts/datasheet_plots.py from the run folders of the whole sign-off
+above (the noise spectrum from the model bench's run at tt), and the model's gain record from
+`make records`.
+
+![gain against common mode](gain_vs_cm.png)
+
+The gain at the pins of every gain seed at each common mode. The spread comes from the mismatch
+of the rppd units of RF and RG.
+
+![offset over seeds](offset_seeds.png)
+
+The residual offset of each of the 20 seeds at each corner. The dotted lines are the stretch
+target of 10 uV and the dashed ones the 50 uV limit.
+
+![wake-up](wake.png)
+
+The output after EN rises at each corner, and below it each chop period's mean against the final
+signal. The dashed lines are the 0.1 % band and the vertical line is the 40 us limit.
+
+![loop gain](loop_gain.png)
+
+The channel's loop gain at tt through the stability bench's probe, at the three common modes in
+each held phase.
+
+![noise](noise.png)
+
+The held amplifier's input noise at tt, its fit and the baseband density that the model takes
+once the chop has moved the 1/f part to the odd harmonics of 250 kHz.
+
+![model gain](model_gain.png)
+
+The model's gain at the pins over the bridge input at each common mode and corner (`make records`
+at commit 89e46e4, the model's parameters from its runs with fc_core extracted). Points where OUT would come within 0.3 V of a rail are left out.
 
 ## Verification
 
-Every figure comes from ngspice with the kit's models. fc_core is simulated from its extraction
-(Magic, capacitance only, from the GDS of layout/fc_core.py), marked **extracted**. The other
-blocks are simulated from their SPICE netlists with junction areas and estimated wire loads,
-marked **schematic**. Figures marked **model** come from the Python model in model/, whose
+Every figure comes from ngspice with the kit's models. A figure marked **extracted** comes from
+a run in which fc_core is simulated from its extraction (Magic, capacitance only, from the GDS of
+layout/fc_core.py) and the other blocks from their SPICE netlists with junction areas and
+estimated wire loads. **schematic** marks a block simulated from its netlist alone (fc_fb's
+ratio). Figures marked **model** come from the Python model in model/, whose
 parameters are measured by block simulations at the same corner. The corners are tt (3.3 V,
 27 C, VDL 1.2 V), slow (ss, 3.0 V, -40 C, slow resistors and capacitors, VDL 1.08 V) and fast
 (ff, 3.6 V, 85 C, fast resistors and capacitors, VDL 1.32 V). ngspice has no periodic noise

@@ -266,3 +266,16 @@ Each entry: what failed, in which run, its cause and its fix.
    cells and the kit cells they use, while a deck bench also gets the kit cells that its deck
    instantiates. Fix: the model bench copies each kit cell that its decks use and the netlist lacks
    from the kit's standard-cell SPICE into its run folder (kit_cells.spice).
+30. **A crossing run that stops moved with the controller's netlist.** `make crossings` once
+   analog/fc_ctrl.spice came from the flow: the start-up bench, which stopped at sf (-40 C, 3.6 V,
+   VDL 1.08 V) with the hand-written controller, now runs there, and the stability bench stops
+   at sf instead, in the operating-point transient of phase B at VCM = VDD - 0.2 V (every node
+   nan, ngspice naming node inp). A deck of that case alone stops the same way in 44 s. It runs
+   with the hand-written controller, and with the flow's netlist once any one of four cells is
+   changed (the hold buffer for a buf_1, the flip-flop for a dfrbp_1, the input or the output
+   buffers left out). A plain transient of the same case with the supplies ramped stops at the
+   clock edge at 4.5 us, and runs to the end with the bench's clock held low, while the
+   operating-point transient stops with the clock held too. No one cell is the cause, so the stop
+   follows the whole netlist's numerics at that corner, as the kit's capacitance glitch of PSP
+   103 would give. Not fixed: the case stays listed in signoff/pending under crossings, and every
+   run of the CI corners ends with the flow's netlist.

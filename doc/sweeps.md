@@ -120,6 +120,20 @@ offset's three sigma about its mean is 2.52 to 2.59 mV (stretch row raw_offset, 
 The extracted core's unit devices draw their mismatch apart from the schematic's, so these seeds are
 not those of the table above, and the raw offset's sigma is larger (791 against 573 uV at tt).
 
+`make records` was run again at commit 89e46e4, after fc_ctrl's subcircuit came from the flow's
+netlist. The mismatch of every seed is drawn over all the netlist's devices, so the seeds are not
+those above. Every one of the 60 runs ran through, and each chopped residual equals the offset
+row's figure for its seed in the whole CI run of commit c156feb.
+
+| corner | raw offset (uV) | static term (uV) | chopped residual (uV) | chopped less static (uV) |
+|---|---|---|---|---|
+| tt | -792 to +899, sigma 486 | -3.7 to +5.6, sigma 2.6 | -7.2 to +4.9, sigma 3.5 | -4.1 to -0.6, sigma 1.1 |
+| slow | -722 to +869, sigma 473 | -4.8 to +4.4, sigma 2.6 | -8.0 to +4.1, sigma 3.6 | -4.1 to +0.2, sigma 1.2 |
+| fast | -851 to +913, sigma 488 | -3.4 to +6.1, sigma 2.6 | -6.3 to +5.9, sigma 3.5 | -3.5 to -0.2, sigma 1.0 |
+
+The static term's sigma is 2.6 uV at each corner and the raw offset's three sigma is about 1.5 mV,
+so both stretch rows are met with these draws as well.
+
 ## The model's linearity (`make records`)
 
 The model bench's runs at each corner (fc_amp as a held follower, fc_fb at the working voltages of
@@ -130,7 +144,9 @@ voltage coefficient. A0 and GBW come from the follower at VDD/2 at all three com
 the follower's output can't sit 0.2 V from a rail. Points where OUT would come within 0.3 V of a
 rail are left out. Each corner's record is build/records/linearity_CORNER.csv (VCM, VD, OUT, the
 gain at the pins, RG, RF/RG and the deviation from a straight line at OUT). The runs were made at
-commit 674334d with the model_records bench of sweeps/fatchop_sweeps.toml.
+commit 674334d with the model_records bench of sweeps/fatchop_sweeps.toml, and again at commit
+89e46e4 with the same figures to the digits below; the datasheet's plot of the record is from that
+second run.
 
 | corner | gain at 0.2 V, VDD/2, VDD - 0.2 V (5 to 25 mV) | largest deviation from a line at OUT (uV) | VD kept (mV) |
 |---|---|---|---|
