@@ -63,7 +63,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - crossing corners (sf, fs, slow at 3.6 V, fast at 3.0 V, passives against transistors) in sweeps/fatchop_sweeps.toml
      - make crossings: ls_timing, startup and stability at the six crossings, the static bench with 4 seeds
-     - at slow 3.6 V, fast 3.0 V, sf, fs and passives against transistors (make crossings, commit 634ab5c): dead time 15.2 to 28.4 ns, overlap 0.56 to 0.91 ns, duty error at most 0.42 ns, phase margin 82.8 to 87.6 deg, loop gain at 10 Hz 72.7 to 84.4 dB, t_ref at most 1.39 us; every row met but the startup bench at fs, which stopped in ngspice during its VDL ramp; again with fc_core extracted and the logic supply stepped (make crossings, commit 4f4de54) it runs at fs and stops at sf 1.2 ns after EN falls for its enable pulse (pending, part crossings); doc/sweeps.md
+     - at slow 3.6 V, fast 3.0 V, sf, fs and passives against transistors (make crossings, commit 634ab5c): dead time 15.2 to 28.4 ns, overlap 0.56 to 0.91 ns, duty error at most 0.42 ns, phase margin 82.8 to 87.6 deg, loop gain at 10 Hz 72.7 to 84.4 dB, t_ref at most 1.39 us; every row met but the startup bench at fs, which stopped in ngspice during its VDL ramp; again with fc_core extracted and the logic supply stepped (make crossings, commit 4f4de54) it runs at fs and stops at sf 1.2 ns after EN falls for its enable pulse; with the controller from the flow's netlist (make crossings, commit 8e361a9) the start-up bench runs at all six crossings and the stability bench stops at sf in one operating-point transient (pending, fatchop_sweeps:spec:phase_margin and loop_broken); doc/sweeps.md
    * - R7
      - Phase margin taken with the output at a rail
      - medium
@@ -141,7 +141,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - causes cut out in small decks and removed in the benches and fc_ls: default reltol, no node shunts, supplies in 20 ns, bridge excited from VDD, 0.1 ns logic edges, controller co-simulated, fc_ls with four slow ramps in place of sixteen slow stages, held-phase benches with static logic inputs, the start-up bench's logic supply stepped in 0.1 ns
      - every run of the whole sign-off; reproducers in benches/stops (make stops)
-     - every run of the whole sign-off ends (whole run of commit f2e3dfa, fc_core extracted); the gain run that stopped at slow, seed 10, on the schematic (commit f192f6b) runs, and the two runs that stopped once the core was extracted (a stability case at tt, the start-up bench at slow) were traced to the benches' own logic input cells and run (failure notes, entry 23). Reproducers (make stops, slow, 16 seeds): the kit flip-flop behind a kit inverter with a 5 ns input edge stops at 8 of 16 seeds, with a 0.1 ns edge at none; the channel powered up over 1 us now runs all 16 (make stops, commit 634ab5c); with the controller from the flow's netlist (commit c156feb) every run of the whole sign-off ends again; at the crossings the start-up bench now runs at sf, and the stability bench stops there in one operating-point transient, which one-cell changes to the controller each let run (make crossings, commit 8e361a9; pending, part crossings)
+     - every run of the whole sign-off ends (whole run of commit f2e3dfa, fc_core extracted); the gain run that stopped at slow, seed 10, on the schematic (commit f192f6b) runs, and the two runs that stopped once the core was extracted (a stability case at tt, the start-up bench at slow) were traced to the benches' own logic input cells and run (failure notes, entry 23). Reproducers (make stops, slow, 16 seeds): the kit flip-flop behind a kit inverter with a 5 ns input edge stops at 8 of 16 seeds, with a 0.1 ns edge at none; the channel powered up over 1 us now runs all 16 (make stops, commit 634ab5c); with the controller from the flow's netlist (commit c156feb) every run of the whole sign-off ends again; at the crossings the start-up bench now runs at sf, and the stability bench stops there in one operating-point transient, which one-cell changes to the controller each let run (make crossings, commit 8e361a9; pending, fatchop_sweeps:spec:phase_margin)
    * - R18
      - CI does not fit: about 31,000 core-seconds
      - high

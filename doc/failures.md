@@ -277,5 +277,5 @@ Each entry: what failed, in which run, its cause and its fix.
    clock edge at 4.5 us, and runs to the end with the bench's clock held low, while the
    operating-point transient stops with the clock held too. No one cell is the cause, so the stop
    follows the whole netlist's numerics at that corner, as the kit's capacitance glitch of PSP
-   103 would give. Not fixed: the case stays listed in signoff/pending under crossings, and every
+   103 would give. Not fixed: the case stays listed in signoff/pending (fatchop_sweeps:spec:phase_margin and loop_broken), and every
    run of the CI corners ends with the flow's netlist.

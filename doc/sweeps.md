@@ -57,7 +57,7 @@ that case alone stops the same way. It runs with the hand-written controller, an
 with the flow's netlist once any one of four changes is made to it (the hold buffer as a buf_1,
 the flip-flop as a dfrbp_1, the input buffers or the output buffers left out), so this stop
 follows the numerics of the controller's netlist, as the start-up bench's stop at sf did before.
-The case stays listed in signoff/pending under crossings. Dead time (15.2 to 28.4 ns), overlap
+The case stays listed in signoff/pending as fatchop_sweeps:spec:phase_margin and loop_broken. Dead time (15.2 to 28.4 ns), overlap
 (0.56 to 0.91 ns), phase margin (82.8 to 87.6 deg at the five crossings that ran) and loop gain at
 10 Hz (72.7 to 84.4 dB) meet their rows. The held-phase bench with 4 seeds gives a static term
 with a sigma of 2.9 to 3.6 uV and a chopped residual of -8.4 to +5.3 uV.
