@@ -142,7 +142,11 @@ or 10 seeds (gain) at each corner. doc/datasheet.md gives the same figures with 
 | ripple (stretch) | at most 50 mVpp at tt | 3.9 to 46.8 mVpp | | | met at every seed, printed |
 
 The model's agreement is judged at tt. The logic and flow rows are figures of one run each, with
-no analog corner. The mismatch draws of this run differ from the runs before the flow's controller
+no analog corner. The supply bench also prints the powered-down current at tt, where it reads
+-0.005 uA against +0.002 uA with the hand-written controller, which had its own clock input cell.
+The flow's netlist takes CLK straight to the flip-flop, so the bench's clock cell, on its own
+supply, now drives the flip-flop's clock pin, and part of that charge returns through VDL. The
+row is judged at fast, where the leakage dominates. The mismatch draws of this run differ from the runs before the flow's controller
 netlist came in, because the seeds are drawn over every device of the netlist, so the gain,
 offset and ripple of each seed moved (the gain row was 39.974 to 40.156 and the ripple 6.9 to
 77.0 mVpp at commit f2e3dfa).
@@ -251,7 +255,7 @@ only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed sta
     make rules        # LU.b and the wide-line spacing on the drawn core (scripts/kit_rules.py)
     make flow         # fc_ctrl through ORFS into build/flow, and its SPICE netlist
     make logic        # the controller's testbench and reset test in Icarus
-    make demo         # function, nominal offset, supply and wake at tt in one call (75 s on 8 cores)
+    make demo         # function, nominal offset, supply and wake at tt in one call (85 s on 8 cores)
     make static       # outside CI: held-phase split of the offset, 20 seeds at tt, slow and fast
     make records      # outside CI: make static, then the model's gain record, as CSV files in build/records
     make crossings    # outside CI: ls_timing, startup, stability and 4 held-phase seeds at the crossings
@@ -271,7 +275,9 @@ Wall time of each run in the whole run above, on one thread each while up to eig
 the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
 `.ci/run` took 22.1 minutes (1,328 s): 19.4 minutes for the channel's benches, 75 s for its
 planted faults, about 20 s for the drawn core's sign-off and 40 s for `make flow`. The channel's
-runs, its faults included, took 9,123 core-seconds against the budget of 12,000.
+runs, its faults included, took 9,123 core-seconds against the budget of 12,000. The last
+`.ci/run`, of commit 2f6d195 (the same circuits and benches, with the pending list and documents
+changed), gave the same figures in 20.4 minutes and 8,360 core-seconds.
 
 | bench | runs a corner | tt | slow | fast | note |
 |---|---|---|---|---|---|

@@ -24,7 +24,7 @@ blocks are delivered as SPICE netlists.
 | VDL | supply | 1.2 V logic supply of the chop controller |
 | INP | input | bridge output, the op-amp's non-inverting input |
 | INN | input | bridge output, the bottom of the gain network |
-| OUT | output | channel output, for an ADC input of up to 10 pF |
+| OUT | output | channel output, drives the 10 pF ADC input |
 | OUTF | input | top of the gain network, tied to OUT at the pin |
 | CLK | input | 500 kHz clock at VDL levels |
 | RST_N | input | reset, active low |
