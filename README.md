@@ -146,7 +146,7 @@ no analog corner. The supply bench also prints the powered-down current at tt, w
 -0.005 uA against +0.002 uA with the hand-written controller, which had its own clock input cell.
 The flow's netlist takes CLK straight to the flip-flop, so the bench's clock cell, on its own
 supply, now drives the flip-flop's clock pin, and part of that charge returns through VDL. The
-row is judged at fast, where the leakage dominates. The mismatch draws of this run differ from the runs before the flow's controller
+row is judged at fast, where it reads 0.097 uA. The mismatch draws of this run differ from the runs before the flow's controller
 netlist came in, because the seeds are drawn over every device of the netlist, so the gain,
 offset and ripple of each seed moved (the gain row was 39.974 to 40.156 and the ripple 6.9 to
 77.0 mVpp at commit f2e3dfa).
