@@ -145,10 +145,12 @@ The model's agreement is judged at tt. The logic and flow rows are figures of on
 no analog corner. The supply bench also prints the powered-down current at tt, where it reads
 -0.005 uA against +0.002 uA with the hand-written controller, which had its own clock input cell.
 The flow's netlist takes CLK straight to the flip-flop, so the bench's clock cell, on its own
-supply, now drives the flip-flop's clock pin, and part of that charge returns through VDL. The
-row is judged at fast, where it reads 0.097 uA. The mismatch draws of this run differ from the runs before the flow's controller
-netlist came in, because the seeds are drawn over every device of the netlist, so the gain,
-offset and ripple of each seed moved (the gain row was 39.974 to 40.156 and the ripple 6.9 to
+supply, now drives the flip-flop's clock pin, which would return part of that charge through VDL
+(not traced further). The row is judged at fast, where it reads 0.097 uA.
+
+The mismatch draws of this run differ from the runs before the flow's controller netlist came in,
+because the seeds are drawn over every device of the netlist, so the gain, offset and ripple of
+each seed moved (the gain row was 39.974 to 40.156 and the ripple 6.9 to
 77.0 mVpp at commit f2e3dfa).
 
 The drawn core alone, from `signoff run signoff/fatchop_core.toml` in the same CI run: DRC zero
