@@ -17,10 +17,9 @@ BENCHES = {
     "fc_ctrl_reset_tb": ([ROOT / "tb" / "fc_ctrl_reset_tb.sv"], ["reset_unknowns", "reset_mismatches"]),
 }
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
-SUPPLIES = {"VDD": "VDL", "VSS": "VSS"}
 
 sys.path.insert(0, str(ROOT / "scripts"))
-from ctrl_netlist import PORTS, SPICE_KIT, kit_subckts  # noqa: E402
+from ctrl_netlist import PORTS, SPICE_KIT, SUPPLIES, kit_subckts  # noqa: E402
 
 
 class BenchError(Exception):
