@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CROSSINGS = slow_high_supply,fast_low_supply,sf_cold,fs_hot,ss_fast_passives,ff_slow_passives
 
-.PHONY: test pytest signoff demo rtl layout rules logic flow static crossings sequencing stops ctrl_edges records
+.PHONY: test pytest signoff demo rtl layout rules logic flow static crossings sequencing stops ctrl_edges records notch_sweeps plots
 
 test: pytest rules signoff
 
@@ -60,6 +60,14 @@ demo: rtl layout
 	signoff sim $(CONFIG) function offset supply wake --corner tt --samples 0 -j $(CORES) --out build/demo; \
 	python3 scripts/demo_figures.py build/demo function offset supply wake
 
+# the datasheet's plots (doc/*.png) from the last sign-off's run folders and the model's records,
+# each made first where it is missing; matplotlib is installed here, as nothing else needs it
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	[ -d build/signoff/fatchop/spec ] || $(MAKE) signoff
+	[ -d build/records ] || $(MAKE) records
+	python3 scripts/datasheet_plots.py
+
 # outside CI: the held-phase split of the offset over the offset row's seeds
 static: rtl layout
 	signoff sim $(SWEEPS) static --corner tt,slow,fast --samples 20 -j $(CORES) --out build/static
@@ -74,6 +82,13 @@ records: static
 crossings: rtl layout
 	signoff sim $(SWEEPS) ls_timing startup stability --corner $(CROSSINGS) -j $(CORES) --out build/crossings; \
 	signoff sim $(SWEEPS) static --corner $(CROSSINGS) --samples 4 -j $(CORES) --out build/crossings_static
+
+# outside CI: the notch mode's rows at the crossings (four seeds of the offset run), fc_notch alone,
+# and OUTN into a converter that resets its input once a period; recorded in doc/sweeps.md
+notch_sweeps: rtl layout
+	signoff sim $(SWEEPS) notch_wake stability_notch stability_priming --corner $(CROSSINGS) -j $(CORES) --out build/notch_crossings; \
+	signoff sim $(SWEEPS) notch --corner $(CROSSINGS) --samples 4 -j $(CORES) --out build/notch_crossings_seeds; \
+	signoff sim $(SWEEPS) notch_alone notch_reset_adc stability_priming --corner tt,slow,fast -j $(CORES) --out build/notch_alone
 
 # outside CI: VDD first, VDL removed, EN toggled, test mode entered and left
 sequencing: rtl layout

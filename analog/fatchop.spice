@@ -8,13 +8,14 @@
 .include fc_amp.spice
 .include fc_fb.spice
 
-.subckt fatchop VDD VSS VDL INP INN OUT OUTF CLK RST_N EN TM1 TM0
-xamp VDD VSS VDL INP fb OUT CLK RST_N EN TM1 TM0 fc_amp
+.subckt fatchop VDD VSS VDL INP INN OUT OUTF OUTN CLK RST_N EN TM1 TM0 NE
+xamp VDD VSS VDL INP fb OUT OUTN CLK RST_N EN TM1 TM0 NE fc_amp
 xfb  OUTF fb INN VSS fc_fb
 
 * estimated wire loads: network tap to IM (80 um), pins (200 um)
 Cw_fb   fb   VSS 16f
 Cw_out  OUT  VSS 40f
+Cw_outn OUTN VSS 40f
 Cw_inp  INP  VSS 40f
 Cw_inn  INN  VSS 40f
 .ends fatchop

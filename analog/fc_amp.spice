@@ -6,18 +6,19 @@
 .include fc_fold.spice
 .include fc_out.spice
 .include fc_ls.spice
+.include fc_notch.spice
 .include fc_ctrl.spice
 .include fc_ctrl_cosim.spice
 
 * controller choice: 0 the standard-cell netlist, 1 the RTL through d_cosim
 .param ctrl_cosim = 0
 
-.subckt fc_amp VDD VSS VDL IP IM OUT CLK RST_N EN TM1 TM0
+.subckt fc_amp VDD VSS VDL IP IM OUT OUTN CLK RST_N EN TM1 TM0 NE
 * chop control at VDL, then level shifters and non-overlap drivers at VDD
 .if (ctrl_cosim == 1)
-xctrl VDL VSS CLK RST_N EN TM1 TM0 ph_l en_l fc_ctrl_cosim
+xctrl VDL VSS CLK RST_N EN TM1 TM0 NE ph_l en_l nq_l nb_l ns_l fc_ctrl_cosim
 .else
-xctrl VDL VSS CLK RST_N EN TM1 TM0 ph_l en_l fc_ctrl
+xctrl VDL VSS CLK RST_N EN TM1 TM0 NE ph_l en_l nq_l nb_l ns_l fc_ctrl
 .endif
 xls   VDD VSS VDL ph_l en_l pha phab phb phbb da dab db dbb enh enhb fc_ls
 * bias: reference, low-voltage cascode and class-AB biases
@@ -26,12 +27,17 @@ xbias VDD VSS enh enhb vbn vbp vcn vcp vabn vabp fc_bias
 xcore VDD VSS IP IM pha phab phb phbb vbn vbp dn1 dn2 dp1 dp2 fc_core
 xfold VDD VSS dn1 dn2 dp1 dp2 da dab db dbb vbp vcp vcn vbn vabn vabp gp gn cp cn fc_fold
 xout  VDD VSS gp gn cp cn vabn vabp enh enhb OUT fc_out
+* SC notch after OUT, running only while NS_L is high
+xnotch VDD VSS VDL nq_l nb_l ns_l enh enhb OUT OUTN fc_notch
 
-* estimated wire loads: control to shifters (20 um), shifters to switches (150 um),
+* estimated wire loads: control to shifters (20 um), control to the notch (100 um), shifters to switches (150 um),
 * bias lines across the amplifier (300 um), fold to output (60 um); the core's drains are
 * drawn, and their wiring comes with the core's extraction
 Cw_phl   ph_l  VSS 4f
 Cw_enl   en_l  VSS 4f
+Cw_nql   nq_l  VSS 20f
+Cw_nbl   nb_l  VSS 20f
+Cw_nsl   ns_l  VSS 20f
 Cw_pha   pha   VSS 30f
 Cw_phab  phab  VSS 30f
 Cw_phb   phb   VSS 30f

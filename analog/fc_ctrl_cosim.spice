@@ -1,19 +1,22 @@
 * fc_ctrl_cosim: the chop controller of rtl/fc_ctrl.sv in Icarus through d_cosim, with its
-* clock input cell and its two output cells on the kit's transistors
+* clock input cell and its five output cells on the kit's transistors
 
-.subckt fc_ctrl_cosim VDL VSS CLK RST_N EN TM1 TM0 PH_L EN_L
+.subckt fc_ctrl_cosim VDL VSS CLK RST_N EN TM1 TM0 NE PH_L EN_L NQ_L NB_L NS_L
 * clock input cell, so the bench's clock drives a kit cell's input (the flow's controller takes
 * CLK straight to its flip-flop's clock pin)
 XUCK ckb CLK VDL VSS sg13g2_buf_1
 
 * bridges into and out of the RTL
-Ain   [ckb RST_N EN TM1 TM0] [ck_d rst_n_d en_d tm1_d tm0_d] fc_ctrl_in
-Actrl [ck_d rst_n_d en_d tm1_d tm0_d] [ph_d en_l_d] fc_ctrl_rtl
-Aout  [ph_d en_l_d] [ph_a en_l_a] fc_ctrl_out
+Ain   [ckb RST_N EN TM1 TM0 NE] [ck_d rst_n_d en_d tm1_d tm0_d ne_d] fc_ctrl_in
+Actrl [ck_d rst_n_d en_d tm1_d tm0_d ne_d] [ph_d en_l_d nq_d nb_d ns_d] fc_ctrl_rtl
+Aout  [ph_d en_l_d nq_d nb_d ns_d] [ph_a en_l_a nq_a nb_a ns_a] fc_ctrl_out
 
 * output cells
 XUPH  PH_L ph_a VDL VSS sg13g2_buf_1
 XUENL EN_L en_l_a VDL VSS sg13g2_buf_1
+XUNQ  NQ_L nq_a VDL VSS sg13g2_buf_1
+XUNB  NB_L nb_a VDL VSS sg13g2_buf_1
+XUNS  NS_L ns_a VDL VSS sg13g2_buf_1
 
 * in_low equal to in_high, so the bridge never puts out an unknown: Verilog takes 0 to X
 * and X to 1 each as a posedge, and the divider would toggle twice at every clock edge.

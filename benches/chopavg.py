@@ -288,6 +288,82 @@ def wake(folder, args):
     show("t_wake_us", None if done is None else (done - rises[0]) * 1e6)
 
 
+def notch(folder, args):
+    """vos_uv = (<V(OUTN)> - VCM) / Gb and ripple_mvpp, V(OUTN)'s peak-to-peak, over the last --periods
+    periods of the offset run in the notch mode; out_vos_uv and out_ripple_mvpp are the same at OUT.
+    settle_uv estimates what OUTN still had to settle: each share leaves k = 1/3 of OUTN's error, so
+    after a share of step d the error left is d k / (1 - k) = d / 2. The banks share at the middle of
+    phase B, a quarter period before the end of the last window (which ends as PHA rises), and d is
+    taken from OUTN an eighth of a period either side."""
+    path = Path(folder) / "offset.dat"
+    table = read_wrdata(path)
+    time, pha = column(table, "time"), column(table, "pha", path)
+    vcm = column(table, "v(vcm)", path)
+    gb = log_value(folder, "gb")
+    windows = last_windows(time, pha, args.periods)
+    print(f"chop_periods = {len(windows)}")
+    for prefix, node in (("", "v(outn)"), ("out_", "v(out)")):
+        signal = column(table, node, path)
+        show(f"{prefix}vos_uv", (mean_over(time, signal, windows) - mean_over(time, vcm, windows)) / gb * 1e6)
+        show(f"{prefix}ripple_mvpp", peak_to_peak(time, signal, windows) * 1e3)
+    period = windows[-1][1] - windows[-1][0]
+    share = windows[-1][1] - period / 4
+    outn = column(table, "v(outn)", path)
+    step = np.interp(share + period / 8, time, outn) - np.interp(share - period / 8, time, outn)
+    show("settle_uv", abs(step) / 2 / gb * 1e6)
+
+
+def notch_wake(folder, args):
+    """t_wake_us from EN rising to the last entry of V(OUTN) - VCM, sample by sample, into 0.1 % of its
+    final value, the mean of the run's last --final-periods periods: OUTN is what a sampling converter
+    reads, so no window averages it. out_err_mv, the function bench's error with OUTN for OUT, over the
+    same periods."""
+    path = Path(folder) / "notch_wake.dat"
+    table = read_wrdata(path)
+    time, en, pha = column(table, "time"), column(table, "v(en)", path), column(table, "pha", path)
+    outn, vcm = column(table, "v(outn)", path), column(table, "v(vcm)", path)
+    rises = crossings(time, en, (np.min(en) + np.max(en)) / 2)
+    if len(rises) != 1:
+        raise MeasureError(f"{path}: EN rises {len(rises)} times, not once")
+    windows = chop_windows(time, pha, start=rises[0])
+    print(f"chop_periods = {len(windows)}")
+    if len(windows) < args.final_periods + 1:
+        raise MeasureError(f"{path}: {len(windows)} whole chop periods after EN rises, too few for a final value")
+    final_windows = windows[-args.final_periods:]
+    final = mean_over(time, outn - vcm, final_windows)
+    show("final_signal_mv", final * 1e3)
+    band = abs(final) * args.band_pct / 100
+    # the final value comes from the same run, so a channel that never woke would meet it at once
+    at_rise = float(np.interp(rises[0], time, outn - vcm))
+    if abs(at_rise - final) <= 10 * band:
+        raise MeasureError(f"{path}: V(OUTN) - VCM is {at_rise * 1e3:.4g} mV as EN rises and {final * 1e3:.4g} mV at the end: "
+                           "it never moved, so there is no wake to time")
+    done = last_entry(time, outn - vcm, rises[0], final, band)
+    show("t_wake_us", None if done is None else done * 1e6)
+    inp, inn = column(table, "v(inp)", path), column(table, "v(inn)", path)
+    show("out_err_mv", error_at_pins(time, outn, inp, inn, final_windows) * 1e3)
+
+
+def reset_adc(folder, args):
+    """The notch mode into a converter that resets its 10 pF to VCM once a period: its readings, V(ADC) as
+    it opens each period, over the run's last --periods periods; read_mv is their mean less VCM, err_mv
+    the function bench's error with the readings for OUT."""
+    path = Path(folder) / "notch_reset_adc.dat"
+    table = read_wrdata(path)
+    time, pha = column(table, "time"), column(table, "pha", path)
+    adc, acq, vcm = column(table, "v(adc)", path), column(table, "v(acq)", path), column(table, "v(vcm)", path)
+    inp, inn = column(table, "v(inp)", path), column(table, "v(inn)", path)
+    opens = list(crossings(time, acq, 0.5, rising=False))      # the acquisition switch opens
+    if len(opens) < args.periods:
+        raise MeasureError(f"{path}: the converter opens {len(opens)} times, fewer than {args.periods}")
+    readings = np.array([np.interp(tf - 1e-9, time, adc - vcm) for tf in opens[-args.periods:]])
+    windows = last_windows(time, pha, args.periods)
+    print(f"chop_periods = {len(windows)}")
+    show("read_mv", float(np.mean(readings)) * 1e3)
+    expected = mean_over(time, inn - vcm, windows) + 40 * mean_over(time, inp - inn, windows)
+    show("err_mv", (float(np.mean(readings)) - expected) * 1e3)
+
+
 def startup(folder, args):
     """t_ref_us for each case: last entry of the reference current into 10 % of its conducting value."""
     ref_path = Path(folder) / "startup_ref.dat"
@@ -478,6 +554,13 @@ def main(argv=None):
     p = sub.add_parser("wake")
     p.add_argument("--band-pct", type=float, default=0.1)
     p.add_argument("--min-ua", type=float, default=1.0)
+    p = sub.add_parser("notch")
+    p.add_argument("--periods", type=int, default=2)
+    p = sub.add_parser("notch_wake")
+    p.add_argument("--band-pct", type=float, default=0.1)
+    p.add_argument("--final-periods", type=int, default=2)
+    p = sub.add_parser("reset_adc")
+    p.add_argument("--periods", type=int, default=2)
     p = sub.add_parser("startup")
     p.add_argument("--band-pct", type=float, default=10.0)
     p.add_argument("--min-ua", type=float, default=1.0)

@@ -9,10 +9,15 @@ Xbrst rst_n rst_s vdl 0 sg13g2_buf_1
 Xben en vdl vdl 0 sg13g2_buf_1
 Xbtm1 tm1 0 vdl 0 sg13g2_buf_1
 Xbtm0 tm0 0 vdl 0 sg13g2_buf_1
-X1 vdl 0 clk rst_n en tm1 tm0 ph_l en_l fc_ctrl
-* fc_ls's level shifter and enable gates with their wire
+Xbne ne vdl vdl 0 sg13g2_buf_1
+X1 vdl 0 clk rst_n en tm1 tm0 ne ph_l en_l nq_l nb_l ns_l fc_ctrl
+* fc_ls's level shifter and enable gates with their wire, and fc_notch's level shifters with
+* theirs (the notch mode: its lines run too)
 Cph ph_l 0 20f
 Cen en_l 0 20f
+Cnq nq_l 0 20f
+Cnb nb_l 0 20f
+Cns ns_l 0 20f
 .control
 tran 1n 14u
 * CLK rises at 1.5 us and every 2 us after it; PH_L rises at its 1st, 3rd, 5th, ... edge

@@ -3,7 +3,7 @@
 .include setup.inc
 .include powerup.inc
 .include hold_b.inc
-.param vcm = {vdd/2} vd = 10m rinp = 2.5k
+.param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 0
 Ven  en_s  0 {vdl}
 Vtie outf out 0
 .save v(out) v(inp) v(inn) v(xdut.xamp.pha) v(xdut.xamp.dn1) v(xdut.xamp.dn2) v(xdut.xamp.dp1) v(xdut.xamp.dp2)

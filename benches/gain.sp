@@ -7,9 +7,13 @@
 * run_case selects the common mode (1: 0.2 V, 2: VDD/2, 3: VDD - 0.2 V)
 .param run_case=1
 .param chop_start = 5.6u t_max = 20n
-.param t_step = {run_case == 2 ? 19.6u : 31.6u}
-.param t_stop = {run_case == 1 ? 63.6u : (run_case == 2 ? 39.6u : 59.6u)}
+* The first level at the rails gets 21 us of chopping: the chop start moves OUT by Gb times the
+* raw offset (up to about 0.1 V), which the loop (time constant about 2.6 us at the rails) takes
+* to 0.8 mV, 0.1 % of the step, in 12.5 us, before its two periods are averaged.
+.param t_step = {run_case == 2 ? 19.6u : 26.6u}
+.param t_stop = {run_case == 1 ? 58.6u : (run_case == 2 ? 39.6u : 54.6u)}
 .param vcm = {run_case == 1 ? 0.2 : (run_case == 2 ? vdd/2 : vdd - 0.2)}
+.param notch = 0
 .param polarity = {run_case == 3 ? -1 : 1}
 .param vd = {polarity*5m} vd_step = {polarity*25m} rinp = 2.5k
 Ven  en_s  0 {vdl}

@@ -6,3 +6,4 @@ Vwen en en_s 0
 Vwrst rst_n rst_s 0
 Vwtm1 tm1 tm1_s 0
 Vwtm0 tm0 tm0_s 0
+Vwne ne ne_s 0

@@ -10,12 +10,13 @@ Ven  en_s  0 {vdl}
 Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
 Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
 Vin  ip 0 DC {vdd/2} AC 1
-Xamp vdd 0 vdl ip out out clk rst_n en tm1 tm0 fc_amp
+Xamp vdd 0 vdl ip out out outn clk rst_n en tm1 tm0 ne fc_amp
+Vne ne_s 0 0
 Cl out 0 10p
 .include optran.inc
 .control
 * operating point from a transient (optran.inc)
-optran 0 0 0 5n 15u 1u
+optran 0 0 0 2n 15u 1u
 foreach ph 1 2
   alterparam phase = $ph
   reset

@@ -6,6 +6,6 @@
 .include powerup_cosim.inc
 .include hold_b.inc
 .param chop_start = 5u t_stop = 25u t_max = 20n
-.param vcm = {vdd/2} vd = 0 rinp = {(rg_design + r_bridge_arm)*rf_design/(rg_design + r_bridge_arm + rf_design)}
+.param vcm = {vdd/2} vd = 0 rinp = {(rg_design + r_bridge_arm)*rf_design/(rg_design + r_bridge_arm + rf_design)} notch = 0
 .include offset.inc
 .end

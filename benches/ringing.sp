@@ -7,6 +7,7 @@
 * phase 1 holds A, 2 holds B; cm 1, 2, 3 selects 0.2 V, VDD/2, VDD - 0.2 V
 .param phase = 1 cm = 1 t_step = 0.2u
 .param vcm = {cm == 1 ? 0.2 : (cm == 2 ? vdd/2 : vdd - 0.2)}
+.param notch = 0
 .param vd = {cm == 3 ? -10m : 10m} rinp = 2.5k
 Ven  en_s  0 {vdl}
 Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
@@ -21,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 set phases = ( a b )
 set cases = ( low mid high )
-optran 0 0 0 5n 15u 1u
+optran 0 0 0 2n 15u 1u
 foreach ph 1 2
   foreach c 1 2 3
     alterparam phase = $ph

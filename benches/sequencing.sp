@@ -1,7 +1,7 @@
 * fatchop sequencing: supply and mode changes of the whole channel, controller on the kit's transistors
 .include ../analog/fatchop.spice
 .include setup.inc
-.param vcm = {vdd/2} vd = 10m rinp = 2.5k
+.param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 0
 
 * case 1: VDD first, VDL absent until 50 us; 2: VDL removed from 40 to 60 us while enabled;
 * 3: EN low from 40 to 50 us; 4: phase A held by the test mode from 40 to 50 us

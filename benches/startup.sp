@@ -10,7 +10,7 @@
 * into a 20 ns ramp, in TM1's input buffer).
 .param ramp = 0 tr = 10u pulse = 0
 .param enlow = {pulse == 1 ? 0 : vdl}
-.param vcm = {vdd/2} vd = 10m rinp = 2.5k
+.param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 0
 Vvdd vdd 0 PWL(0 0 {ramp == 1 ? 1u : 20n} 0 {ramp == 1 ? 1u + tr : 40n} {vdd})
 Vvdl vdl 0 PWL(0 0 19.9n 0 20n {vdl})
 Vvdlb vdlb 0 PWL(0 0 19.9n 0 20n {vdl})

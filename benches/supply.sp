@@ -3,7 +3,7 @@
 .include setup.inc
 .include powerup.inc
 .include hold_b.inc
-.param vcm = {vdd/2} vd = 10m rinp = 2.5k
+.param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 0
 .param en_on = 1
 Ven  en_s  0 {en_on*vdl}
 Vtie outf out 0

@@ -5,7 +5,7 @@
 .include hold_b.inc
 .param run_case=1
 .param chop_start = 5u t_final = 25u t_en = 6u t_after = 44u t_max = 20n
-.param vcm = {vdd/2} vd = 10m rinp = 2.5k
+.param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 0
 .param en0 = {run_case == 1 ? vdl : 0}
 Ven  en_s  0 PWL(0 {en0} {t_en} {en0} {t_en + 0.1n} {vdl})
 Vtie outf out 0

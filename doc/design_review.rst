@@ -4,6 +4,8 @@ fatchop design review
 The plan of the channel was reviewed twice before design work went on: once on the first plan
 (R1 to R14), and once on the results of the first landing (R15 to R19), after which the revised
 plan was read again (V1 to V4). Two cases came from a second reading of the first plan (S1, S2).
+A third round, once every row was met, took the built channel (W1 to W5) and the plan's SC notch
+mode (N1 to N5).
 Each finding was a concrete failing case. The table gives, for each, its severity, the fix or the
 reason for none, the test or run that covers it and what that gave.
 
@@ -196,3 +198,63 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - none needed: the rails and columns were drawn with 0.44 um or more beside them
      - scripts/kit_rules.py in make test; the kit's DRC in signoff/fatchop_core.toml
      - no space under 0.44 um (Metal1) or 0.48 um (Metal2, Metal3) beside a wide line, no line wider than 10 um, nothing on Metal4, Metal5 or TopMetal2 (make rules in the whole run of commit f2e3dfa); DRC zero errors
+   * - W1
+     - The model's open-loop gain is below the simulator's resolution: A = H/(1 - H) of the held follower gave 174.7 dB at tt and a negative figure at slow, against a loop gain of 74 to 84 dB at 10 Hz
+     - medium
+     - found to be the follower's common-mode gain (H/(1 - H) = (Ad + Acm/2)/(1 - Acm), Acm 0.988 at tt), not rounding; A0 now from the loop broken by a voltage injected between OUT and IM, OUT loaded by the network (failure notes, entry 36)
+     - model bench prints a0_db, beta, loop_dc_db, lg10_model_db and fc_model_khz beside the stability bench's lg10_db and fc_khz; tests/test_model.py (A0 from an injected loop gain, the common-mode overstatement at Acm 0.988 and 1.012)
+     - A0 133.86, 134.30 and 130.41 dB at tt, slow and fast; A0 times beta 103.12, 103.47 and 99.79 dB; the model's loop gain at 10 Hz 82.295, 80.755 and 84.093 dB against the stability bench's 82.298, 80.759 and 84.095 dB, crossover 130.78, 109.38 and 162.40 kHz against 130.71, 109.34 and 162.15 kHz (model and stability benches, signoff sim, fc_core extracted); met
+   * - W2
+     - A failed measurement repeats the previous case's figure in the stability bench's loop over its cases
+     - medium
+     - benches/tian.inc clears each case's figures to a value no measurement gives and prints only what was measured, shared by the stability decks
+     - tests/test_tian.py runs tests/cases/tian_no_crossing.sp, a two-pole loop whose second case has no crossing
+     - the case with no crossing prints no pm_deg and no fc_khz, the others their known margins (pytest in every CI run); met
+   * - W3
+     - The enable inrush is not stated
+     - low
+     - not built yet
+     - none yet: listed in signoff/pending (enable_inrush)
+     - open
+   * - W4
+     - The first commands a newcomer types are not at the top, and the datasheet's plots need matplotlib, which nothing installed
+     - low
+     - the README opens with "Getting started" (.ci/run, make demo); make plots installs matplotlib and draws the plots from the sign-off's run folders, running the sign-off and the records first where they are missing
+     - make plots on the clone of the CI run, with an empty HOME
+     - not yet run on a fresh clone with an empty HOME: open
+   * - W5
+     - The drawn core adds a systematic offset (-2.58 uV at tt extracted against +0.13 uV on the schematic)
+     - low
+     - not built yet
+     - none yet: listed in signoff/pending (core_systematic_offset)
+     - open
+   * - N1
+     - The notch could neither stop nor track: NQ_L and NB_L low is a running code, and no code joined OUTN to OUT
+     - high
+     - NS_L: low opens both banks and joins OUTN to OUT; fc_ctrl holds it low while NE, EN or RST_N is low or a phase is held, and for a whole period after, releasing it at a quarter point; the first period after a release primes all four capacitors from OUTN while it tracks (failure notes, entry 32)
+     - rows notch_wake, notch_function and notch_phase_margin at tt, slow and fast; the logic bench's notch checks on the RTL and the gates; planted fault notch_primed_slip (row notch_wake_tt)
+     - notch_wake 16.5, 12.5 and 16.5 us, notch_function -0.23, -0.31 and -0.14 mV at tt, slow and fast; notch_phase_margin 83.7 deg at tt, 84.3 and 82.8 deg at slow and fast with 3 ns steps, and at slow with the held benches' 2 ns steps the bench stops in ngspice (failure notes, entry 37; listed in signoff/pending); the planted fault leaves OUTN unsettled at the run's end (no t_wake_us), so notch_wake_tt fails (signoff sim runs, fc_core extracted); logic bench 0 failures on RTL and gates
+   * - N2
+     - The test mode froze the notch: NQ_L from PH_L stops while a phase is held
+     - high
+     - NQ_L from the divider, running while a phase is held; NS_L low while a phase is held, so OUTN tracks OUT
+     - the model bench's held-phase run in the notch mode, the tester's terms from OUT and from OUTN; the logic bench checks NQ_L against the divider while a phase is held
+     - raw, static and chopped terms at OUTN less those at OUT: -0.0018, -0.0018 and -0.37 uV at tt, -0.012, -0.012 and -0.36 uV at slow, 0.00002, -0.0012 and -0.40 uV at fast (model bench, signoff sim, fc_core extracted); met
+   * - N3
+     - The notch benches broke the CI budget
+     - medium
+     - one notch run measured before the benches were written; runs from the tracking state; wake and function from one run per corner; the gain bench's first level at the rails shortened from 26 to 21 us
+     - the README's timing table of the whole run
+     - open: not measured in a whole run yet; one notch run of 41 us takes about 100 s on the loaded machine, against about 57 s for the direct offset run, and the notch's presence makes every direct-mode run about 31 % slower (failure notes, entry 31); listed in signoff/pending (ci_budget)
+   * - N4
+     - The notch's offset row ran fewer seeds than the offset row
+     - high
+     - notch_offset on the offset row's 20 seeds at tt, slow and fast
+     - row notch_offset (and notch_ripple at tt, notch_chopping)
+     - notch_offset -12.1 to +0.3 uV, notch_ripple 0.16 to 0.19 mVpp at tt over the 20 seeds (signoff sim of notch, 45 us run, fc_core extracted); slow and fast nominal -7.4 and -3.8 uV (38 us run); the 60 seeds of the whole run not yet run
+   * - N5
+     - A passive OUTN cannot feed a sampling converter that resets its capacitor
+     - medium
+     - OUTN is for a capacitive input that keeps its charge; the datasheet says so, and a converter that resets its input takes OUT and averages
+     - bench notch_reset_adc outside CI (make notch_sweeps): a 10 pF input reset to VCM once a period at a chop edge, read as it opens, VD = 10 mV
+     - readings 226.2, 235.9 and 215.2 mV above VCM against about 339 mV, an error of -113.2, -107.5 and -119.5 mV at tt, slow and fast (signoff sim of notch_reset_adc, schematic); recorded, not a row

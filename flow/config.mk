@@ -31,3 +31,8 @@ export FASTROUTE_TCL = $(FLOW_FILES)fastroute.tcl
 
 # The platform's decap cells are left out of the fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# No delay cells for the hold repair, which then uses buffers: the kit's delay cell was one of
+# the four controller cells whose change let a stopped run of ngspice go on (design failure
+# notes, entry 30)
+export DONT_USE_CELLS += sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1

@@ -13,7 +13,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from model import amplifier, channel, network, noise, parameters, tester
+from model import amplifier, channel, network, noise, notch, parameters, tester
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -180,19 +180,19 @@ def noise_terms(text, phase):
 
 
 def follower_phase(folder, phase):
-    table = chopavg.read_wrdata(folder / f"follower_{phase}.dat")
-    h = chopavg.column(table, "h_re") + 1j * chopavg.column(table, "h_im")
-    a0, gbw = amplifier.a0_and_gbw(chopavg.column(table, "frequency"), h)
+    path = folder / f"loop_{phase}.dat"
+    table = chopavg.read_wrdata(path)
+    loop = chopavg.column(table, "t_re", path) + 1j * chopavg.column(table, "t_im", path)
+    a0, gbw = amplifier.a0_and_gbw(chopavg.column(table, "frequency"), loop)
     frequency, density = spectrum(folder / f"noise_{phase}.dat", "inoise_spectrum")
     return Phase(a0, gbw, *noise.fit_white_flicker(frequency, density, FIT_MAX_HZ))
 
 
 def worst_of(phases):
-    """A0 of the phase with the smaller |A0|, GBW of the lower phase, and the noise of the phase with
-    the higher white floor."""
+    """A0 and GBW of the lower phase each, and the noise of the phase with the higher white floor."""
     noisy = max(phases, key=lambda phase: phase.white)
-    a0 = min((phase.a0 for phase in phases), key=abs)
-    return Phase(a0, min(phase.gbw for phase in phases), noisy.white, noisy.flicker, noisy.alpha)
+    return Phase(min(phase.a0 for phase in phases), min(phase.gbw for phase in phases),
+                 noisy.white, noisy.flicker, noisy.alpha)
 
 
 def network_values(folder, temp):
@@ -207,22 +207,52 @@ def network_values(folder, temp):
     return rg, rf, flicker, alpha
 
 
+@dataclass
+class Static:
+    out: tester.Terms       # the tester's terms read at OUT
+    outn: tester.Terms      # the same read at OUTN
+    gb: float
+    ip: float
+    im: float
+    out_ripple: float       # peak-to-peak over the chopping periods (V)
+    outn_ripple: float
+
+
 def static_values(folder, rf):
-    """The tester's terms and the bias currents of the chopping part of the held-phase run.
+    """The tester's terms read at OUT and at OUTN over the same periods, the bias currents and the
+    ripple of the chopping part of the held-phase run.
 
         Ip = <V(BP) - V(INP)> / R_ARM,   Im = <V(BN) - V(INN)> / R_ARM + <V(OUT) - V(FB)> / RF
     """
-    readings, windows, table = chopavg.static_readings(folder / "static.dat", **chopavg.STATIC_WINDOWS)
+    path = folder / "static.dat"
+    readings, windows, table = chopavg.static_readings(path, **chopavg.STATIC_WINDOWS)
     gb = chopavg.log_value(folder, "gb")
-    terms = tester.terms(readings, gb)
     t, chop = table["time"], windows["chopping"]
+    vcm, outn = chopavg.column(table, "v(vcm)", path), chopavg.column(table, "v(outn)", path)
+    at_outn = [tester.Reading(reading.state, reading.shown,
+                              chopavg.mean_over(t, outn - vcm, windows[reading.state]))
+               for reading in readings]
 
     def mean(a, b):
-        return chopavg.mean_over(t, chopavg.column(table, a) - chopavg.column(table, b), chop)
+        return chopavg.mean_over(t, chopavg.column(table, a, path) - chopavg.column(table, b, path), chop)
 
     ip = mean("v(bp)", "v(inp)") / network.R_ARM
     im = mean("v(bn)", "v(inn)") / network.R_ARM + mean("v(out)", "fb") / rf
-    return terms, gb, ip, im
+    return Static(tester.terms(readings, gb), tester.terms(at_outn, gb), gb, ip, im,
+                  chopavg.peak_to_peak(t, chopavg.column(table, "v(out)", path), chop),
+                  chopavg.peak_to_peak(t, outn, chop))
+
+
+def show_outn_against_out(static):
+    """The tester's terms from OUT and from OUTN side by side, in uV at the input."""
+    print(f"{'tester term (uV)':18}{'OUT':>12}{'OUTN':>12}{'OUTN - OUT':>14}")
+    for name in ("raw", "static", "chopped", "dynamic"):
+        out, outn = getattr(static.out, name) * 1e6, getattr(static.outn, name) * 1e6
+        print(f"{name:18}{out:12.4f}{outn:12.4f}{outn - out:14.4f}")
+    for name in ("raw", "static", "chopped", "dynamic"):
+        out, outn = getattr(static.out, name) * 1e6, getattr(static.outn, name) * 1e6
+        print(f"outn_{name}_uv = {outn:.6g}")
+        print(f"outn_less_out_{name}_uv = {outn - out:.6g}")
 
 
 def transistors_out(folder):
@@ -245,22 +275,27 @@ def extract(corner, chop=True):
 
     # held follower, phase A then B
     folder = run(corner, init, "follower", "the held amplifier as a follower", "model_follower.inc",
-                 params=["vcm_follower = {vdd/2}"],
-                 outputs=["follower_a.dat", "follower_b.dat", "noise_a.dat", "noise_b.dat"])
+                 params=["vcm_follower = {vdd/2}", f"r_network = {rg + rf + network.R_ARM!r}"],
+                 outputs=["loop_a.dat", "loop_b.dat", "noise_a.dat", "noise_b.dat"])
     log = (folder / "run.log").read_text(errors="replace")
     for phase in ("a", "b"):
         noise_terms(log, phase)
-    amp = worst_of([follower_phase(folder, phase) for phase in ("a", "b")])
+    phases = [follower_phase(folder, phase) for phase in ("a", "b")]
+    amp = worst_of(phases)
 
-    # held in A, held in B, chopping at VD = 0
-    folder = run(corner, init, "static", "held in A, held in B, chopping", "static.inc",
-                 outputs=["static.dat"], stop=56e-6)
-    terms, gb, ip, im = static_values(folder, rf)
+    # held in A, held in B, chopping at VD = 0, in the notch mode
+    folder = run(corner, init, "static", "held in A, held in B, chopping, notch mode", "static.inc",
+                 params=["notch = 1"], outputs=["static.dat"])
+    check(folder, 0, ["static.dat"], stop=chopavg.log_value(folder, "t_static_us") * 1e-6)
+    static = static_values(folder, rf)
+    show_outn_against_out(static)
 
     values = {
         "temp_c": corner.temp, "vdd_v": corner.vdd, "vcm_v": corner.vdd / 2,
-        "a0": amp.a0, "gbw_hz": amp.gbw, "ratio": rf / rg, "rg_ohm": rg, "gb": gb,
-        "raw_v": terms.raw, "static_v": terms.static, "chopped_v": terms.chopped, "ip_a": ip, "im_a": im,
+        "a0": amp.a0, "gbw_a_hz": phases[0].gbw, "gbw_b_hz": phases[1].gbw, "ratio": rf / rg, "rg_ohm": rg,
+        "gb": static.gb, "raw_v": static.out.raw, "static_v": static.out.static, "chopped_v": static.out.chopped,
+        "ip_a": static.ip, "im_a": static.im, "notch_chopped_v": static.outn.chopped,
+        "notch_ripple_v": static.outn_ripple, "out_ripple_v": static.out_ripple,
         "amp_white_v2hz": amp.white, "amp_flicker": amp.flicker, "amp_alpha": amp.alpha,
         "net_flicker": net_flicker, "net_alpha": net_alpha,
         "vd_v": VD, "transistors_out_v": math.nan,
@@ -283,7 +318,7 @@ def main():
                                        f"({corner.vdd} V, {corner.temp} C), from the runs beside this file")
         channel.report(parameters.read(path))
     except (BenchError, chopavg.MeasureError, tester.TesterError, amplifier.AmplifierError, noise.NoiseError,
-            parameters.ParameterError, ValueError, OSError) as error:
+            notch.NotchError, parameters.ParameterError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,7 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ["VDL", "VSS", "CLK", "RST_N", "EN", "TM1", "TM0", "PH_L", "EN_L"]
+INPUTS = ["CLK", "RST_N", "EN", "TM1", "TM0", "NE"]
+OUTPUTS = ["PH_L", "EN_L", "NQ_L", "NB_L", "NS_L"]
+NOTCH_LINES = ["NQ_L", "NB_L", "NS_L"]
+PORTS = ["VDL", "VSS"] + INPUTS + OUTPUTS
 SUPPLIES = {"VDD": "VDL", "VSS": "VSS"}
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
 SPICE_KIT = KIT / "spice" / "sg13g2_stdcell.spice"
@@ -95,8 +98,9 @@ def node(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def ph_l_path(instances, outputs):
-    """Cells from a flip-flop's Q to PH_L, or None where PH_L has more than one such path."""
+def flop_paths(instances, outputs, line):
+    """Every path of cells from a flip-flop's Q to an output, each cell with the count of its inputs that
+    a flip-flop drives through cells (an input from the ports alone, as NE, does not count)."""
     drivers = {}
     for cell, instance, pins in instances:
         for pin, net in pins.items():
@@ -108,15 +112,19 @@ def ph_l_path(instances, outputs):
             return []
         cell, instance, pin, pins = drivers[net]
         if pin.startswith("Q"):
-            return [[cell]]
-        found = []
-        for source_pin, source in pins.items():
-            if source_pin not in outputs.get(cell, ()):
-                found += [path + [cell] for path in paths(source, seen | {net})]
-        return found
+            return [[(cell, 1)]]
+        sources = [source for source_pin, source in pins.items() if source_pin not in outputs.get(cell, ())]
+        behind = [paths(source, seen | {net}) for source in sources]
+        flops = sum(1 for found in behind if found)
+        return [path + [(cell, flops)] for found in behind for path in found]
 
-    found = paths("PH_L", frozenset())
-    return found[0] if len(found) == 1 else None
+    return paths(line, frozenset())
+
+
+def ph_l_path(instances, outputs):
+    """Cells from a flip-flop's Q to PH_L, or None where PH_L has more than one such path."""
+    found = flop_paths(instances, outputs, "PH_L")
+    return [cell for cell, _ in found[0]] if len(found) == 1 else None
 
 
 def write_spice(netlist, kit_spice=SPICE_KIT, kit_verilog=VERILOG_KIT):
@@ -155,6 +163,12 @@ def write_spice(netlist, kit_spice=SPICE_KIT, kit_verilog=VERILOG_KIT):
             raise NetlistError(f"{netlist}: {instance} ({cell}) has no pin {' '.join(sorted(extra))}")
         lines.append(f"X{node(instance)} {' '.join(terminals)} {cell}")
 
+    # a notch line that a gate of several inputs drives could glitch when they change together
+    for line in NOTCH_LINES:
+        found = flop_paths(instances, outputs, line)
+        if len(found) != 1 or any(inputs != 1 for _, inputs in found[0]):
+            raise NetlistError(f"{netlist}: {line} is not one flip-flop's output through cells with one such input")
+
     path = ph_l_path(instances, outputs)
     text = [HEADER]
     if path:
@@ -162,6 +176,7 @@ def write_spice(netlist, kit_spice=SPICE_KIT, kit_verilog=VERILOG_KIT):
                     + ", so its duty error is only their rise against their fall.")
     else:
         text.append("* PH_L is reached from the divider by more than one path of cells, or by none.")
+    text.append("* " + ", ".join(NOTCH_LINES) + " each come from one flip-flop through cells whose other inputs come from the ports.")
     if left_out:
         text.append("* left out, cells with no devices: " + " ".join(left_out))
     text.append(f".subckt fc_ctrl {' '.join(PORTS)}")

@@ -83,14 +83,19 @@ def offset_seeds(spec, out):
     save(figure, out / "offset_seeds.png")
 
 
+# a wake run at one corner: its folder, table, time and the instant EN rises
+def wake_run(spec, bench, corner, data):
+    folder = runs(spec, bench, corner)[0]
+    table = read_wrdata(folder / data)
+    time, en = column(table, "time"), column(table, "v(en)")
+    return folder, table, time, crossings(time, en, (np.min(en) + np.max(en)) / 2)[0]
+
+
 # the output after the enable's rise, and its chop-period means against the final signal
 def wake(spec, out):
     figure, (trace, error) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
     for corner in CORNERS:
-        folder = runs(spec, "wake", corner)[0]
-        table = read_wrdata(folder / "wake.dat")
-        time, en = column(table, "time"), column(table, "v(en)")
-        rise = crossings(time, en, (np.min(en) + np.max(en)) / 2)[0]
+        folder, table, time, rise = wake_run(spec, "wake", corner, "wake.dat")
         signal = (column(table, "v(out)") - column(table, "v(vcm)")) * 1e3
         windows = chop_windows(time, column(table, "pha"), start=rise)
         means = np.array(window_means(time, signal, windows))
@@ -113,6 +118,51 @@ def wake(spec, out):
     save(figure, out / "wake.png")
 
 
+# the ripple at OUT and at OUTN in the notch mode, seed by seed
+def notch_ripple(spec, out, corner="tt"):
+    folders = runs(spec, "notch", corner)
+    at_out = [figures(folder / "post.log", "out_ripple_mvpp")[-1] for folder in folders]
+    at_outn = [figures(folder / "post.log", "ripple_mvpp")[-1] for folder in folders]
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    seeds = range(1, len(folders) + 1)
+    axis.semilogy(seeds, at_out, "o", color="tab:red", markersize=4, label="V(OUT)")
+    axis.semilogy(seeds, at_outn, "s", color="tab:blue", markersize=4, label="V(OUTN)")
+    axis.axhline(5, color="k", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("mismatch seed")
+    axis.set_ylabel("peak-to-peak (mV)")
+    axis.set_title(f"Notch mode: chop ripple at {corner}, two periods")
+    axis.legend()
+    save(figure, out / "notch_ripple.png")
+
+
+# OUT and OUTN after the enable's rise in the notch mode, and OUTN against its final signal
+def notch_wake(spec, out):
+    figure, (trace, error) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
+    for corner in CORNERS:
+        folder, table, time, rise = wake_run(spec, "notch_wake", corner, "notch_wake.dat")
+        vcm = column(table, "v(vcm)")
+        final = figures(folder / "post.log", "final_signal_mv")[-1]
+        t_wake = figures(folder / "post.log", "t_wake_us")[-1]
+        outn = (column(table, "v(outn)") - vcm) * 1e3
+        trace.plot((time - rise) * 1e6, (column(table, "v(out)") - vcm) * 1e3, color=COLOURS[corner],
+                   linewidth=0.4, alpha=0.4)
+        trace.plot((time - rise) * 1e6, outn, color=COLOURS[corner], linewidth=0.9,
+                   label=f"{corner} OUTN (t_wake {t_wake:.1f} us)")
+        error.plot((time - rise) * 1e6, 100 * (outn - final) / final, color=COLOURS[corner], linewidth=0.7)
+    for band in (0.1, -0.1):
+        error.axhline(band, color="k", linestyle="--", linewidth=0.8)
+    error.axvline(40, color="k", linewidth=0.8)
+    trace.set_xlim(-2, 45)
+    trace.set_ylim(-100, 500)
+    error.set_ylim(-0.5, 0.5)
+    trace.set_ylabel("V - VCM (mV), OUT faint")
+    error.set_ylabel("OUTN less final (%)")
+    error.set_xlabel("time after EN rises (us)")
+    trace.set_title("Notch mode wake-up, 10 mV bridge input")
+    trace.legend(fontsize=7)
+    save(figure, out / "notch_wake.png")
+
+
 # loop gain and phase from Tian's probe
 def loop_gain(spec, out, corner="tt"):
     folder = runs(spec, "stability", corner)[0]
@@ -121,7 +171,7 @@ def loop_gain(spec, out, corner="tt"):
     colours = {1: "tab:blue", 2: "tab:orange", 3: "tab:green"}
     for held, style in ((1, "-"), (2, "--")):
         for cm in (1, 2, 3):
-            table = read_wrdata(folder / f"loop_{held}_{cm}.dat")
+            table = read_wrdata(folder / f"loop_{3 * (held - 1) + cm}.dat")
             frequency = column(table, "frequency")
             label = f"{names[cm]}, {'A' if held == 1 else 'B'} held"
             magnitude.semilogx(frequency, column(table, "tdb"), style, color=colours[cm], linewidth=0.9, label=label)
@@ -201,11 +251,13 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--corners", default=",".join(CORNERS), help="a subset, while trying a plot")
     parser.add_argument("--records", type=Path, default=Path("build/records"), help="the model's long records")
-    parser.add_argument("plots", nargs="*", default=["gain", "offset", "wake", "loop", "noise", "model"])
+    parser.add_argument("plots", nargs="*",
+                        default=["gain", "offset", "wake", "loop", "noise", "model", "notch_ripple", "notch_wake"])
     args = parser.parse_args(argv)
     for corner in set(CORNERS) - set(args.corners.split(",")):
         del CORNERS[corner]
-    makers = {"gain": gain_vs_cm, "offset": offset_seeds, "wake": wake, "loop": loop_gain, "noise": noise_spectrum}
+    makers = {"gain": gain_vs_cm, "offset": offset_seeds, "wake": wake, "loop": loop_gain, "noise": noise_spectrum,
+              "notch_ripple": notch_ripple, "notch_wake": notch_wake}
     for name in args.plots:
         if name == "model":
             model_gain(args.records, args.out)

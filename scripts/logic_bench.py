@@ -19,7 +19,7 @@ BENCHES = {
 FIGURE = re.compile(r"^(\w+) = (\d+)$")
 
 sys.path.insert(0, str(ROOT / "scripts"))
-from ctrl_netlist import PORTS, SPICE_KIT, SUPPLIES, kit_subckts  # noqa: E402
+from ctrl_netlist import INPUTS, OUTPUTS, PORTS, SPICE_KIT, SUPPLIES, kit_subckts  # noqa: E402
 
 
 class BenchError(Exception):
@@ -65,10 +65,9 @@ def gates_verilog(spice, kit_spice=SPICE_KIT):
     if not found or inside:
         raise BenchError(f"{spice}: no whole subcircuit fc_ctrl")
     nets = sorted({net for line in lines for net in re.findall(r"\((\w+)\)", line)} - set(PORTS))
-    inputs, outputs = PORTS[2:7], PORTS[7:]
     text = [f"// fc_ctrl's gates, read from {spice}", "`timescale 1ns / 1ps",
-            f"module fc_ctrl ({', '.join(inputs + outputs)});",
-            f"    input {', '.join(inputs)};", f"    output {', '.join(outputs)};"]
+            f"module fc_ctrl ({', '.join(INPUTS + OUTPUTS)});",
+            f"    input {', '.join(INPUTS)};", f"    output {', '.join(OUTPUTS)};"]
     text += [f"    wire {net};" for net in nets] + lines + ["endmodule", ""]
     return "\n".join(text)
 

@@ -7,11 +7,15 @@ module fc_ctrl_reset_tb;
     localparam realtime SAMPLE_NS = 50.0;
     localparam int CYCLES = 4;
 
-    logic CLK = 1'b0, RST_N = 1'b0, EN = 1'b1, TM1 = 1'b0, TM0 = 1'b0;
-    wire  PH_L, EN_L;
+    // RST_N is unknown for the first 0.1 ns and then low, as at power-up: an asynchronous
+    // clear acts on its edge in the RTL, and a level from time zero has none
+    logic CLK = 1'b0, RST_N, EN = 1'b1, TM1 = 1'b0, TM0 = 1'b0, NE = 1'b1;
+    wire  PH_L, EN_L, NQ_L, NB_L, NS_L;
+
+    initial #(0.1) RST_N = 1'b0;
 
     fc_ctrl dut (
-        .CLK, .RST_N, .EN, .TM1, .TM0, .PH_L, .EN_L
+        .CLK, .RST_N, .EN, .TM1, .TM0, .NE, .PH_L, .EN_L, .NQ_L, .NB_L, .NS_L
     );
 
     int unknowns = 0, mismatches = 0, samples = 0;
@@ -19,7 +23,7 @@ module fc_ctrl_reset_tb;
 
     task automatic note(input string what);
         if (unknowns + mismatches <= 20)
-            $display("%.3f ns: %s (RST_N %b EN %b TM %b%b)", $realtime, what, RST_N, EN, TM1, TM0);
+            $display("%.3f ns: %s (RST_N %b EN %b TM %b%b NE %b)", $realtime, what, RST_N, EN, TM1, TM0, NE);
     endtask
 
     // every output, sampled from the first nanosecond
@@ -36,6 +40,15 @@ module fc_ctrl_reset_tb;
         if (EN_L === ~(RST_N & EN)) begin
             mismatches++;
             note($sformatf("EN_L %b", EN_L));
+        end
+        if (^{NQ_L, NB_L, NS_L} === 1'bx) begin
+            unknowns++;
+            note($sformatf("NQ_L NB_L NS_L %b%b%b", NQ_L, NB_L, NS_L));
+        end
+        // the notch's lines while EN, RST_N or NE clears them
+        if (!(RST_N && EN && NE) && {NQ_L, NB_L, NS_L} !== 3'b000) begin
+            mismatches++;
+            note($sformatf("NQ_L NB_L NS_L %b%b%b while cleared", NQ_L, NB_L, NS_L));
         end
         if (check_ph_l && PH_L === ~ph_l_expected) begin
             mismatches++;
@@ -82,12 +95,15 @@ module fc_ctrl_reset_tb;
         EN = 1'b0;
         cycles(CYCLES);
 
-        // every test mode, entered half-way between clock edges
-        for (int mode = 0; mode < 5; mode++) begin
-            #(HALF_NS / 2) EN = 1'b1;
-            {TM1, TM0} = mode[1:0];
-            cycles(CYCLES);
-        end
+        // every test mode, entered half-way between clock edges, with NE high and low
+        for (int notch = 1; notch >= 0; notch--)
+            for (int mode = 0; mode < 5; mode++) begin
+                #(HALF_NS / 2) EN = 1'b1;
+                NE = notch[0];
+                {TM1, TM0} = mode[1:0];
+                cycles(CYCLES);
+            end
+        NE = 1'b1;
 
         // and cleared in each test mode
         for (int mode = 0; mode < 4; mode++) begin

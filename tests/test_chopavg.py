@@ -512,3 +512,118 @@ def test_sequencing_known_enable_current_and_error(tmp_path):
 def test_sequencing_missing_case_fails(tmp_path):
     sequencing_records(tmp_path, missing="en_toggle")
     assert run("sequencing", tmp_path).returncode == 1
+
+
+# ---- the notch mode: OUTN held between shares, OUT with its ripple ----
+
+def notch_record(folder, vos_out, vos_outn, pp_out, step, gb=34.0, stop=20e-6):
+    """OUT chopping around VCM + gb vos_out with a triangle ripple; OUTN flat at VCM + gb vos_outn
+    but for a step of `step` volts held for 5 ns after each falling phase edge (a bank share)."""
+    t = grid(stop, 1e-9)
+    pha = square(t)
+    out = VCM + gb * vos_out + triangle(t, pp_out)
+    falls = np.arange(0.3e-6 + T / 2, stop, T)
+    spike = np.zeros_like(t)
+    for tf in falls:
+        spike[(t >= tf) & (t < tf + 5e-9)] = step
+    outn = VCM + gb * vos_outn + spike
+    write(folder / "offset.dat", {"time": t, "v(out)": out, "v(outn)": outn, "v(vcm)": np.full_like(t, VCM), "pha": pha})
+    (folder / "run.log").write_text(f"gb = {gb}\n")
+
+
+def test_notch_known_offset_and_ripple_at_both_outputs(tmp_path):
+    notch_record(tmp_path, vos_out=-8e-6, vos_outn=12e-6, pp_out=0.04, step=0.4e-3)
+    done = run("notch", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["chop_periods"] == [2]
+    assert got["vos_uv"][0] == pytest.approx(12.0, abs=0.1)          # a 5 ns step moves a 4 us mean by 0.5 uV at OUTN
+    assert got["ripple_mvpp"][0] == pytest.approx(0.4, rel=0.02)
+    assert got["out_vos_uv"][0] == pytest.approx(-8.0, abs=0.2)
+    assert got["out_ripple_mvpp"][0] == pytest.approx(40.0, rel=0.01)
+
+
+def notch_wake_record(folder, tau, spike_at=None, spike=0.0, dead=False, stop=50e-6):
+    t = grid(stop, 2e-9)
+    en_at, release = 6e-6, 18e-6
+    final = 0.339
+    en = np.where(t >= en_at, 1.2, 0.0)
+    pha = np.where(t >= en_at + 1e-6, square(t, delay=en_at + 1e-6 + 0.3e-6), 0)
+    outn = np.where(t < en_at, -1.0, final + (-1.0 - final) * np.exp(-np.clip(t - en_at, 0, None) / tau))
+    if spike_at is not None:
+        outn = outn + np.where((t >= spike_at) & (t < spike_at + 5e-9), spike, 0.0)
+    if dead:
+        outn = np.full_like(t, final)
+    inn = np.full_like(t, VCM - 5e-3)
+    inp = inn + 10e-3
+    write(folder / "notch_wake.dat", {"time": t, "v(out)": VCM + outn, "v(outn)": VCM + outn, "v(vcm)": np.full_like(t, VCM),
+                                      "v(en)": en, "v(inp)": inp, "v(inn)": inn, "pha": pha})
+    return en_at
+
+
+def test_notch_wake_is_timed_sample_by_sample(tmp_path):
+    tau = 1.5e-6
+    en_at = notch_wake_record(tmp_path, tau)
+    done = run("notch_wake", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    # |1.339 exp(-t/tau)| falls to 0.1 % of 0.339 V at t = tau ln(1.339/0.000339)
+    assert got["t_wake_us"][0] == pytest.approx(tau * np.log(1.339 / 0.339e-3) * 1e6, abs=0.01)
+    assert got["final_signal_mv"][0] == pytest.approx(339.0, abs=0.01)
+
+
+def test_notch_wake_counts_a_late_spike_that_a_window_mean_would_hide(tmp_path):
+    en_at = notch_wake_record(tmp_path, 1.5e-6, spike_at=40e-6, spike=1e-3)
+    done = run("notch_wake", tmp_path)
+    got = figures(done.stdout)
+    assert got["t_wake_us"][0] == pytest.approx(40e-6 * 1e6 + 0.005 - en_at * 1e6, abs=0.01)
+
+
+def test_notch_wake_of_a_channel_that_never_moves_fails(tmp_path):
+    notch_wake_record(tmp_path, 1.5e-6, dead=True)
+    done = run("notch_wake", tmp_path)
+    assert done.returncode == 1 and "never moved" in done.stderr
+    assert "t_wake_us" not in done.stdout
+
+
+def test_notch_settle_estimate_of_a_lag_still_settling(tmp_path):
+    """OUTN steps toward its final value at the middle of each phase B, leaving a third of its error:
+    the last step d leaves d/2, which settle_uv gives in input volts."""
+    gb, final, error0 = 34.0, 0.0, 3e-3
+    t = grid(20e-6, 2e-9)
+    shares = np.arange(0.3e-6 - T / 4, 20e-6, T)          # mid-B: a quarter period before each PHA rise
+    count = np.searchsorted(shares, t, side="right")
+    outn = VCM + final + error0 * (1 / 3) ** count
+    write(tmp_path / "offset.dat", {"time": t, "v(out)": np.full_like(t, VCM), "v(outn)": outn,
+                                    "v(vcm)": np.full_like(t, VCM), "pha": square(t)})
+    (tmp_path / "run.log").write_text(f"gb = {gb}\n")
+    done = run("notch", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    # the last window ends at the last whole period's PHA rise; the share before it is number n
+    last_rise = 0.3e-6 + T * (np.floor((20e-6 - 0.3e-6) / T))
+    n = int(np.searchsorted(shares, last_rise - T / 4, side="right"))
+    left = error0 * (1 / 3) ** n
+    assert got["settle_uv"][0] == pytest.approx(left / gb * 1e6, rel=0.05)
+
+
+def test_reset_adc_reads_the_converter_as_it_opens(tmp_path):
+    """A converter node that ramps within each period and is read as its switch opens: the reading
+    is the node's value just before each opening, averaged over the last two periods."""
+    t = grid(20e-6, 2e-9)
+    pha = square(t)
+    opens = np.arange(1.0e-6, 20e-6, T)
+    acq = np.ones_like(t)
+    for to in opens:
+        acq[(t >= to) & (t < to + 100e-9)] = 0.0
+    phase = ((t - 1.0e-6) % T) / T
+    adc = VCM + 0.2 + 0.03 * phase                     # 0.23 V above VCM just before each opening
+    inn = np.full_like(t, VCM - 5e-3)
+    inp = inn + 10e-3
+    write(tmp_path / "notch_reset_adc.dat", {"time": t, "v(adc)": adc, "v(acq)": acq, "v(vcm)": np.full_like(t, VCM),
+                                             "v(inp)": inp, "v(inn)": inn, "pha": pha})
+    done = run("reset_adc", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["read_mv"][0] == pytest.approx(230.0, abs=0.1)
+    assert got["err_mv"][0] == pytest.approx(230.0 - (-5.0 + 400.0), abs=0.1)

@@ -55,3 +55,28 @@ def test_wrong_ports_fail(tmp_path):
     done = convert(netlist, tmp_path / "fc_ctrl.spice")
     assert done.returncode != 0
     assert "ports" in done.stderr
+
+
+def test_notch_line_through_a_two_input_gate_fails(tmp_path):
+    """NS_L taken through an AND of two flip-flops could glitch as both change at one edge."""
+    netlist = tmp_path / "gated_line.v"
+    text = (CASES / "ctrl_small.v").read_text()
+    text = text.replace(" sg13g2_buf_1 output5 (.A(ns),\n    .X(NS_L));",
+                        " sg13g2_and2_1 output5 (.A(ns),\n    .B(nb),\n    .X(NS_L));")
+    assert "sg13g2_and2_1 output5" in text
+    netlist.write_text(text)
+    done = convert(netlist, tmp_path / "fc_ctrl.spice")
+    assert done.returncode != 0
+    assert "NS_L is not one flip-flop's output" in done.stderr
+
+
+def test_notch_line_gated_by_a_port_passes(tmp_path):
+    """NS_L through an AND of its flip-flop and the port NE: NE does not change at a clock edge."""
+    netlist = tmp_path / "ne_gated_line.v"
+    text = (CASES / "ctrl_small.v").read_text()
+    text = text.replace(" sg13g2_buf_1 output5 (.A(ns),\n    .X(NS_L));",
+                        " sg13g2_and2_1 output5 (.A(ns),\n    .B(NE),\n    .X(NS_L));")
+    assert "sg13g2_and2_1 output5" in text
+    netlist.write_text(text)
+    done = convert(netlist, tmp_path / "fc_ctrl.spice")
+    assert done.returncode == 0, done.stderr

@@ -20,9 +20,9 @@ def one_pole(frequency, a0, gbw):
     return a0 / (1 + 1j * frequency * a0 / gbw)
 
 
-def follower(frequency, a0, gbw):
-    a = one_pole(frequency, a0, gbw)
-    return a / (1 + a)
+def injected_loop(frequency, a0, gbw, z_out, z_in):
+    """T = -V(OUT)/V(IM) with a voltage injected between OUT and IM: A + Zout/Zin."""
+    return one_pole(frequency, a0, gbw) + z_out / z_in
 
 
 def closed_loop(vd, a0):
@@ -44,11 +44,69 @@ def test_closed_loop_average_of_a_one_pole_amplifier():
 
 
 def test_recovered_a0_and_gbw_of_a_one_pole_amplifier():
+    """The loop broken at IM, a gate of 1 pF, behind 200 kOhm of output resistance."""
     frequency = np.logspace(-1, 7, 41)
-    for a0, gbw in ((1e5, 4e6), (5.4e8, 4.5e6), (3e3, 2e6), (-2.65e7, 3.8e6)):
-        got_a0, got_gbw = amplifier.a0_and_gbw(frequency, follower(frequency, a0, gbw))
+    gate = 1 / (2j * math.pi * frequency * 1e-12)
+    for a0, gbw in ((1e5, 4e6), (6.5e6, 4.5e6), (3e3, 2e6), (4.9e6, 2.2e6)):
+        got_a0, got_gbw = amplifier.a0_and_gbw(frequency, injected_loop(frequency, a0, gbw, 200e3, gate))
         assert got_a0 == pytest.approx(a0, rel=1e-6)
         assert got_gbw == pytest.approx(gbw, rel=1e-6)
+
+
+def test_a_resistive_break_adds_its_divider():
+    """With 600 kOhm at the break, T = A + Zout/Zin: A0 + 1/3 at DC for 200 kOhm out."""
+    frequency = np.logspace(-1, 7, 41)
+    got_a0, _ = amplifier.a0_and_gbw(frequency, injected_loop(frequency, 20.0, 4e6, 200e3, 600e3))
+    assert got_a0 == pytest.approx(20 + 1 / 3, rel=1e-6)
+
+
+def test_a_follower_overstates_a0_by_its_common_mode_gain():
+    """The follower's input common mode follows its output: with Vout = Ad (Vip - Vim) + Acm (Vip + Vim)/2,
+    H/(1 - H) = (Ad + Acm/2)/(1 - Acm), 83 times Ad at Acm = 0.988 and negative past 1, while the loop
+    broken at IM gives Ad - Acm/2."""
+    frequency = np.logspace(-1, 7, 41)
+    ad = one_pole(frequency, 6.5e6, 4.5e6)
+
+    def closed(acm):
+        h = (ad + acm / 2) / (1 + ad - acm / 2)
+        return h / (1 - h)
+
+    for acm in (0.988, 1.012):
+        got_a0, _ = amplifier.a0_and_gbw(frequency, ad - acm / 2)
+        assert got_a0 == pytest.approx(6.5e6, rel=1e-6)
+    assert amplifier.a0_and_gbw(frequency, closed(0.988))[0] == pytest.approx(6.5e6 / 0.012, rel=1e-5)
+    with pytest.raises(amplifier.AmplifierError, match="not positive"):
+        amplifier.a0_and_gbw(frequency, closed(1.012))
+
+
+def test_channel_loop_of_a_one_pole_amplifier():
+    """beta = 17.5k/602.5k; with the pole at GBW/A0 = 0.69 Hz, |A beta| at 10 Hz is beta GBW/10 less
+    0.02 dB, and the crossover is at beta GBW."""
+    beta = amplifier.feedback(RG, RF, R_ARM)
+    assert beta == pytest.approx(17.5 / 602.5, rel=1e-12)
+    assert amplifier.loop_db(6.5e6, 4.5e6, beta) == pytest.approx(20 * math.log10(6.5e6 * beta), abs=1e-9)
+    pole = 4.5e6 / 6.5e6
+    expected = 20 * math.log10(beta * 4.5e6 / 10) - 10 * math.log10(1 + (pole / 10) ** 2)
+    assert amplifier.loop_db(6.5e6, 4.5e6, beta, 10) == pytest.approx(expected, abs=1e-9)
+    assert amplifier.crossover(6.5e6, 4.5e6, beta) == pytest.approx(beta * 4.5e6, rel=1e-6)
+    with pytest.raises(amplifier.AmplifierError, match="never reaches 1"):
+        amplifier.crossover(20.0, 4.5e6, beta)
+
+
+@pytest.mark.parametrize("bad", ["empty_low", "zero", "nan", "falling"])
+def test_a_loop_gain_that_cannot_be_read_fails(bad):
+    frequency = np.logspace(-1, 7, 41)
+    loop = one_pole(frequency, 6.5e6, 4.5e6)
+    if bad == "empty_low":
+        frequency, loop = frequency[:1], loop[:1]
+    elif bad == "zero":
+        loop[3] = 0
+    elif bad == "nan":
+        loop[3] = np.nan
+    elif bad == "falling":
+        frequency = frequency[::-1]
+    with pytest.raises(amplifier.AmplifierError):
+        amplifier.a0_and_gbw(frequency, loop)
 
 
 def test_model_average_from_a_parameter_file(tmp_path):
@@ -130,15 +188,6 @@ def test_worst_phase_in_either_order():
         assert (worst.white, worst.flicker, worst.alpha) == (2.4e-16, 3e-12, 1.02)
 
 
-def test_worst_a0_by_magnitude_in_either_order():
-    """A negative A0 of 2.6e7 is a larger gain error than a positive 5e8, and a negative 9e8 a smaller one."""
-    positive = bench.Phase(a0=5e8, gbw=4e6, white=2e-16, flicker=4e-12, alpha=1.0)
-    for other, expected in ((-2.6e7, -2.6e7), (-9e8, 5e8)):
-        negative = bench.Phase(a0=other, gbw=4e6, white=2e-16, flicker=4e-12, alpha=1.0)
-        assert bench.worst_of([positive, negative]).a0 == expected
-        assert bench.worst_of([negative, positive]).a0 == expected
-
-
 def noise_log(value_a="1.2e-05", value_b="3.4e-06"):
     return ("noise terms of phase a\ninoise_total = 2.0e-05\n"
             f"onoise_total_n.xamp.xcore.xm1_body thermal noise = {value_a}\n"
@@ -170,9 +219,10 @@ def test_missing_noise_terms_fail():
 
 def parameter_values(**changes):
     values = {
-        "temp_c": 27.0, "vdd_v": 3.3, "vcm_v": VCM, "a0": 5.4e8, "gbw_hz": 4.5e6, "ratio": RF / RG, "rg_ohm": RG,
-        "gb": network.gb(RG, RF), "raw_v": -1e-7, "static_v": 2e-7, "chopped_v": -2.6e-6, "ip_a": 7e-11,
-        "im_a": -1.3e-10, "amp_white_v2hz": 2.3e-16, "amp_flicker": 4.8e-12, "amp_alpha": 1.04,
+        "temp_c": 27.0, "vdd_v": 3.3, "vcm_v": VCM, "a0": 4.9e6, "gbw_a_hz": 4.5e6, "gbw_b_hz": 4.5e6,
+        "ratio": RF / RG, "rg_ohm": RG, "gb": network.gb(RG, RF), "raw_v": -1e-7, "static_v": 2e-7,
+        "chopped_v": -5.9e-6, "ip_a": 9.5e-11, "im_a": -1.2e-10, "notch_chopped_v": -6.1e-6,
+        "notch_ripple_v": 1.6e-4, "out_ripple_v": 1.4e-2, "amp_white_v2hz": 2.3e-16, "amp_flicker": 4.8e-12, "amp_alpha": 1.04,
         "net_flicker": 7.9e-17, "net_alpha": 1.0, "vd_v": 10e-3, "transistors_out_v": 0.3393,
     }
     values.update(changes)
@@ -189,7 +239,8 @@ def test_parameter_file_round_trip_prints_the_figures(tmp_path):
     assert parameters.read(path) == parameter_values()
     done = model_main(path)
     assert done.returncode == 0, done.stderr
-    for name in ("out_model_mv", "out_transistors_mv", "err_pct", "noise_uvrms", "floor_nv", "a0_db", "gbw_mhz"):
+    for name in ("out_model_mv", "out_transistors_mv", "err_pct", "noise_uvrms", "floor_nv", "a0_db", "gbw_mhz",
+                 "loop_dc_db", "lg10_model_db", "notch_ripple_model", "notch_offset_model", "notch_noise_uvrms"):
         assert f"\n{name} = " in "\n" + done.stdout
     assert "estimates from .noise with the choppers held" in done.stdout
 
@@ -230,6 +281,67 @@ def test_transistors_output_of_zero_gives_no_error_figure(tmp_path):
     parameters.write(path, parameter_values(transistors_out_v=0.0), "test")
     done = model_main(path)
     assert done.returncode == 1 and "err_pct" not in done.stdout
+
+
+# ---------------------------------------------------------------- the held-phase run in the notch mode
+
+def square(t, period, delay, high):
+    """0 to high, high in the first half of each period from delay on, 5 ns edges."""
+    phase = ((t - delay) % period) / period
+    up = np.clip(phase * period / 5e-9, 0, 1)
+    down = np.clip((phase * period - period / 2) / 5e-9, 0, 1)
+    return high * (up - down) * (t >= delay)
+
+
+def notch_record(folder, columns=None, raw=100e-6, static=3e-6, chopped=5e-6, shift=-0.2e-6):
+    """Held in A to 16 us, in B to 32 us, then chopping to 72 us, as benches/static.inc runs the notch mode.
+
+    OUT heads for Gb (static +- raw) through 1.1 us and carries a 10 mVpp square ripple while chopping;
+    OUTN follows OUT while a phase is held, and holds Gb (chopped + shift) while chopping."""
+    gb = network.gb(RG, RF)
+    t = np.arange(0, 72e-6, 5e-9)
+    in_a, in_b = t < 16e-6, (t >= 16e-6) & (t < 32e-6)
+    target = gb * np.where(in_a, static + raw, np.where(in_b, static - raw, chopped))
+    out = np.zeros_like(t)
+    for k in range(1, len(t)):
+        out[k] = target[k] + (out[k - 1] - target[k]) * np.exp(-(t[k] - t[k - 1]) / 1.1e-6)
+    pha = np.where(in_a, 3.3, np.where(in_b, 0.0, square(t, 4e-6, 33.5e-6, 3.3)))
+    ripple = np.where(in_a | in_b, 0.0, 10e-3 * (pha / 3.3 - 0.5))
+    outn = np.where(in_a | in_b, out, gb * (chopped + shift))
+    table = {"time": t, "v(out)": VCM + out + ripple, "v(vcm)": np.full_like(t, VCM),
+             "v(clk)": square(t, 2e-6, 1.5e-6, 1.2), "v(tm1)": np.where(in_b, 1.2, 0.0),
+             "v(tm0)": np.where(in_a & (t >= 20e-9), 1.2, 0.0), "pha": pha, "v(bp)": np.full_like(t, VCM),
+             "v(bn)": np.full_like(t, VCM), "v(inp)": np.full_like(t, VCM), "v(inn)": np.full_like(t, VCM),
+             "fb": VCM + out + ripple, "v(outn)": VCM + outn}
+    names = list(table) if columns is None else columns
+    with open(folder / "static.dat", "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in np.column_stack([table[name] for name in names]):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    (folder / "run.log").write_text(f"gb = {gb}\nt_static_us = 72\n")
+
+
+def test_tester_terms_read_at_out_and_at_outn(tmp_path):
+    """The held phases read the same at both nodes; while chopping OUTN reads 0.2 uV lower and carries none
+    of OUT's 10 mVpp."""
+    notch_record(tmp_path)
+    static = bench.static_values(tmp_path, RF)
+    for name in ("raw", "static"):
+        assert getattr(static.outn, name) == pytest.approx(getattr(static.out, name), abs=1e-12)
+    assert static.out.raw == pytest.approx(100e-6, rel=0.01)
+    assert static.out.static == pytest.approx(3e-6, abs=0.05e-6)
+    assert static.out.chopped == pytest.approx(5e-6, abs=0.05e-6)
+    assert static.outn.chopped - static.out.chopped == pytest.approx(-0.2e-6, abs=0.01e-6)
+    assert static.out_ripple == pytest.approx(10e-3, rel=0.01)
+    assert static.outn_ripple < 1e-9
+    assert (static.ip, static.im) == pytest.approx((0.0, 0.0), abs=1e-15)
+
+
+def test_a_held_phase_run_without_outn_fails(tmp_path):
+    notch_record(tmp_path, columns=["time", "v(out)", "v(vcm)", "v(clk)", "v(tm1)", "v(tm0)", "pha", "v(bp)",
+                                    "v(bn)", "v(inp)", "v(inn)", "fb"])
+    with pytest.raises(bench.chopavg.MeasureError, match="v\\(outn\\)"):
+        bench.static_values(tmp_path, RF)
 
 
 # ---------------------------------------------------------------- a run's end

@@ -3,7 +3,7 @@
 * at a fixed common mode, 2 of 6 slow seeds stopped while VDD passed 1.4 to 1.95 V.
 .include ../../analog/fatchop.spice
 .include ../setup.inc
-.param vcm = {vdd/2} vd = 0 rinp = 2.5k
+.param vcm = {vdd/2} vd = 0 rinp = 2.5k notch = 0
 Vvdd vdd 0 PWL(0 0 1u {vdd})
 Vvdl vdl 0 PWL(0 0 1u {vdl})
 Vvdlb vdlb 0 PWL(0 0 1u {vdl})

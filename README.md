@@ -19,10 +19,22 @@ after power-down release.
                             +--------+         +---------+    +--------+         |
  VCM-VD/2 -2.5k- INN --- RG --- FB ---------- RF ---------------------------- OUTF  fc_fb
  CLK EN RST_N TM1 TM0 -> fc_ctrl (VDL) -PH_L EN_L-> fc_ls (VDD) -> PHA PHAB PHB PHBB (modulator)
-                                                                 DA DAB DB DBB (demodulators)
+ NE                                                              DA DAB DB DBB (demodulators)
                                                                  ENH ENHB
+                                      -NQ_L NB_L NS_L-> fc_notch (VDD): OUT -> 2 x 2 Cs -> OUTN -+- 10 pF
+                                                                        (notch mode, ADC at OUTN)
  fc_bias (VDD): self-biased reference, start-up, low-voltage cascode and class-AB bias
 ```
+
+## Getting started
+
+    .ci/run      # set-up and test: installs what the project uses, then runs make test
+    make demo    # function, nominal offset, supply and wake at tt in one call, about 2 minutes
+
+`.ci/run` is the whole sign-off of the repository (about an hour on 8 cores, see Bench timings);
+its last line, and the last line of each `signoff run` in it, says what is signed off: only
+SIGNOFF PASS is. `make plots` installs matplotlib and draws the datasheet's curves from the run
+folders that `make test` leaves under build/.
 
 The gain at the pins is 1 + RF/RG = 40, set by one rppd unit, so V(OUT) - V(INN) =
 40 (V(INP) - V(INN) + Vos). The bridge's own 2.5 kOhm legs divide the signal on the way in, so
@@ -36,12 +48,14 @@ for RG = 15 kOhm.
 | VDD, VSS | supply | 3.0 to 3.6 V analog supply and ground |
 | VDL | supply | 1.2 V +-10 % logic supply of the chop controller |
 | INP, INN | input | bridge outputs; INP is the op-amp's non-inverting input, INN the bottom of the gain network |
-| OUT | output | channel output, drives the 10 pF ADC input |
+| OUT | output | channel output, drives the 10 pF ADC input in the direct mode |
+| OUTN | output | notch mode output (NE high): OUT with the chop ripple removed, passive, for a capacitive input that keeps its charge; joined to OUT while the notch tracks |
 | OUTF | input | top of the gain network, tied to OUT |
 | CLK | input | 500 kHz clock at VDL levels, divided by two for the 250 kHz chop |
 | RST_N | input | reset, active low |
 | EN | input | enable; low is power-down |
 | TM1, TM0 | input | test mode: 00 and 11 chop, 01 holds phase A, 10 holds phase B |
+| NE | input | notch mode at VDL levels: high runs the SC notch at OUTN, low is the direct mode |
 
 ## Blocks
 
@@ -53,7 +67,8 @@ for RG = 15 kOhm.
 | fc_out | analog/fc_out.spice | VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT | floating class-AB output stage, Miller caps to CP and CN |
 | fc_fb | analog/fc_fb.spice | OUTF FB REF VSS | RG and RF = 39 RG from one rppd unit (RF lines typed out by scripts/fc_fb_rf_units.py) |
 | fc_ls | analog/fc_ls.spice | VDD VSS VDL PH_L EN_L PHA PHAB PHB PHBB DA DAB DB DBB ENH ENHB | level shifters, break-before-make modulator phases, make-before-break demodulator phases, enable with VDL detection |
-| fc_ctrl | rtl/fc_ctrl.sv, analog/fc_ctrl.spice (written by scripts/ctrl_netlist.py from the flow's netlist) | VDL VSS CLK RST_N EN TM1 TM0 PH_L EN_L | divide-by-2 with reset and test mode; the flow's sg13g2 cells, or the RTL through d_cosim |
+| fc_notch | analog/fc_notch.spice | VDD VSS VDL NQ_L NB_L NS_L ENH ENHB OUT OUTN | SC notch: two banks of two 10 pF cmim capacitors sampled a quarter period after each chop edge and shared with OUTN's load once a period; level shifters whose slow rise makes the non-overlap, series CMOS switches, the priming latch |
+| fc_ctrl | rtl/fc_ctrl.sv, analog/fc_ctrl.spice (written by scripts/ctrl_netlist.py from the flow's netlist) | VDL VSS CLK RST_N EN TM1 TM0 NE PH_L EN_L NQ_L NB_L NS_L | divide-by-2 with reset and test mode, and the notch's lines from flip-flops on the falling clock edge; the flow's sg13g2 cells, or the RTL through d_cosim |
 
 analog/fc_amp.spice and analog/fatchop.spice only wire the leaves. The internal nets are the
 enable at VDD levels (ENH, ENHB), the bias lines (VBN, VBP current sources, VCN, VCP cascodes,
@@ -111,6 +126,19 @@ phase B. Half the difference of the two held outputs, divided by Gb, is the raw 
 amplifier, and their mean is the unchopped part of the residual offset. model/tester.py computes
 both, and the chopped residual, from the three averaged outputs, and fails when a record does not
 hold the phase it is labelled with. doc/datasheet.md is the channel's datasheet.
+
+With NE high the channel runs in the notch mode: fc_notch takes the chop ripple off OUT and gives
+it at OUTN, where the converter's 10 pF then sits, while OUT carries one 10 pF sampling capacitor
+at a time. Two banks of two 10 pF cmim capacitors take turns: one samples OUT at the middle of
+phase A and of the next phase B, a quarter period from the chop edges, while the other, holding
+the previous pair, is joined to OUTN, which moves by two thirds of its distance to the pair's mean
+once a period. The ripple, odd over a half period, leaves the pair's mean at the period's mean.
+The capacitors take 26,600 um2. While NE, EN or RST_N is low, or a phase is held, and for a whole
+period after, OUTN is joined to OUT; the first period after a release primes the four capacitors
+from OUTN while it still tracks, so no stale charge kicks OUT. OUTN is passive: it suits an input
+that keeps its charge between samples (a converter with its own buffer, a continuous-time
+modulator); a sampling converter that resets its input before each acquisition takes charge from
+the bank and reads about a third low, so it takes OUT and averages (doc/datasheet.md).
 
 ## Results
 
@@ -193,33 +221,51 @@ reproducers) are recorded in doc/sweeps.md with their commits.
 rtl/fc_ctrl.sv is checked by a self-checking testbench (tb/fc_ctrl_tb.sv) that drives it into a
 behavioural model of fc_ls (tb/fc_ls_model.sv) and compares it with a reference model written
 apart from it (tb/fc_ctrl_ref.sv). Directed sequences (chopping in 00 and 11, each held phase
-entered from either phase and left three ways, EN and RST_N clearing in every test mode, VDL lost)
-are followed by 3,000 random steps from a fixed seed. The bench checks every output against the
-reference, a PH_L edge at each rising CLK and none at a falling one, a 4 us period with 50 % duty,
-and, in the fc_ls model, the modulator's dead time, the demodulators' overlap and the rest state
-in power-down. The reset test (tb/fc_ctrl_reset_tb.sv) counts every unknown output from power-up
-through reset and every test mode. scripts/logic_bench.py runs both on the RTL and on the gates of
-the flow's netlist with the kit's Verilog cell models (`make logic`).
+entered from either phase and left three ways, EN and RST_N clearing in every test mode, with NE
+low and high, VDL lost, and the notch stopped and released by each of NE, EN, RST_N and either
+held phase) are followed by 3,000 random steps from a fixed seed. The bench checks every output
+against the reference, a PH_L edge at each rising CLK and none at a falling one, a 4 us period
+with 50 % duty, and, in the fc_ls model, the modulator's dead time, the demodulators' overlap and
+the rest state in power-down. For the notch's lines it checks that NQ_L is the divider half a
+clock period late, also while a phase is held; that NS_L rises at the second NQ_L fall after the
+notch was last stopped and never within a chop period of it; that NB_L toggles at each NQ_L fall
+while NS_L is high and is low with it; and that no line moves twice without an input or clock
+edge between (a glitch). The reset test (tb/fc_ctrl_reset_tb.sv) counts every unknown output from
+power-up through reset and every test mode. scripts/logic_bench.py runs both on the RTL and on
+the gates of the flow's netlist with the kit's Verilog cell models (`make logic`).
+
+The notch's lines come from flip-flops on the falling clock edge, each through a gate of NE. EN
+and RST_N low clear the flip-flops at once, as they clear the divider; NE low holds the lines low
+at once and clears the flip-flops at the next falling edge, and a held phase clears NS_L and NB_L
+there too, so a test-mode code that passes through a held one for less than half a clock (TM1 and
+TM0 changed in one step) leaves the notch running. No flip-flop is held in its reset in the direct
+mode. NS_L is released one whole chop period after the notch was stopped, at a quarter point.
 
 scripts/flow.sh takes fc_ctrl through the kit's stock ORFS flow (platform ihp-sg13g2, the slow and
 fast Liberty corners, a 5 % derate in flow/fc_ctrl.sdc) and times each corner alone on the routed
-result. The controller is 14 cells on a 95 um die, whose size the platform's power grid sets.
-scripts/ctrl_netlist.py writes analog/fc_ctrl.spice from the flow's final netlist, and the
-sign-off checks that the committed file equals the one rebuilt by `make flow`. Both edges of PH_L
-take one path of cells (flip-flop, hold buffer, inverter, OAI, AND, output buffer), and the
-delay from CLK to PH_L is 0.83, 1.23 and 0.64 ns at tt, slow and fast with a duty error under
-0.04 ns (`make ctrl_edges`).
+result. The controller is 46 cells on a 95 um die, whose size the platform's power grid sets.
+scripts/ctrl_netlist.py writes analog/fc_ctrl.spice from the flow's final netlist, checks that
+each notch line is one flip-flop's output through single-input cells (a gate of two inputs could
+glitch as both change at one edge), and the sign-off checks that the committed file equals the
+one rebuilt by `make flow`. PH_L leaves the divider through the test mode's decode (two paths of
+cells, of which one conducts while chopping), and the delay from CLK to PH_L is 0.66, 1.07 and
+0.46 ns at tt, slow and fast with a duty error of -0.041, -0.051 and -0.024 ns (`make ctrl_edges`,
+the flow's netlist).
 
 ## The model
 
 model/ holds the error-and-noise model in Python. The model bench (`python3 -m model.bench`, bench
 model) measures at each corner fc_fb's ratio and RG at the working voltages, fc_amp as a held
-follower (A = H/(1 - H) from its closed-loop gain, and its .noise spectrum), the held-phase run
-(held in A, held in B, then chopping, read by the tester) and a chopping run at VD = 10 mV. The
+follower (its loop gain broken between OUT and IM, loaded by the network, and its .noise
+spectrum), the held-phase run (held in A, held in B, then chopping, read by the tester from OUT
+and from OUTN in the notch mode) and a chopping run at VD = 10 mV. The
 model then solves the channel's linear network (bridge arms, RG, RF, A0, the static term as the
 offset and the bias currents while chopping) for <V(OUT)> - VCM and compares it with that run. It
 also fits the held spectrum as Sw + K/f^alpha, moves the 1/f part to the odd harmonics of the
-chop, and gives the 0.1 to 10 Hz noise and the channel's thermal floor. `make records` runs the
+chop, and gives the 0.1 to 10 Hz noise and the channel's thermal floor. model/notch.py is the
+notch's transfer (the mean of an A and a B quarter-point sample, then the lag k = CL/(2 Cs + CL)
+a period), the ripple and offset shift it leaves from exponential segments toward the held
+outputs, and its kT/C, which the model adds to the band noise. `make records` runs the
 records too long for CI: the model's gain over VD from -40 to +40 mV at the three common modes and
 the tester over the offset row's seeds.
 
@@ -232,6 +278,7 @@ bug. signoff applies it to a copy of the project and checks that the named row t
 |---|---|---|---|
 | core_pattern_slip (fatchop_core) | NMOS pair's lower row drawn ABBB for ABBA | LVS, and row input_cap_phase | -92.3 fF |
 | rf_unit_short | XRF38 ends at FB, so RF is 38 units (the model's ratio reads 38) | row function_tt | -8.69 mV at tt |
+| notch_primed_slip | fc_notch's latch "primed" set from NB_L's low phase, so the priming period is skipped and a stale bank joins OUTN at the release | row notch_wake_tt | no t_wake_us at tt: OUTN still settling at the run's end (signoff sim of notch_wake with the patch) |
 | ls_interlock_slip | fc_ls's phase-B release interlock wired to DAB for DA | row demodulator_overlap | down to -2.86 ns, at the B-to-A edge |
 | tm_decode_swap | test mode 01 holds phase B and 10 phase A | row logic_bench | 16,328 failures |
 

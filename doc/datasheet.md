@@ -30,6 +30,8 @@ blocks are delivered as SPICE netlists.
 | RST_N | input | reset, active low |
 | EN | input | enable, low for power-down |
 | TM1, TM0 | input | test mode: 00 and 11 chop, 01 holds phase A, 10 holds phase B |
+| NE | input | notch mode at VDL levels: high runs the SC notch, low is the direct mode |
+| OUTN | output | notch mode output, passive: OUT with the chop ripple removed, for a capacitive input that keeps its charge; joined to OUT while the notch tracks |
 
 ## Operating conditions
 
@@ -42,7 +44,7 @@ blocks are delivered as SPICE netlists.
 | bridge arm resistance (5 kOhm full bridge) | | 5 | | kOhm |
 | bridge common mode VCM | 0.2 | | VDD - 0.2 | V |
 | differential input at the pins, output 0.3 V from the rails | | | (VDD - 0.6 V)/40 | V |
-| load capacitance at OUT | | 10 | | pF |
+| load capacitance at OUT (direct mode) or at OUTN (notch mode) | | 10 | | pF |
 
 ## Transfer function
 
@@ -64,9 +66,13 @@ times larger.
 ## Integration
 
 **Clock.** CLK takes a 500 kHz square wave at VDL levels. The controller divides it by two, so
-each chop phase lasts one clock period (2 us) and the chop period is 4 us. Both edges of the
-controller's output take one path of cells, and the level shifters key every event of a chop
-edge on one transition, so the clock's own duty cycle does not matter.
+each chop phase lasts one clock period (2 us) and the chop period is 4 us. The controller's
+output follows the clock's rising edge with a duty error under 0.06 ns at every corner (bench
+ctrl_edges, the flow's netlist), and the level shifters key every event of a chop edge on one
+transition, so the clock's own duty cycle does not matter to the chop. The notch mode takes its
+quarter-period samples at the clock's falling edges, so there the clock should be within a few
+percent of 50 % duty: a sample moved by d from the quarter point moves by d times the ripple's
+slope there.
 
 **Logic supply.** VDL feeds only the controller. A detector in the level shifters holds the
 channel in power-down while VDL is absent, whatever EN does, so VDD and VDL can come up in either
@@ -83,6 +89,30 @@ runs below). RST_N low, or EN low, clears the controller asynchronously.
 the amplifier's raw offset (about 50 times it, a few mV to tens of mV peak-to-peak). The ADC must
 average over whole chop periods (4 us, or a multiple), as every figure below does. A conversion
 aligned to the chop clock's rising edges sees the residual offset alone.
+
+**Notch mode.** With NE high an SC notch (fc_notch) takes the chop ripple off the signal and
+gives it at OUTN; the converter's 10 pF then goes on OUTN, and OUT carries only the notch's
+sampling capacitor, one Cs of 10 pF at any time, as the direct mode's load. Two banks of two
+cmim capacitors Cs = 10 pF take turns. While a bank samples, its A capacitor follows OUT until
+the middle of phase A and its B capacitor until the middle of phase B, a quarter period from the
+chop edges (the controller takes these instants from the clock's falling edges); while it holds,
+both join OUTN once a period. The chop ripple, made of exponential segments that are odd over a
+half period, leaves the mean of an A and the next B sample, so OUTN carries the period's mean:
+each share moves OUTN by (1 - k) of its distance to that mean, k = CL/(2 Cs + CL) = 1/3 with
+CL = 10 pF. The four capacitors take 4 x 81.6 x 81.6 um = 26,600 um2 of cmim. After EN rises,
+or NE rises, or a held phase ends, the controller keeps NS_L low for a whole chop period (OUTN
+joined to OUT, both banks open) and releases it at a quarter point; the first period after that
+primes, all four capacitors joined to OUTN while it still tracks OUT, and then the banks take
+turns. OUTN is within 0.1 % of its final value, sample by sample, in 16.5, 12.5 and 16.5 us at tt, slow and fast after EN rises (bench notch_wake, signoff sim, fc_core extracted). A held
+phase or NE low stops the notch at once: OUTN tracks OUT, so the tester reads the same held
+outputs at OUTN as at OUT. Changing TM1 and TM0 together passes through a held code for an
+instant; a held code that no falling clock edge sees leaves the notch running.
+
+OUTN is passive. It suits a capacitive input that keeps its charge between samples: a converter
+with its own input buffer, a continuous-time modulator, a gate. A sampling converter that resets
+its capacitor before each acquisition takes charge from the holding bank: a 10 pF input reset to
+VCM once a period reads 226 mV above VCM against 339 mV at VD = 10 mV at tt, 113 mV low (bench notch_reset_adc outside CI; -107 and -120 mV at slow and fast). Such a converter takes OUT and
+averages whole chop periods, as in the direct mode.
 
 **Test mode.** TM1 TM0 = 01 holds phase A and 10 holds phase B, with EN high. Each held output is
 the signal plus or minus the raw offset. For a test at VD = 0, the raw offset is
@@ -126,11 +156,10 @@ specification. The amplifier's own parameters, as the model bench measured them 
 | raw offset, static term, chopped residual | -0.12, +0.24, -2.58 uV | -1.05, -1.08, -3.78 uV | 0.00, +0.96, -1.09 uV | extracted |
 | input bias current while chopping, IP and IM | 0.074, -0.132 nA | 0.063, -0.101 nA | 0.081, -0.152 nA | extracted |
 
-The held amplifier's open-loop gain is above 148 dB at DC at every corner (model bench), so the
-gain error at the pins is set by the network, and the loop gain at 10 Hz is 74 to 84 dB through
-it (stability bench). At slow the DC gain reads negative: the open-loop gain passes through
-infinity below 0.1 Hz, from a positive-feedback path inside the amplifier that was not traced.
-The closed loop is stable there, as the phase margin, ringing and wake-up rows show.
+The held amplifier's open-loop gain, with its loop broken between OUT and IM and OUT loaded by the
+network, is 133.9 dB at tt, 134.3 dB at slow and 130.4 dB at fast (model bench), so the gain error
+at the pins is set by the network; times the network's feedback factor it gives the loop gain at
+10 Hz that the stability bench measures through its probe, 82.3, 80.8 and 84.1 dB, within 0.01 dB.
 
 The controller, through the kit's OpenROAD flow (scripts/flow.sh, in the same run), has no
 routing violation and a setup slack of 18.4 ns (slow) and 19.3 ns (fast) and a hold slack of

@@ -279,3 +279,71 @@ Each entry: what failed, in which run, its cause and its fix.
    follows the whole netlist's numerics at that corner, as the kit's capacitance glitch of PSP
    103 would give. Not fixed: the case stays listed in signoff/pending (fatchop_sweeps:spec:phase_margin and loop_broken), and every
    run of the CI corners ends with the flow's netlist.
+31. **The first fc_notch tripled every bench's time.** Offset bench at tt in the direct mode (NE
+   low, the notch idle): 79 s against 28 s without the notch, and 47.9 s against 18.7 s for a
+   16 us cut of the same run, with the same time points and Newton iterations. Cause: that notch
+   had 184 hv MOS (a gate and a break-before-make driver for each of its seven switch requests),
+   and ngspice evaluates every device at every iteration whether it switches or not. Fix: the
+   decode moved into the switches (a sampling path is a series of CMOS switches, one for each
+   line it depends on) and each line's level shifter gives two phases whose slow rise is the
+   non-overlap: 70 hv MOS. The direct offset run then took 56.8 s against 43.3 s for the design
+   without the notch, side by side on the loaded machine (+31 %).
+32. **Stale capacitors kicked OUT at the release.** notch and notch_wake benches at tt, first
+   lean notch: as NS_L rose, bank 0's A capacitor, still at 0 V from power-up, joined OUT, which
+   fell by 0.94 V and rose by 0.78 V; the loop's tail left bank 0's first samples 5 to 8 mV off,
+   the first share 1.6 mV off, and OUTN reached 0.1 % of its final value 33.5 us after EN. Cause: a
+   capacitor that has not sampled since the channel woke holds any charge. Fix: a priming period,
+   the first period after a release, in which all four capacitors join OUTN while it still tracks
+   OUT; they take OUT's charge while the amplifier recovers, and at NB_L's first rise bank 0 holds
+   OUT's value at that quarter point. notch_wake then gave 20.5 us at tt.
+33. **The banks' swap stepped OUTN by up to 0.65 mV.** notch_wake at tt with the priming period:
+   OUTN moved by 0.35 to 0.65 mV for about 5 ns at each share, outside the 0.1 % band (0.34 mV),
+   so the sample-by-sample wake read 40.5 us. Cause: the non-overlap's slow inverter (0.3u/2u)
+   delayed the closing phases by under 1 ns, so a bank's hold switch closed while its sampling
+   path still conducted, and the opening hold switches (1u/2u) injected their charge into CL
+   alone. Fix: a 3 to 5 ns non-overlap (then the shifters' slow rise) and holding switches of
+   0.5u/1u: the step fell to 0.15 mV and notch_wake to 20.5 us.
+34. **A test-mode change restarted the notch on the gates only.** Logic bench, the flow's gates
+   against the reference model: NS_L fell when TM1 TM0 went from 00 to 11 in one step, on the gates
+   and not on the RTL. Cause: the held-phase decode cleared the notch's flip-flops asynchronously,
+   and on the gates the two bits change one after the other, through a held code. Fix: a held
+   phase clears them at the next falling clock edge. A held code shorter than half a clock period
+   now leaves the notch running, on both views.
+35. **A counter in the controller broke its netlist script.** make flow with a two-bit count of
+   NQ_L's falls: scripts/ctrl_netlist.py stopped at "vector declaration not supported: wire
+   \falls[0]". Cause: the flow keeps a vector register's bits as escaped names, which the script
+   does not read. Fix: the count is a chain of single flip-flops (fell_once, fell_twice), so each
+   notch line is one flip-flop's output, as the script also checks.
+36. **The model's open-loop gain was the follower's common mode.** Model bench at tt, slow and
+   fast: A = H/(1 - H) of the held follower read 174.7 dB, -2.65e7 and 154.8 dB, against a loop
+   gain at 10 Hz of 74 to 84 dB in the stability bench. 1 - H was resolved (the same to 15 digits
+   over the lowest decade). Cause: in a follower both inputs follow OUT, so H/(1 - H) =
+   (Ad + Acm/2)/(1 - Acm), and the held amplifier's common-mode gain Acm is 0.988 at tt: the
+   figure was 83 times Ad, and negative where Acm passes 1 (slow). This replaces entry 27's
+   reading of a right-half-plane pole. Fix: the follower deck breaks the loop with a voltage
+   injected between OUT and IM, with OUT loaded by the network, and A0 is Re(1/T) over the lowest
+   decade: 133.9 dB at tt, 134.3 at slow and 130.4 at fast, and A0 times the network's beta is
+   within 0.01 dB of Tian's loop gain in the stability bench at 10 Hz and at 1 mHz.
+37. **The held benches stop in ngspice at slow and fast with the notch's controller (open).**
+   Stability, ringing, noise and model benches (choppers held, the operating point from ngspice's
+   transient with the clock stopped), with the flow's netlist of the controller that holds the
+   notch's lines: "Transient op failed, timestep too small" at node inp, every node nan, in some
+   cases at slow and fast. With the controller of the commit before the notch and fc_notch in
+   place, the ringing deck ran all six cases at fast; with the new controller and fc_notch left out
+   it stopped, so the controller's netlist takes part, as in entry 30. What was tried, each on the
+   ringing deck at fast (it stops within 40 s) and then on the others:
+   - the notch's flip-flops cleared by EN and RST_N rather than held in reset by NE low, NE
+     clearing them at a falling edge and gating the lines (kept: no flip-flop is held in reset in
+     the direct mode, and the notch mode's stability bench holds NE low for its tracking state);
+   - the clock stopped high: stability ran at fast, ringing still stopped;
+   - the flow told to use no delay cells (kept, as entry 30 saw the delay cell move a stop);
+   - a power-on reset that holds RST_N low until VDL passes 1.0 V: ringing still stopped;
+   - the notch's shifters gate-driven from a kit inverter at VDL instead of source-driven: the
+     stops moved to other cases (not kept);
+   - the transient's longest step: 5 ns stops ringing, noise, model and stability at fast; 3 ns
+     stops ringing and noise at slow, stability at slow and the notch's stability at tt; 2 ns runs
+     ringing, noise and the model bench at every corner and stability at tt and fast, and stops
+     one or two cases of stability and of the notch's stability at slow (and the notch's
+     stability at tt once). Every change to the netlist moves which cases stop, as entry 30 found.
+   Kept: 2 ns in every held bench. Open: the stops at slow, listed in signoff/pending; a fix that
+   removes the cause rather than moving it is still to be found.
