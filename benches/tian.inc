@@ -8,22 +8,8 @@ foreach k $cases
   alterparam case = $k
   alterparam vac = 1
   alterparam iac = 0
-* The operating-point transient stops at some corner and case for any one longest step (design
-* failure notes, runs that stop in ngspice), so a case whose op leaves no new plot is tried again
-* with the next step; the AC runs then take the step that gave the operating point.
-  let op_done = 0
-  foreach step 2n 3n 5n 1.5n
-    if op_done = 0
-      optran 0 0 0 $step 15u 1u
-      reset
-      set before = $curplot
-      op
-      if $curplot ne $before
-        let op_done = 1
-        echo "operating point of case $k from optran steps of at most $step"
-      end
-    end
-  end
+  reset
+  op
   let vout = v(out)
   echo "vout = $&vout"
   ac dec 20 1 100meg

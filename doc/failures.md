@@ -345,5 +345,8 @@ Each entry: what failed, in which run, its cause and its fix.
      ringing, noise and the model bench at every corner and stability at tt and fast, and stops
      one or two cases of stability and of the notch's stability at slow (and the notch's
      stability at tt once). Every change to the netlist moves which cases stop, as entry 30 found.
-   Kept: 2 ns in every held bench. Open: the stops at slow, listed in signoff/pending; a fix that
+   A loop that tries the next step when a case's operating point fails is of no use: the failed
+   attempt's error stays in the run's log, and signoff voids such a run (the whole run of commit
+   a1fc913 had it in the stability decks, and stopped there at fast). Kept: 2 ns in every held
+   bench. Open: the stops at slow, listed in signoff/pending; a fix that
    removes the cause rather than moving it is still to be found.

@@ -158,3 +158,34 @@ With the amplifier's |A0| of 148 dB or more, the gain is set by RF/RG, which mov
 over the range (38.99992 to 39.00008 at tt), so the nominal channel is linear to 2 uV at OUT. On
 transistors the gain row spreads from 39.974 to 40.156 over its 10 seeds at the three corners (the
 whole run in the README), and the model at nominal holds no mismatch.
+
+## The notch mode (`make notch_sweeps`)
+
+Runs of fc_notch as committed in a1fc913, `signoff sim` with fc_core extracted; the converter's
+runs used an earlier step of the controller, whose lines had the same timing but were cleared by
+NE at once rather than at a falling edge, which does not bear on these steady-state figures. The
+target also runs the notch rows at the six crossings; that part has not been run yet, so the
+notch rows at the crossings are not recorded here.
+
+fc_notch alone (bench notch_alone: an ideal 40 mVpp ripple of 1.1 us segments at OUT, the lines
+from kit cells, 10 pF at OUTN), mean of OUTN less OUT's mean and OUTN's peak-to-peak over two
+periods 50 us after the release:
+
+| corner | OUTN less OUT (uV) | OUTN peak-to-peak (mVpp) |
+|---|---|---|
+| tt | -13 | 0.160 |
+| slow | -4 | 0.127 |
+| fast | -26 | 0.192 |
+
+OUTN into a converter that resets its 10 pF to VCM once a period (bench notch_reset_adc, design
+review N5; the converter opens from OUTN and is reset for 100 ns at a chop edge, and reads V(ADC)
+as it opens), VD = 10 mV, the mean of the last two readings:
+
+| corner | reading above VCM (mV) | error at the pins (mV) |
+|---|---|---|
+| tt | 226.2 | -113.2 |
+| slow | 235.9 | -107.5 |
+| fast | 215.2 | -119.5 |
+
+The reading is about a third low, as the review's charge sharing gives (20 pF of bank against
+the converter's 10 pF), so such a converter takes OUT and averages whole chop periods.
