@@ -251,7 +251,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - notch_offset on the offset row's 20 seeds at tt, slow and fast
      - row notch_offset (and notch_ripple at tt, notch_chopping)
-     - notch_offset -12.1 to +0.3 uV, notch_ripple 0.16 to 0.19 mVpp at tt over the 20 seeds (signoff sim of notch, 45 us run, fc_core extracted); slow and fast nominal -7.4 and -3.8 uV (38 us run); the 60 seeds of the whole run not yet run
+     - notch_offset -16.4 to +1.5 uV at tt and -18.5 to +0.02 uV at slow over 20 seeds each, notch_ripple 0.16 to 0.27 mVpp at tt, settle_uv at most 0.86 uV (the whole .ci/run of commit a1fc913, fc_core extracted, read from its run folders before it ended); fast's seeds had not all ended
    * - N5
      - A passive OUTN cannot feed a sampling converter that resets its capacitor
      - medium

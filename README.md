@@ -320,6 +320,14 @@ curves from a whole run's folders (and `--records build/records` for the model's
 
 ## Bench timings
 
+The notch mode's landing (commit a1fc913) was run as a whole `.ci/run` on a clean clone with an
+empty HOME, and that run had not ended when this was written, so the table below is still the
+run before the notch. Read from that run's folders: its held benches (stability) stopped in ngspice
+in some cases at every corner (design failure notes, entry 37), its 60 direct offset seeds gave
+-14.6 to +5.7 uV, its gain seeds 39.825 to 40.106, its notch seeds -18.5 to +1.5 uV with at most
+0.39 mVpp at OUTN, and the notch's 60 seeds took the better part of a quarter of an hour on the 8
+cores. The budget of 12,000 core-seconds is not shown met (signoff/pending, ci_budget).
+
 Wall time of each run in the whole run above, on one thread each while up to eight runs shared
 the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
 `.ci/run` took 22.1 minutes (1,328 s): 19.4 minutes for the channel's benches, 75 s for its
