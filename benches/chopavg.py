@@ -302,13 +302,12 @@ def notch(folder, args):
     gb = log_value(folder, "gb")
     windows = last_windows(time, pha, args.periods)
     print(f"chop_periods = {len(windows)}")
-    for prefix, node in (("", "v(outn)"), ("out_", "v(out)")):
-        signal = column(table, node, path)
+    outn = column(table, "v(outn)", path)
+    for prefix, signal in (("", outn), ("out_", column(table, "v(out)", path))):
         show(f"{prefix}vos_uv", (mean_over(time, signal, windows) - mean_over(time, vcm, windows)) / gb * 1e6)
         show(f"{prefix}ripple_mvpp", peak_to_peak(time, signal, windows) * 1e3)
     period = windows[-1][1] - windows[-1][0]
     share = windows[-1][1] - period / 4
-    outn = column(table, "v(outn)", path)
     step = np.interp(share + period / 8, time, outn) - np.interp(share - period / 8, time, outn)
     show("settle_uv", abs(step) / 2 / gb * 1e6)
 

@@ -38,8 +38,7 @@ module fc_ctrl (
 
     // EN and RST_N clear the notch's flip-flops at once, as the divider's. NE low and a held
     // phase clear them at the next falling edge, and NE gates the three lines, so with NE low
-    // they are low at once and no flip-flop is held in its reset: a kit flip-flop held in reset
-    // with the clock stopped stops ngspice's operating-point transient at slow and fast.
+    // they are low at once and no flip-flop is held in its reset in the direct mode.
 
     // quarter-period phase, running while a phase is held
     always_ff @(negedge CLK or negedge run) begin
@@ -69,7 +68,7 @@ module fc_ctrl (
         end
     end
 
-    // nb_flop select, low at the ns_flop and toggled at each NQ_L fall after it
+    // bank select, low at the release and toggled at each NQ_L fall after it
     always_ff @(negedge CLK or negedge run) begin
         if (!run)
             nb_flop <= 1'b0;
