@@ -1,6 +1,6 @@
 * static logic inputs of the held-phase benches, wired straight from their sources
-* The input cells of logic_in.inc stop ngspice in the operating-point transient, which ramps their
-* supply up from 0 together with their inputs (design failure notes, runs that stop in ngspice).
+* The input cells of logic_in.inc stopped ngspice in the operating-point transient (design failure
+* notes, runs that stop in ngspice).
 Vwck clk ck_s 0
 Vwen en en_s 0
 Vwrst rst_n rst_s 0

@@ -10,14 +10,15 @@
 .include logic_static.inc
 .include sources.inc
 .param phase = 1
-Ven  en_s  0 {vdl}
-Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
-Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
-Vin  ip 0 DC {vcm_follower} AC 1
+Een  en_s  0 supply_on 0 {vdl}
+Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
+Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
+Vin  ip ip_dc DC 0 AC 1
+Ein  ip_dc 0 supply_on 0 {vcm_follower}
 Xamp vdd 0 vdl ip im out outn clk rst_n en tm1 tm0 ne fc_amp
 Vp   im out DC 0 AC 0
 Rnet out vnet {r_network} noisy=0
-Vnet vnet 0 {vcm_follower}
+Enet vnet 0 supply_on 0 {vcm_follower}
 Vne ne_s 0 0
 Cl out 0 10p
 .include optran.inc

@@ -6,10 +6,11 @@
 .include sources.inc
 * phase 1 holds A, 2 holds B
 .param phase = 1
-Ven  en_s  0 {vdl}
-Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
-Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
-Vin  ip 0 DC {vdd/2} AC 1
+Een  en_s  0 supply_on 0 {vdl}
+Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
+Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
+Vin  ip ip_dc DC 0 AC 1
+Ein  ip_dc 0 supply_on 0 {vdd/2}
 Xamp vdd 0 vdl ip out out outn clk rst_n en tm1 tm0 ne fc_amp
 Vne ne_s 0 0
 Cl out 0 10p
@@ -20,9 +21,6 @@ optran 0 0 0 2n 15u 1u
 foreach ph 1 2
   alterparam phase = $ph
   reset
-  ac lin 1 1meg 1meg
-  let gain_1mhz = mag(v(out))
-  echo "follower_gain_1mhz = $&gain_1mhz"
   noise v(out) vin lin 1 1meg 1meg
   let vn = inoise_spectrum*1e9
   echo "vn_1mhz_nv = $&vn"

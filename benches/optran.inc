@@ -1,10 +1,11 @@
-* Operating point of the small-signal benches (stability, noise). For the whole channel ngspice's
-* static methods (direct Newton, gmin stepping, source stepping) fail: with the kit's cap_cmim
-* (a 55 mOhm resistor in series with each capacitor) they end in NaN, and with ideal capacitors
-* in its place gmin stepping converges. So the operating point comes from a transient, ngspice's
-* optran, started in each deck's .control as "optran 0 0 0 2n 15u 1u": supplies ramped over
-* 1 us, 15 us at steps of at most 2 ns, the choppers held, as the chip reaches it (the reference
-* starts, the enable rises, the loop settles). The static methods are skipped: they fail, and
-* cost a third of the time. Steps of 5 ns and 3 ns stopped it at slow and fast with the notch's
-* controller, and 2 ns still stops some cases at slow (design failure notes, entry 37).
+* Operating point of the held benches (stability, noise, ringing, the model's follower)
+* ngspice's static methods (Newton, gmin and source stepping) do not converge on the whole channel
+* at tt and slow, so the operating point comes from a transient, ngspice's optran, started in each
+* deck's .control as "optran 0 0 0 5n 15u 1u": 15 us at steps of at most 5 ns, the choppers held.
+* Its ramp argument leaves voltage sources at their full value from the first time point, so the
+* bench's sources rise through supply_on (sources.inc) instead. The static methods are skipped,
+* because they fail and cost time. The decks without a .noise analysis solve with KLU, as Sparse
+* stopped held cases at slow and tt with every node NaN. ngspice's noise analysis needs Sparse, so
+* the noise and follower decks keep it and take steps of at most 2 ns (design failure notes,
+* entry 37).
 .options noopiter gminsteps=0 srcsteps=0

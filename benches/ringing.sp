@@ -9,20 +9,21 @@
 .param vcm = {cm == 1 ? 0.2 : (cm == 2 ? vdd/2 : vdd - 0.2)}
 .param notch = 0
 .param vd = {cm == 3 ? -10m : 10m} rinp = 2.5k
-Ven  en_s  0 {vdl}
-Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
-Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
+Een  en_s  0 supply_on 0 {vdl}
+Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
+Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
 Vtie outf out 0
 Istep 0 out PULSE(0 5u {t_step} 0.2n 0.2n 10u 20u)
 .csparam t_stop_deck = {t_step + 1u}
 .save v(out)
 .include optran.inc
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
 set phases = ( a b )
 set cases = ( low mid high )
-optran 0 0 0 2n 15u 1u
+optran 0 0 0 5n 15u 1u
 foreach ph 1 2
   foreach c 1 2 3
     alterparam phase = $ph

@@ -7,15 +7,16 @@
 .param phase = {case <= 3 ? 1 : 2}
 .param vcm = {case == 1 || case == 4 ? 0.2 : (case == 2 || case == 5 ? vdd/2 : vdd - 0.2)}
 .param vd = {case == 3 || case == 6 ? -10m : 10m} rinp = 2.5k notch = 0
-Ven  en_s  0 {vdl}
-Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
-Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
+Een  en_s  0 supply_on 0 {vdl}
+Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
+Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
 Vp outf out DC 0 AC {vac}
 Ip 0 out DC 0 AC {iac}
 .include optran.inc
+.options klu
 .control
 * operating point from a transient (optran.inc)
-optran 0 0 0 2n 15u 1u
+optran 0 0 0 5n 15u 1u
 set cases = ( 1 2 3 4 5 6 )
 .endc
 .include tian.inc

@@ -16,16 +16,16 @@
 .param phase = {case == 2 ? 2 : 1}
 .param running = {case <= 2 ? 1 : 0}
 .param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 3
-Ven  en_s  0 {vdl}
-Vtm1 tm1_s 0 {phase == 2 ? vdl : 0}
-Vtm0 tm0_s 0 {phase == 1 ? vdl : 0}
+Een  en_s  0 supply_on 0 {vdl}
+Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
+Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
 Vp outf out DC 0 AC {vac}
 Ip 0 out DC 0 AC {iac}
 * gates: on for the sampling path; on for the priming set's tracking and holding switches only
 * in the priming case
-Vgon gon 0 {vdd}
-Vgp gp 0 {running == 1 ? 0 : vdd}
-Vgpb gpb 0 {running == 1 ? vdd : 0}
+Egon gon 0 supply_on 0 {vdd}
+Egp gp 0 supply_on 0 {running == 1 ? 0 : vdd}
+Egpb gpb 0 supply_on 0 {running == 1 ? vdd : 0}
 Xs1 out m2 gon 0 vdd 0 fc_notch_sw
 Xs2 m2 n2 gon 0 vdd 0 fc_notch_sw
 Xs3 n2 c2 gon 0 vdd 0 fc_notch_sw
@@ -39,3 +39,4 @@ Xc3 c3 0 cap_cmim w=81.6u l=81.6u
 Xc4 c4 0 cap_cmim w=81.6u l=81.6u
 Xc5 c5 0 cap_cmim w=81.6u l=81.6u
 .include optran.inc
+.options klu

@@ -2,7 +2,7 @@
 .include stability_notch.inc
 .control
 * operating point from a transient (optran.inc)
-optran 0 0 0 2n 15u 1u
+optran 0 0 0 5n 15u 1u
 set cases = ( 1 2 )
 .endc
 .include tian.inc

@@ -324,29 +324,32 @@ Each entry: what failed, in which run, its cause and its fix.
    injected between OUT and IM, with OUT loaded by the network, and A0 is Re(1/T) over the lowest
    decade: 133.9 dB at tt, 134.3 at slow and 130.4 at fast, and A0 times the network's beta is
    within 0.01 dB of Tian's loop gain in the stability bench at 10 Hz and at 1 mHz.
-37. **The held benches stop in ngspice at slow and fast with the notch's controller (open).**
+37. **The held benches stopped in ngspice at slow and fast with the notch's controller.**
    Stability, ringing, noise and model benches (choppers held, the operating point from ngspice's
    transient with the clock stopped), with the flow's netlist of the controller that holds the
    notch's lines: "Transient op failed, timestep too small" at node inp, every node nan, in some
    cases at slow and fast. With the controller of the commit before the notch and fc_notch in
    place, the ringing deck ran all six cases at fast; with the new controller and fc_notch left out
-   it stopped, so the controller's netlist takes part, as in entry 30. What was tried, each on the
-   ringing deck at fast (it stops within 40 s) and then on the others:
-   - the notch's flip-flops cleared by EN and RST_N rather than held in reset by NE low, NE
-     clearing them at a falling edge and gating the lines (kept: no flip-flop is held in reset in
-     the direct mode, and the notch mode's stability bench holds NE low for its tracking state);
-   - the clock stopped high: stability ran at fast, ringing still stopped;
-   - the flow told to use no delay cells (kept, as entry 30 saw the delay cell move a stop);
-   - a power-on reset that holds RST_N low until VDL passes 1.0 V: ringing still stopped;
-   - the notch's shifters gate-driven from a kit inverter at VDL instead of source-driven: the
-     stops moved to other cases (not kept);
-   - the transient's longest step: 5 ns stops ringing, noise, model and stability at fast; 3 ns
-     stops ringing and noise at slow, stability at slow and the notch's stability at tt; 2 ns runs
-     ringing, noise and the model bench at every corner and stability at tt and fast, and stops
-     one or two cases of stability and of the notch's stability at slow (and the notch's
-     stability at tt once). Every change to the netlist moves which cases stop, as entry 30 found.
-   A loop that tries the next step when a case's operating point fails is of no use: the failed
-   attempt's error stays in the run's log, and signoff voids such a run (the whole run of commit
-   a1fc913 had it in the stability decks, and stopped there at fast). Kept: 2 ns in every held
-   bench. Open: the stops at slow, listed in signoff/pending; a fix that
-   removes the cause rather than moving it is still to be found.
+   it stopped. Six changes to the controller, its flow and the steps of the transient (5, 3 and
+   2 ns) each moved the stops to other cases, as entry 30 found. Two causes were then found in
+   small decks cut from the run folders:
+   - The operating point's transient did not ramp the supplies. A diode peak detector behind a
+     100 ns differentiator on a 3 V source keeps 1.14 V after ngspice's optran with a 10 us ramp,
+     exactly as with none, so "optran 0 0 0 2n 15u 1u" stepped every source from 0 V to its full
+     value at the first time point, the controller's cells and flip-flops included. The ringing
+     deck at fast, which stopped in every case within seconds at 5 ns steps, ran all six with the
+     supplies and logic inputs rising through a 1 us RC (ideal controlled sources from one node,
+     supply_on). Its first three cases also ran with the sources stepped but the controller's
+     cells replaced by buffers of its held levels, so the cells' start from 0 V took part. The
+     same deck with the kit's rppd replaced by ideal resistors still stopped.
+   - With the supplies ramped, the stability case at slow, VDD - 0.2 V in phase A, still stopped,
+     while a plain transient of the same deck with a 1 us supply ramp ran through. Solving with
+     KLU instead of Sparse 1.3 let the operating point converge there (pm 86.7 deg); a larger
+     pivot threshold for Sparse (pivrel 0.1) did not.
+   Fix: the held benches' steady sources follow supply_on (benches/sources.inc), and the decks
+   without a .noise analysis solve with KLU. With both, the stability, notch stability and
+   ringing benches run every case at tt, slow and fast at steps of 5 ns again (signoff sim,
+   fc_core extracted): phase margin 82.9 to 87.4 deg, the notch mode's 82.8 to 84.3 deg.
+   ngspice has no noise analysis with KLU, and with Sparse at 5 ns the noise bench still stopped
+   in phase B at tt (a slower supply_on ran it, but left VDD 0.7 % short at 15 us), so the noise
+   bench and the model's follower keep Sparse at steps of at most 2 ns, where that case runs.
