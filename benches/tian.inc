@@ -9,6 +9,9 @@ foreach k $cases
   alterparam vac = 1
   alterparam iac = 0
   reset
+  op
+  let vout = v(out)
+  echo "vout = $&vout"
   ac dec 20 1 100meg
   set vrun = $curplot
   alterparam vac = 0
