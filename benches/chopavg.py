@@ -237,27 +237,26 @@ def offset(folder, args):
 
 
 def gain(folder, args):
-    """gain = d<OUT-INN> / d<INP-INN> between the bridge input's two levels, at each common mode the deck
-    ran. Each run steps the input once, at vd_step_us_<case> (printed by the deck): the first level is
-    averaged over the last --periods whole chop periods that end before the step, the second over the
-    last --periods of the run, each after its own settling."""
+    """gain = d<OUT-INN> / d<INP-INN> between the bridge input's two levels, at each common mode of the
+    run. The deck prints the span of each common mode (cm_start_us_<case> to cm_end_us_<case>) and the
+    step of VD within it (vd_step_us_<case>): the first level is averaged over the last --periods whole
+    chop periods before the step, the second over the last --periods before the span ends."""
+    path = Path(folder) / "gain.dat"
+    table = read_wrdata(path)
+    time, pha = column(table, "time"), column(table, "pha", path)
+    out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
     for case in args.cases:
-        step = log_value(folder, f"vd_step_us_{case}") * 1e-6
-        path = Path(folder) / f"gain_{case}.dat"
-        table = read_wrdata(path)
-        time, pha = column(table, "time"), column(table, "pha", path)
-        if not time[0] < step < time[-1]:
-            raise MeasureError(f"{path}: the step at {step * 1e6:.4g} us lies outside the run")
-        before = chop_windows(time, pha, stop=step)
-        if len(before) < args.periods:
-            raise MeasureError(f"{path}: {len(before)} whole chop periods before the step, fewer than the {args.periods} asked for")
-        before = before[-args.periods:]
-        after = last_windows(time, pha, args.periods)
-        if after[0][0] < step:
-            raise MeasureError(f"{path}: fewer than {args.periods} whole chop periods after the step")
-        print(f"chop_periods = {len(before) + len(after)}")
-        out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
-        (x0, y0), (x1, y1) = [(mean_over(time, inp - inn, w), mean_over(time, out - inn, w)) for w in (before, after)]
+        start, step, end = (log_value(folder, f"{name}_us_{case}") * 1e-6 for name in ("cm_start", "vd_step", "cm_end"))
+        if not start < step < end:
+            raise MeasureError(f"gain at {case}: the step at {step * 1e6:.4g} us lies outside its span, {start * 1e6:.4g} to {end * 1e6:.4g} us")
+        if end > time[-1] + 1e-9:
+            raise MeasureError(f"{path}: the span of {case} ends at {end * 1e6:.4g} us, after the run")
+        levels = [chop_windows(time, pha, start=ta, stop=tb)[-args.periods:] for ta, tb in ((start, step), (step, end))]
+        for windows, name in zip(levels, ("before", "after")):
+            if len(windows) < args.periods:
+                raise MeasureError(f"gain at {case}: {len(windows)} whole chop periods {name} the step, fewer than the {args.periods} asked for")
+        print(f"chop_periods = {sum(len(windows) for windows in levels)}")
+        (x0, y0), (x1, y1) = [(mean_over(time, inp - inn, w), mean_over(time, out - inn, w)) for w in levels]
         if abs(x1 - x0) < 1e-4:
             raise MeasureError(f"gain at {case}: the input's two levels differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
         show("gain", (y1 - y0) / (x1 - x0))

@@ -243,7 +243,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
    * - N3
      - The notch benches broke the CI budget
      - medium
-     - one notch run measured before the benches were written; runs from the tracking state; wake and function from one run per corner; the gain bench's first level at the rails shortened from 26 to 21 us
+     - one notch run measured before the benches were written; runs from the tracking state; wake and function from one run per corner; the gain bench's first level at the rails shortened from 26 to 21 us, since undone, as it read the gain before the level had settled (design failure notes, entry 38); the gain bench as one run, which takes about the CPU time of its three
      - the README's timing table of the whole run
      - open: not measured in a whole run yet; one notch run of 41 us takes about 100 s on the loaded machine, against about 57 s for the direct offset run, and the notch's presence makes every direct-mode run about 31 % slower (failure notes, entry 31); listed in signoff/pending (ci_budget)
    * - N4

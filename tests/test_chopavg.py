@@ -145,25 +145,44 @@ def test_fold_step_at_both_edges(tmp_path):
     assert figures(done.stdout)["fold_step_mv"][0] == pytest.approx(60.0, abs=0.5)
 
 
-def gain_record(path, gain, lo=5e-3, hi=25e-3, step_at=20e-6, stop=44e-6, tau=1e-6, offset=5e-3):
-    """One common mode's run: the bridge input steps from lo to hi at step_at with a 5 ns edge, and OUT
-    follows 'gain' times the pins' input plus an offset, settling with tau after the step, with a ripple."""
-    t = grid(stop)
-    inn = np.full_like(t, 1.0)
-    edge = np.clip((t - step_at) / 5e-9, 0, 1)
-    vd = 0.86 * (lo + (hi - lo) * edge)
-    settled = np.where(t < step_at, 0.0, 1 - np.exp(-(t - step_at) / tau))
-    out = inn + offset + gain * 0.86 * (lo + (hi - lo) * settled) + triangle(t, 0.04)
-    write(path, {"time": t, "v(out)": out, "v(inp)": inn + vd, "v(inn)": inn, "pha": square(t)})
+# the gain bench's spans (us): common mode's start, VD's step, common mode's end
+SPANS = {"mid": (0.0, 20.4, 40.4), "low": (40.4, 60.4, 80.4), "high": (80.4, 100.4, 120.4)}
+INN = {"mid": 1.65, "low": 0.2, "high": 3.1}
 
 
-STEPS_20 = "vd_step_us_low = 20\nvd_step_us_mid = 20\nvd_step_us_high = 20\n"
+def gain_record(folder, gains, spans=SPANS, first=25e-3, second=5e-3, offsets=None, tau=1e-6):
+    """One run through the common modes of spans, each at VD = first and then second at the pins
+    (negated at high): OUT settles to INN + offset + gain VD with tau after every change, from where
+    the level before left it, and carries a ripple. run.log gets the spans as the deck prints them."""
+    offsets = offsets or {case: 5e-3 for case in spans}
+    levels = []
+    for case, (start, step, end) in spans.items():
+        sign = -1 if case == "high" else 1
+        levels += [(start, case, sign * first), (step, case, sign * second)]
+    stop = max(end for _, _, end in spans.values()) * 1e-6
+    t = np.linspace(0, stop, round(stop / 10e-9) + 1)
+    inn, vd, out = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    left = 0.0
+    for k, (start, case, level) in enumerate(levels):
+        end = levels[k + 1][0] * 1e-6 if k + 1 < len(levels) else stop
+        start *= 1e-6
+        inside = (t >= start) & (t < end)
+        target = INN[case] + offsets[case] + gains[case] * level
+        out[inside] = target + (left - target) * np.exp(-(t[inside] - start) / tau)
+        inn[inside], vd[inside] = INN[case], level
+        left = target + (left - target) * np.exp(-(end - start) / tau)
+    write(folder / "gain.dat", {"time": t, "v(out)": out + triangle(t, 0.04), "v(inp)": inn + vd, "v(inn)": inn,
+                                "pha": square(t)})
+    (folder / "run.log").write_text(spans_log(spans))
+
+
+def spans_log(spans):
+    return "".join(f"cm_start_us_{case} = {start}\nvd_step_us_{case} = {step}\ncm_end_us_{case} = {end}\n"
+                   for case, (start, step, end) in spans.items())
 
 
 def test_gain_slope_at_each_common_mode(tmp_path):
-    for case, g in (("low", 39.9), ("mid", 40.0), ("high", 40.3)):
-        gain_record(tmp_path / f"gain_{case}.dat", g)
-    (tmp_path / "run.log").write_text(STEPS_20)
+    gain_record(tmp_path, {"mid": 40.0, "low": 39.9, "high": 40.3})
     done = run("gain", tmp_path)
     assert done.returncode == 0, done.stderr
     got = figures(done.stdout)
@@ -172,66 +191,83 @@ def test_gain_slope_at_each_common_mode(tmp_path):
 
 
 def test_gain_step_down_and_levels_not_swapped(tmp_path):
-    """A step from 25 to 5 mV gives the same slope; the offset of 50 mV is far larger than the tolerance,
-    so a level's output paired with the other level's input, or a window inside the settling after the
-    step (tau 1 us against the 4 us period), misses by far more than 1e-3."""
-    gain_record(tmp_path / "gain_low.dat", 39.7, lo=25e-3, hi=5e-3, offset=50e-3)
-    gain_record(tmp_path / "gain_mid.dat", 40.2, offset=50e-3)
-    gain_record(tmp_path / "gain_high.dat", 40.0, offset=-50e-3)
-    (tmp_path / "run.log").write_text(STEPS_20)
+    """A step from 5 to 25 mV gives the same slope as one from 25 to 5 mV; the offsets of 50 mV are far
+    larger than the tolerance, so a level's output paired with the other level's input, or a window
+    inside the settling after a change (tau 1 us against the 4 us period), misses by far more than 1e-3."""
+    offsets = {"mid": 50e-3, "low": -50e-3, "high": 50e-3}
+    gain_record(tmp_path, {"mid": 40.2, "low": 39.7, "high": 40.0}, first=5e-3, second=25e-3, offsets=offsets)
     done = run("gain", tmp_path)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["gain"] == pytest.approx([39.7, 40.2, 40.0], abs=1e-3)
 
 
-def test_gain_windows_follow_the_step(tmp_path):
-    """The windows before the step end at the last rising edge of PHA before it: with the step moved
-    to 12 us, the first level is taken from 4.3 to 12.3 us and the same records still read 40."""
-    gain_record(tmp_path / "gain_mid.dat", 40.0, step_at=12.5e-6)
-    (tmp_path / "run.log").write_text("vd_step_us_mid = 12.5\n")
-    done = run("gain", tmp_path, "--cases", "mid")
+def test_gain_windows_are_the_last_periods_of_each_level(tmp_path):
+    """Every level lasts 48 us: its last two periods are settled (tau 3 us), its first two, inside the
+    settling after the change, give a slope off by more than 0.1 at each common mode, so a reader that
+    took them fails."""
+    spans = {"mid": (0.0, 48.4, 96.4), "low": (96.4, 144.4, 192.4), "high": (192.4, 240.4, 288.4)}
+    gain_record(tmp_path, {"mid": 40.0, "low": 40.0, "high": 40.0}, spans=spans, tau=3e-6)
+    done = run("gain", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["gain"] == pytest.approx([40.0], abs=1e-3)
-    (tmp_path / "run.log").write_text("vd_step_us_mid = 12.2\n")       # one period fewer before the step
-    assert run("gain", tmp_path, "--cases", "mid").returncode == 0
-    (tmp_path / "run.log").write_text("vd_step_us_mid = 8\n")          # a single whole period before the step
+    assert figures(done.stdout)["gain"] == pytest.approx([40.0, 40.0, 40.0], abs=1e-3)
+    table = chopavg.read_wrdata(tmp_path / "gain.dat")
+    time, pha = table["time"], table["pha"]
+    for start, step, end in spans.values():
+        first = [chopavg.chop_windows(time, pha, start=a * 1e-6, stop=b * 1e-6)[:2] for a, b in ((start, step), (step, end))]
+        (x0, y0), (x1, y1) = [(chopavg.mean_over(time, table["v(inp)"] - table["v(inn)"], w),
+                               chopavg.mean_over(time, table["v(out)"] - table["v(inn)"], w)) for w in first]
+        assert abs((y1 - y0) / (x1 - x0) - 40.0) > 0.1
+
+
+def test_gain_spans_of_each_common_mode(tmp_path):
+    """The spans differ from one common mode to the next, so a reader that took one common mode's times
+    for another would average a level of the wrong common mode or inside a settling."""
+    spans = {"mid": (0.0, 24.4, 44.4), "low": (44.4, 68.4, 92.4), "high": (92.4, 112.4, 132.4)}
+    gain_record(tmp_path, {"mid": 40.1, "low": 39.8, "high": 40.2}, spans=spans)
+    done = run("gain", tmp_path, "--cases", "high", "low", "mid")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gain"] == pytest.approx([40.2, 39.8, 40.1], abs=1e-3)
+
+
+def test_gain_level_with_too_few_periods_fails(tmp_path):
+    gain_record(tmp_path, {"mid": 40.0, "low": 40.0, "high": 40.0})
+    (tmp_path / "run.log").write_text(spans_log(SPANS | {"mid": (0.0, 6.0, 40.4)}))   # one whole period before the step
     done = run("gain", tmp_path, "--cases", "mid")
     assert done.returncode == 1 and "before the step" in done.stderr
-
-
-def test_gain_step_time_of_each_common_mode(tmp_path):
-    """Each run has its own step time: the low one steps at 20 us and the mid one at 12.5 us, so a
-    reader that took one time for both would average the mid run's second level as its first."""
-    gain_record(tmp_path / "gain_low.dat", 39.8)
-    gain_record(tmp_path / "gain_mid.dat", 40.1, step_at=12.5e-6, stop=36e-6)
-    (tmp_path / "run.log").write_text("vd_step_us_low = 20\nvd_step_us_mid = 12.5\n")
-    done = run("gain", tmp_path, "--cases", "low", "mid")
-    assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["gain"] == pytest.approx([39.8, 40.1], abs=1e-3)
+    (tmp_path / "run.log").write_text(spans_log(SPANS | {"mid": (0.0, 20.4, 27.0)}))  # none after it
+    done = run("gain", tmp_path, "--cases", "mid")
+    assert done.returncode == 1 and "after the step" in done.stderr
 
 
 def test_gain_without_a_step_fails(tmp_path):
-    gain_record(tmp_path / "gain_mid.dat", 40.0, hi=5e-3)
-    (tmp_path / "run.log").write_text(STEPS_20)
+    gain_record(tmp_path, {"mid": 40.0, "low": 40.0, "high": 40.0}, second=25e-3)
     done = run("gain", tmp_path, "--cases", "mid")
     assert done.returncode == 1 and "gain" not in figures(done.stdout)
 
 
 def test_gain_missing_or_garbled_input_fails(tmp_path):
-    for case in ("low", "mid"):
-        gain_record(tmp_path / f"gain_{case}.dat", 40.0)
-    assert run("gain", tmp_path).returncode == 1                            # no run.log: no step time
-    (tmp_path / "run.log").write_text(STEPS_20)
-    done = run("gain", tmp_path)                                            # gain_high.dat missing
-    assert done.returncode == 1 and "gain_high.dat" in done.stderr
-    (tmp_path / "run.log").write_text("vd_step_us_mid = 50\n")               # step after the run's end
-    assert run("gain", tmp_path, "--cases", "mid").returncode == 1
-    (tmp_path / "run.log").write_text(STEPS_20)
-    lines = (tmp_path / "gain_mid.dat").read_text().splitlines()
+    gain_record(tmp_path, {"mid": 40.0, "low": 40.0, "high": 40.0})
+    log = (tmp_path / "run.log").read_text()
+    (tmp_path / "run.log").unlink()
+    assert run("gain", tmp_path).returncode == 1                                       # no run.log: no spans
+    (tmp_path / "run.log").write_text(log.replace("vd_step_us_high", "vd_step_us"))
+    done = run("gain", tmp_path)                                                       # a span not printed
+    assert done.returncode == 1 and "vd_step_us_high" in done.stderr
+    (tmp_path / "run.log").write_text(spans_log(SPANS | {"high": (80.4, 100.4, 130.4)}))
+    done = run("gain", tmp_path)                                                       # ends after the run
+    assert done.returncode == 1 and "after the run" in done.stderr
+    (tmp_path / "run.log").write_text(spans_log(SPANS | {"low": (40.4, 90.4, 80.4)}))
+    done = run("gain", tmp_path)                                                       # step outside its span
+    assert done.returncode == 1 and "outside its span" in done.stderr
+    (tmp_path / "run.log").write_text(log)
+    lines = (tmp_path / "gain.dat").read_text().splitlines()
     lines[3000] = lines[3000].replace("e", "#", 1)
-    (tmp_path / "gain_mid.dat").write_text("\n".join(lines) + "\n")
-    done = run("gain", tmp_path, "--cases", "mid")
+    (tmp_path / "gain.dat").write_text("\n".join(lines) + "\n")
+    done = run("gain", tmp_path)
     assert done.returncode == 1 and "gain" not in figures(done.stdout)
+    (tmp_path / "gain.dat").unlink()
+    done = run("gain", tmp_path)
+    assert done.returncode == 1 and "gain.dat" in done.stderr
 
 
 def wake_records(folder, tau, final=0.34, dead=False, final_iref=5e-6):

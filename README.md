@@ -169,6 +169,14 @@ or 10 seeds (gain) at each corner. doc/datasheet.md gives the same figures with 
 | offset_stretch (stretch) | -10 to 10 uV | | | | met at every seed |
 | ripple (stretch) | at most 50 mVpp at tt | 3.9 to 46.8 mVpp | | | met at every seed, printed |
 
+The gain row's figures come from the gain bench of that commit, three runs a seed whose first
+level at the rails was averaged from 12 us after chopping started. The same bench with that level
+averaged from 8 us, as it stood until it became one run, read up to 0.031 off the settled gain at
+tt (seeds 1 and 2) and 0.084 off at slow (nominal channel), so the figures above carry some such
+error too (not measured). The bench now reads the settled gain (design failure notes, entry 38):
+39.989 to 40.004 for the nominal channel over the three corners and 40.011 to 40.049 for seeds 1
+and 2 at tt, not yet from a whole run.
+
 The model's agreement is judged at tt. The logic and flow rows are figures of one run each, with
 no analog corner. The supply bench also prints the powered-down current at tt, where it reads
 -0.005 uA against +0.002 uA with the hand-written controller, which had its own clock input cell.
@@ -339,7 +347,7 @@ changed), gave the same figures in 20.4 minutes and 8,360 core-seconds.
 | bench | runs a corner | tt | slow | fast | note |
 |---|---|---|---|---|---|
 | offset | 20 | 24 to 29 s | 25 to 30 s | 24 to 29 s | 25 us, controller co-simulated |
-| gain | 10 | 151 to 164 s | 155 to 162 s | 149 to 157 s | three stepped runs of 40 to 64 us a seed |
+| gain | 10 | 248 to 306 s | 286 to 318 s | 299 s | one stepped run of 155.6 us a seed, CPU time of its own runs (below) |
 | function | 1 | 72 s | 88 s | 90 s | 64 us, controller on transistors |
 | offset_eq | 1 | 24 s | 24 s | 26 s | |
 | wake | 1 | 71 s | 71 s | 70 s | 25 us and 50 us |
@@ -357,6 +365,17 @@ In core-seconds the gain bench is about half of the run (4,666) and the offset b
 (1,560). The runs took about a fifth longer than at commit f2e3dfa (gain seeds 124 to 142 s there),
 where the controller's netlist was the hand-written one and the mismatch draws were other; which
 of the two, or the machine, made the difference was not looked into.
+
+The gain row is the bench as it now stands, one run a seed in place of three (design failure
+notes, entry 38), and was measured apart from the whole run: `signoff sim` of the gain bench with
+fc_core extracted and the controller through d_cosim, for the nominal channel at each corner and
+for seeds 1 and 2 at tt, two runs at a time on a machine shared with other work. Its figures are
+CPU seconds of ngspice, which such sharing stretches, so they are not comparable with the wall
+times above. Run side by side with the three runs it replaced, on the same machine and at the
+same time, the one run took 248 against 274 s at tt, 286 against 286 s at slow and 299 against
+273 s at fast. That is no gain in CPU time, because every level needs its settling at the slow
+corner's time constants, but the gain now reads within 0.01 of its settled value, where the three
+runs read up to 0.084 off.
 
 ## Documents
 

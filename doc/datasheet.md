@@ -175,7 +175,10 @@ above (the noise spectrum from the model bench's run at tt), and the model's gai
 ![gain against common mode](gain_vs_cm.png)
 
 The gain at the pins of every gain seed at each common mode. The spread comes from the mismatch
-of the rppd units of RF and RG.
+of the rppd units of RF and RG. Part of it may be the bench's: that run's gain bench averaged the
+first level at the rails from 12 us after chopping started, before the level had settled at slow.
+The bench now lets every level settle, and reads 40.011 to 40.049 for seeds 1 and 2 at tt,
+with the three common modes of each seed within 0.006 of each other (signoff sim, extracted).
 
 ![offset over seeds](offset_seeds.png)
 

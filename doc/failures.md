@@ -350,3 +350,22 @@ Each entry: what failed, in which run, its cause and its fix.
    a1fc913 had it in the stability decks, and stopped there at fast). Kept: 2 ns in every held
    bench. Open: the stops at slow, listed in signoff/pending; a fix that
    removes the cause rather than moving it is still to be found.
+38. **The gain bench averaged its levels before they had settled.** Gain bench of three stepped
+   runs a seed, nominal channel at slow: 39.9525, 40.0025 and 39.9156 at 0.2 V, VDD/2 and
+   VDD - 0.2 V, against 39.9983, 40.0001 and 39.9998 from one run whose levels were each held 24 to
+   44 us (signoff sim, fc_core extracted). At tt the first two mismatch seeds read 0.028 to 0.031
+   high at 0.2 V and 0.022 to 0.023 low at VDD - 0.2 V against their own chop-period means
+   extrapolated to the end of each level (a geometric series, which gives the long run's figures to
+   0.0001 at tt and slow), so for those seeds the differences between the common modes were the
+   bench's. Cause: each run held phase B until TM1 fell at 5.6 us, but PHA first rises at the next
+   clock edge, 7.5 us, and the first level's two periods end at the last edge before the step, so
+   they began 8 us after chopping started (12 us until the notch's landing cut the rails' first
+   level from 26 to 21 us). That is 2.6 time constants at 0.2 V at slow (3.1 us there, 2.5 us at
+   VDD - 0.2 V), with the chop start's move of OUT still decaying. The deck's comment had counted
+   12.5 us from TM1's fall. Fix: one run that chops from the clock edge at 3.5 us and goes through
+   VDD/2, 0.2 V and VDD - 0.2 V. Each level's two periods start 12 us after the chop start or the
+   step at mid-supply and 20 us after each change at the rails. The gain then reads within 0.01 of
+   the settled figure in the nominal runs at tt, slow and fast and for seeds 1 and 2 at tt (0.009
+   low at 0.2 V at slow is the largest), and the one run takes about the CPU time of the three.
+   Shorter levels were looked at in the long run's windows: 16 us at the rails and 8 us at
+   mid-supply read up to 0.034 off at slow, so the levels were not cut further.
