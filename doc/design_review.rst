@@ -107,7 +107,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - low
      - ripple about pi GBW T Vos_raw; stretch row
      - stretch row ripple
-     - ripple 3.9 to 46.8 mVpp over the 20 seeds at tt (whole run of commit c156feb, whose mismatch draws differ from the earlier runs'), none over 50 mVpp; 6.9 to 77.0 mVpp and 6 over at commit f2e3dfa; 6.7 to 54.4 mVpp and 2 over on the schematic (commit f192f6b); printed
+     - ripple 3.8 to 73.6 mVpp over the 20 seeds at tt and 2 over 50 mVpp in the direct mode, 0.155 to 0.275 mVpp at OUTN in the notch mode (whole run of commit 6567955, whose mismatch draws take in fc_notch's devices); 3.9 to 46.8 mVpp at commit c156feb, none over 50 mVpp; 6.9 to 77.0 mVpp and 6 over at commit f2e3dfa; 6.7 to 54.4 mVpp and 2 over on the schematic (commit f192f6b); printed
    * - R14
      - Offset divided by the wrong gain
      - medium
@@ -137,7 +137,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - the static term traced to the NMOS cascodes by turning mismatch off per group (design failure notes); four times the cascodes', pairs', mirror's and sources' gate area; longer mirror and sources
      - row offset (20 seeds a corner); static bench (make static) prints raw, static, chopped and dynamic terms per seed
-     - with fc_core extracted, offset -7.2 to +4.8 uV at tt, -8.1 to +3.9 at slow, -6.3 to +5.9 at fast over 20 seeds each (whole run of commit c156feb), -7.6 to +6.8, -9.3 to +6.9 and -6.4 to +8.6 uV at commit f2e3dfa; on the schematic -8.6 to +10.2, -11.3 to +9.2 and -6.8 to +11.5 uV (commit f192f6b): under the 25 uV target. Static bench: static term sigma 3.8, 3.9 and 3.7 uV, chopped less static sigma 1.5, 2.0 and 1.4 uV at tt, slow, fast (make static, commit 634ab5c); doc/sweeps.md
+     - with fc_core extracted, offset -12.6 to +4.3 uV at tt, -14.6 to +3.5 at slow, -10.7 to +5.7 at fast over 20 seeds each (whole run of commit 6567955, whose draws take in fc_notch's devices), -7.2 to +4.8, -8.1 to +3.9 and -6.3 to +5.9 uV at commit c156feb, -7.6 to +6.8, -9.3 to +6.9 and -6.4 to +8.6 uV at commit f2e3dfa; on the schematic -8.6 to +10.2, -11.3 to +9.2 and -6.8 to +11.5 uV (commit f192f6b): under the 25 uV target. Static bench: static term sigma 3.8, 3.9 and 3.7 uV, chopped less static sigma 1.5, 2.0 and 1.4 uV at tt, slow, fast (make static, commit 634ab5c); doc/sweeps.md
    * - R17
      - Runs stop in ngspice at switching edges ("timestep too small", step 6e-21 s)
      - high
@@ -179,7 +179,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - RST_N low across a clock edge in every d_cosim bench; supply, start-up, function and sequencing on transistor cells
      - rows offset_chopping, offset_equal_source_chopping, gain_chopping, wake_chopping, chopping; row idd_off on transistor cells
-     - chop_periods 2 (offset, offset_eq), 4 (gain), 10 (wake, function); idd_off 0.097 uA at fast on the flow's transistor cells (whole run of commit c156feb); met. The controller's reset test in Icarus counts no unknown output after reset, on the RTL and on the flow's gates (row logic_unknown)
+     - chop_periods 2 (offset, offset_eq), 4 (gain), 10 (wake, function); idd_off 0.405 uA at fast on the flow's transistor cells (whole run of commit 6567955; 0.097 uA at commit c156feb, before fc_notch); met. The controller's reset test in Icarus counts no unknown output after reset, on the RTL and on the flow's gates (row logic_unknown)
    * - L1
      - R1 in the drawn core: a capacitance that differs between IP and IM, or between the phases, moves charge into unequal source impedances at every chop edge; one slipped letter in the NMOS pair's pattern (ABBB for ABBA) puts 92 fF between them
      - high
@@ -221,7 +221,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - low
      - the README opens with "Getting started" (.ci/run, make demo); make plots installs matplotlib and draws the plots from the sign-off's run folders, running the sign-off and the records first where they are missing
      - make plots on the clone of the CI run, with an empty HOME
-     - not yet run on a fresh clone with an empty HOME: open
+     - make plots on the clone of the whole .ci/run of commit 6567955 with an empty HOME: installed matplotlib, ran make records (the sign-off's folders were there) and wrote the datasheet's eight plots in doc/, exit 0 in 17.5 minutes; met
    * - W5
      - The drawn core adds a systematic offset (-2.58 uV at tt extracted against +0.13 uV on the schematic)
      - low
@@ -233,7 +233,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - NS_L: low opens both banks and joins OUTN to OUT; fc_ctrl holds it low while NE, EN or RST_N is low or a phase is held, and for a whole period after, releasing it at a quarter point; the first period after a release primes all four capacitors from OUTN while it tracks (failure notes, entry 32)
      - rows notch_wake, notch_function and notch_phase_margin at tt, slow and fast; the logic bench's notch checks on the RTL and the gates; planted fault notch_primed_slip (row notch_wake_tt)
-     - notch_wake 16.5, 12.5 and 16.5 us, notch_function -0.23, -0.31 and -0.14 mV at tt, slow and fast; notch_phase_margin 83.7 deg at tt, 84.3 and 82.8 deg at slow and fast with 3 ns steps, and at slow with the held benches' 2 ns steps the bench stops in ngspice (failure notes, entry 37; listed in signoff/pending); the planted fault leaves OUTN unsettled at the run's end (no t_wake_us), so notch_wake_tt fails (signoff sim runs, fc_core extracted); logic bench 0 failures on RTL and gates
+     - notch_wake 16.5, 12.5 and 16.5 us, notch_function -0.229, -0.303 and -0.138 mV, notch_phase_margin 83.7, 84.3 and 82.8 deg at tt, slow and fast; the planted fault leaves OUTN unsettled at the run's end (no t_wake_us), so notch_wake_tt fails; logic bench 0 failures on RTL and gates (the whole .ci/run of commit 6567955, fc_core extracted); met
    * - N2
      - The test mode froze the notch: NQ_L from PH_L stops while a phase is held
      - high
@@ -245,13 +245,13 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - medium
      - one notch run measured before the benches were written; runs from the tracking state; wake and function from one run per corner; the gain bench's first level at the rails shortened from 26 to 21 us, since undone, as it read the gain before the level had settled (design failure notes, entry 38); the gain bench as one run, which takes about the CPU time of its three
      - the README's timing table of the whole run
-     - open: not measured in a whole run yet; one notch run of 41 us takes about 100 s on the loaded machine, against about 57 s for the direct offset run, and the notch's presence makes every direct-mode run about 31 % slower (failure notes, entry 31); listed in signoff/pending (ci_budget)
+     - open: the whole .ci/run of commit 6567955 took 18,582 core-seconds (18,250 for the channel's benches, 332 for its planted faults) in 44.1 minutes, against 12,000 (hard limit 14,400); the gain bench takes 5,921 and the notch's seeds 4,014; attempts: the notch runs from the tracking state with wake and function from one run, the gain bench's first level shortened (undone, entry 38), the gain bench as one run a seed (no CPU saving, entry 38), the held benches' steps widened from 2 to 5 ns where they still run; listed in signoff/pending (ci_budget)
    * - N4
      - The notch's offset row ran fewer seeds than the offset row
      - high
      - notch_offset on the offset row's 20 seeds at tt, slow and fast
      - row notch_offset (and notch_ripple at tt, notch_chopping)
-     - notch_offset -16.4 to +1.5 uV at tt and -18.5 to +0.02 uV at slow over 20 seeds each, notch_ripple 0.16 to 0.27 mVpp at tt, settle_uv at most 0.86 uV (the whole .ci/run of commit a1fc913, fc_core extracted, read from its run folders before it ended); fast's seeds had not all ended
+     - notch_offset -16.4 to +1.5, -18.5 to +0.02 and -14.7 to +3.9 uV at tt, slow and fast over 20 seeds each, notch_ripple 0.155 to 0.275 mVpp at tt, settle_uv at most 1.41 uV (the whole .ci/run of commit 6567955, fc_core extracted); met
    * - N5
      - A passive OUTN cannot feed a sampling converter that resets its capacitor
      - medium

@@ -91,6 +91,20 @@ def wake_run(spec, bench, corner, data):
     return folder, table, time, crossings(time, en, (np.min(en) + np.max(en)) / 2)[0]
 
 
+# the wake figures' axes: the 0.1 % band, the 40 us limit, labels and legend
+def wake_axes(trace, error, span, trace_label, error_label, title):
+    for band in (0.1, -0.1):
+        error.axhline(band, color="k", linestyle="--", linewidth=0.8)
+    error.axvline(40, color="k", linewidth=0.8)
+    trace.set_xlim(-2, 45)
+    error.set_ylim(-span, span)
+    trace.set_ylabel(trace_label)
+    error.set_ylabel(error_label)
+    error.set_xlabel("time after EN rises (us)")
+    trace.set_title(title)
+    trace.legend(fontsize=7)
+
+
 # the output after the enable's rise, and its chop-period means against the final signal
 def wake(spec, out):
     figure, (trace, error) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
@@ -105,16 +119,8 @@ def wake(spec, out):
                    label=f"{corner} (t_wake {t_wake:.1f} us)")
         error.step([(tb - rise) * 1e6 for _, tb in windows], 100 * (means - final) / final, where="pre",
                    color=COLOURS[corner], marker="o", markersize=3)
-    for band in (0.1, -0.1):
-        error.axhline(band, color="k", linestyle="--", linewidth=0.8)
-    error.axvline(40, color="k", linewidth=0.8)
-    trace.set_xlim(-2, 45)
-    error.set_ylim(-1, 1)
-    trace.set_ylabel("V(OUT) - VCM (mV)")
-    error.set_ylabel("period mean less final (%)")
-    error.set_xlabel("time after EN rises (us)")
-    trace.set_title("Wake-up, 10 mV bridge input")
-    trace.legend(fontsize=7)
+    wake_axes(trace, error, 1, "V(OUT) - VCM (mV)", "period mean less final (%)",
+              "Wake-up, 10 mV bridge input")
     save(figure, out / "wake.png")
 
 
@@ -149,17 +155,9 @@ def notch_wake(spec, out):
         trace.plot((time - rise) * 1e6, outn, color=COLOURS[corner], linewidth=0.9,
                    label=f"{corner} OUTN (t_wake {t_wake:.1f} us)")
         error.plot((time - rise) * 1e6, 100 * (outn - final) / final, color=COLOURS[corner], linewidth=0.7)
-    for band in (0.1, -0.1):
-        error.axhline(band, color="k", linestyle="--", linewidth=0.8)
-    error.axvline(40, color="k", linewidth=0.8)
-    trace.set_xlim(-2, 45)
     trace.set_ylim(-100, 500)
-    error.set_ylim(-0.5, 0.5)
-    trace.set_ylabel("V - VCM (mV), OUT faint")
-    error.set_ylabel("OUTN less final (%)")
-    error.set_xlabel("time after EN rises (us)")
-    trace.set_title("Notch mode wake-up, 10 mV bridge input")
-    trace.legend(fontsize=7)
+    wake_axes(trace, error, 0.5, "V - VCM (mV), OUT faint", "OUTN less final (%)",
+              "Notch mode wake-up, 10 mV bridge input")
     save(figure, out / "notch_wake.png")
 
 

@@ -31,7 +31,7 @@ after power-down release.
     .ci/run      # set-up and test: installs what the project uses, then runs make test
     make demo    # function, nominal offset, supply and wake at tt in one call, about 2 minutes
 
-`.ci/run` is the whole sign-off of the repository (about an hour on 8 cores, see Bench timings);
+`.ci/run` is the whole sign-off of the repository (about 45 minutes on 8 cores, see Bench timings);
 its last line, and the last line of each `signoff run` in it, says what is signed off: only
 SIGNOFF PASS is. `make plots` installs matplotlib and draws the datasheet's curves from the run
 folders that `make test` leaves under build/.
@@ -135,59 +135,63 @@ the previous pair, is joined to OUTN, which moves by two thirds of its distance 
 once a period. The ripple, odd over a half period, leaves the pair's mean at the period's mean.
 The capacitors take 26,600 um2. While NE, EN or RST_N is low, or a phase is held, and for a whole
 period after, OUTN is joined to OUT; the first period after a release primes the four capacitors
-from OUTN while it still tracks, so no stale charge kicks OUT. OUTN is passive: it suits an input
+from OUTN while it still tracks, so whatever charge power-down left on them is spent before the
+first sample. That charge kicks OUT and OUTN once, at the release (doc/datasheet.md). OUTN is passive: it suits an input
 that keeps its charge between samples (a converter with its own buffer, a continuous-time
 modulator); a sampling converter that resets its input before each acquisition takes charge from
 the bank and reads about a third low, so it takes OUT and averages (doc/datasheet.md).
 
 ## Results
 
-These figures come from the whole `signoff run` of both configurations at commit c156feb, run by
-`.ci/run` on a clean clone with an empty HOME on 2026-12-25; both end in **SIGNOFF PASS**. fc_core
+These figures come from the whole `signoff run` of both configurations at commit 6567955, run by
+`.ci/run` on a clean clone with an empty HOME on 2026-12-26; both end in **SIGNOFF PASS**. fc_core
 is simulated from its extraction (**extracted**: Magic, capacitance only, from the GDS of
 layout/fc_core.py), every other block from its SPICE netlist with estimated wire loads, and fc_ctrl
-from the flow's netlist (function, supply and start-up benches) or as its RTL through d_cosim.
-Figures marked **model** come from the error-and-noise model. Mismatch rows run 20 seeds (offset)
-or 10 seeds (gain) at each corner. doc/datasheet.md gives the same figures with their curves.
+from the flow's netlist (function, supply and start-up benches) or as its RTL through d_cosim
+(offset, gain, wake and the notch's benches). Figures marked **model** come from the error-and-noise model. Mismatch rows run 20 seeds
+(offset, notch_offset) or 10 seeds (gain) at each corner. doc/datasheet.md gives the same figures
+with their curves.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| offset, vos_uv | -50 to 50 uV | -7.2 to +4.8 uV | -8.1 to +3.9 uV | -6.3 to +5.9 uV | met |
-| gain, gain | 39.6 to 40.4 | 39.919 to 40.038 | 39.910 to 40.043 | 39.918 to 40.037 | met, every run ends |
+| offset, vos_uv | -50 to 50 uV | -12.6 to +4.3 uV | -14.6 to +3.5 uV | -10.7 to +5.7 uV | met |
+| gain, gain | 39.6 to 40.4 | 39.959 to 40.075 | 39.949 to 40.080 | 39.957 to 40.074 | met |
 | wake, t_wake_us | at most 40 us | 13.5 us | 13.5 us | 9.5 us | met |
 | noise, vn_1mhz_nv | at most 30 nV/rtHz | 16.6 | 15.5 | 16.9 | met (.noise estimate, both held phases) |
 | phase_margin, pm_deg | at least 60 deg | 83.7 to 87.3 | 84.3 to 87.4 | 82.9 to 87.0 | met |
-| idd_on, idd_on_ua | at most 400 uA at tt | 238.9 uA | | | met |
-| idd_off, idd_off_ua | at most 1 uA at fast | | | 0.097 uA | met |
-| model, err_pct (model against extracted) | -0.5 to 0.5 % at tt | +0.0037 % | (+0.0078 %) | (-0.0049 %) | met |
-| function_tt and function, out_err_mv | -6 to 6 mV | -0.140 mV | -0.159 mV | -0.071 mV | met |
+| idd_on, idd_on_ua | at most 400 uA at tt | 239.0 uA | | | met |
+| idd_off, idd_off_ua | at most 1 uA at fast | | | 0.405 uA | met |
+| model, err_pct (model against extracted) | -0.5 to 0.5 % at tt | +0.0035 % | (+0.0067 %) | (-0.0055 %) | met |
+| function_tt and function, out_err_mv | -6 to 6 mV | -0.119 mV | -0.171 mV | -0.076 mV | met |
 | chopping, chop_periods | at least 10 | 10 | 10 | 10 | met |
 | startup, t_ref_us (10 us ramp, 2 ms ramp, 1 us enable pulse) | at most 40 us | 0, 0, 1.23 us | 0, 0, 1.28 us | 0, 0, 1.17 us | met |
 | logic_bench, failures; logic_unknown, reset_unknowns | 0 | 0; 0 | | | met |
 | route_drc, route_drc_violations | 0 | 0 | | | met |
-| setup_slow, hold_slow; setup_fast, hold_fast (ns, 5 % derate) | at least 0 | 18.42, 0.79; 19.27, 0.28 | | | met |
-| offset_stretch (stretch) | -10 to 10 uV | | | | met at every seed |
-| ripple (stretch) | at most 50 mVpp at tt | 3.9 to 46.8 mVpp | | | met at every seed, printed |
-
-The gain row's figures come from the gain bench of that commit, three runs a seed whose first
-level at the rails was averaged from 12 us after chopping started. The same bench with that level
-averaged from 8 us, as it stood until it became one run, read up to 0.031 off the settled gain at
-tt (seeds 1 and 2) and 0.084 off at slow (nominal channel), so the figures above carry some such
-error too (not measured). The bench now reads the settled gain (design failure notes, entry 38):
-39.989 to 40.004 for the nominal channel over the three corners and 40.011 to 40.049 for seeds 1
-and 2 at tt, not yet from a whole run.
+| setup_slow, hold_slow; setup_fast, hold_fast (ns, 5 % derate) | at least 0 | 18.69, 0.39; 19.40, 0.11 | | | met |
+| notch_ripple, V(OUTN) peak-to-peak | at most 5 mVpp at tt | 0.155 to 0.275 mVpp | | | met |
+| notch_offset, (<V(OUTN)> - VCM)/Gb | -50 to 50 uV | -16.4 to +1.5 uV | -18.5 to +0.02 uV | -14.7 to +3.9 uV | met |
+| notch_wake and notch_wake_tt, t_wake_us at OUTN | at most 40 us | 16.5 us | 12.5 us | 16.5 us | met |
+| notch_function, out_err_mv at OUTN | -6 to 6 mV | -0.229 mV | -0.303 mV | -0.138 mV | met |
+| notch_phase_margin, pm_deg (notch's loads, mid common mode) | at least 60 deg | 83.7 | 84.3 | 82.8 | met |
+| offset_stretch (stretch) | -10 to 10 uV | 3 seeds outside | 3 seeds outside | 1 seed outside | not met at 7 of 60 seeds (down to -14.6 uV), printed |
+| ripple (stretch) | at most 50 mVpp at tt | 3.8 to 73.6 mVpp | | | not met at 2 of 20 seeds, printed; 0.16 to 0.27 mVpp at OUTN in the notch mode |
 
 The model's agreement is judged at tt. The logic and flow rows are figures of one run each, with
-no analog corner. The supply bench also prints the powered-down current at tt, where it reads
--0.005 uA against +0.002 uA with the hand-written controller, which had its own clock input cell.
-The flow's netlist takes CLK straight to the flip-flop, so the bench's clock cell, on its own
-supply, now drives the flip-flop's clock pin, which would return part of that charge through VDL
-(not traced further). The row is judged at fast, where it reads 0.097 uA.
+no analog corner. The gain bench lets each of its three levels settle at the slow corner's time
+constants (design failure notes, entry 38), and the three common modes of each seed lie within
+0.02 of each other. The notch rows are read at OUTN with the converter's 10 pF there and the
+notch's capacitors on OUT, each notch run chopping for at least two whole periods in its window
+(notch_chopping) and the wake run for ten (notch_wake_chopping).
 
-The mismatch draws of this run differ from the runs before the flow's controller netlist came in,
-because the seeds are drawn over every device of the netlist, so the gain, offset and ripple of
-each seed moved (the gain row was 39.974 to 40.156 and the ripple 6.9 to
-77.0 mVpp at commit f2e3dfa).
+The mismatch draws are taken over every device of the netlist, so fc_notch's devices moved every
+seed's draws against the runs before it (at commit c156feb the offset row was -8.1 to +5.9 uV and
+the ripple at tt 3.9 to 46.8 mVpp, and both stretch rows were met at every seed). The stretch rows
+gate nothing. With these draws the direct mode misses them at a few seeds, and the notch mode takes
+the ripple at OUTN to under 0.3 mVpp at every seed.
+
+The powered-down current is 0.087 uA at tt and 0.405 uA at fast, against 0.097 uA at fast at
+commit c156feb, before fc_notch; the rise at fast has not been traced to a device. The limit is
+1 uA at fast.
 
 The drawn core alone, from `signoff run signoff/fatchop_core.toml` in the same CI run: DRC zero
 errors, LVS match, 5,247 um2 and 302 fF of wiring, and the row below; SIGNOFF PASS.
@@ -202,14 +206,14 @@ The project's own rows of the channel, from the same run:
 |---|---|---|---|
 | channel_floor, floor_nv (model, design review R9) | at most 30 nV/rtHz | 21.7, 19.9, 22.6 | met (.noise estimate) |
 | offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | 0.71, -0.64, 1.55 uV | met |
-| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 28.9, 33.5, 29.4 mV | met |
+| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 32.9, 24.7, 30.7 mV | met |
 | loop_broken, lg10_db (R8) | at least 60 dB | 74.9 to 82.3, 74.0 to 80.8, 73.9 to 84.1 dB | met |
 | modulator_dead_time, mod_dead_ns | 10 to 40 ns | 21.3, 21.8 to 21.9, 19.7 ns | met |
 | demodulator_overlap, dem_overlap_ns (R15, V3) | 0.5 to 1 ns | 0.71 to 0.74, 0.63 to 0.66, 0.78 to 0.81 ns | met |
 | demodulator_inside, dem_lead_ns | at least 0 ns | 4.6, 4.6 to 4.7, 4.4 to 4.5 ns | met |
 | demodulator_before_make, dem_lag_ns | at least 0 ns | 14.0, 15.1 to 15.2, 11.6 ns | met |
 | phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
-| ringing, ring_pct (S2) | at most 10 % | 0.018 to 0.047, 0.021 to 0.048, 0.028 to 0.060 % | met |
+| ringing, ring_pct (S2) | at most 10 % | 0.013 to 0.064, 0.019 to 0.065, 0.026 to 0.076 % | met |
 | offset_chopping, offset_equal_source_chopping (V4) | at least 2 | 2 | met |
 | gain_chopping (V4) | at least 4 | 4 | met |
 | wake_chopping (V4) | at least 10 | 10 | met |
@@ -219,9 +223,10 @@ Also printed by the same run: the output pair's quiescent current iq_out_ua is 6
 power-down igpgn_off_na is 0.0002 nA at tt and 0.037 nA at fast (R4), the loop's crossover, 51 to
 162 kHz, and V(OUT) at the stability points, 0.53 V or more from either rail (R7). The model
 bench prints the 0.1 to 10 Hz noise at the pins, 0.072, 0.066 and 0.074 uVrms at tt, slow and
-fast (an estimate from .noise with the choppers held), and the held-phase tester's terms of the
-nominal channel. What is open, and why, is in `signoff/pending`, which `make test` prints. The
-runs outside CI (crossings, sequencing, the held-phase split, the model's records and the stop
+fast (an estimate from .noise with the choppers held), 0.079, 0.071 and 0.085 uVrms at OUTN with
+the notch's kT/C added, and the held-phase tester's terms of the nominal channel. What is open,
+and why, is in `signoff/pending`, which `make test` prints. The runs outside CI (crossings,
+sequencing, the held-phase split, the model's records, the notch's crossings and the stop
 reproducers) are recorded in doc/sweeps.md with their commits.
 
 ## The controller and its flow
@@ -285,10 +290,10 @@ bug. signoff applies it to a copy of the project and checks that the named row t
 | fault | slip | caught by | figure under the fault |
 |---|---|---|---|
 | core_pattern_slip (fatchop_core) | NMOS pair's lower row drawn ABBB for ABBA | LVS, and row input_cap_phase | -92.3 fF |
-| rf_unit_short | XRF38 ends at FB, so RF is 38 units (the model's ratio reads 38) | row function_tt | -8.69 mV at tt |
+| rf_unit_short | XRF38 ends at FB, so RF is 38 units (the model's ratio reads 38) | row function_tt | -8.66 mV at tt |
 | notch_primed_slip | fc_notch's latch "primed" set from NB_L's low phase, so the priming period is skipped and a stale bank joins OUTN at the release | row notch_wake_tt | no t_wake_us at tt: OUTN still settling at the run's end (signoff sim of notch_wake with the patch) |
 | ls_interlock_slip | fc_ls's phase-B release interlock wired to DAB for DA | row demodulator_overlap | down to -2.86 ns, at the B-to-A edge |
-| tm_decode_swap | test mode 01 holds phase B and 10 phase A | row logic_bench | 16,328 failures |
+| tm_decode_swap | test mode 01 holds phase B and 10 phase A | row logic_bench | 17,358 failures |
 
 The figures are those that the fault runs of the CI run above printed.
 
@@ -312,13 +317,15 @@ only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed sta
     make rules        # LU.b and the wide-line spacing on the drawn core (scripts/kit_rules.py)
     make flow         # fc_ctrl through ORFS into build/flow, and its SPICE netlist
     make logic        # the controller's testbench and reset test in Icarus
-    make demo         # function, nominal offset, supply and wake at tt in one call (85 s on 8 cores)
+    make demo         # function, nominal offset, supply and wake at tt in one call
     make static       # outside CI: held-phase split of the offset, 20 seeds at tt, slow and fast
     make records      # outside CI: make static, then the model's gain record, as CSV files in build/records
     make crossings    # outside CI: ls_timing, startup, stability and 4 held-phase seeds at the crossings
     make sequencing   # outside CI: VDD first, VDL removed, EN toggled, test mode, at slow and fast
     make ctrl_edges   # outside CI: the controller's delay from CLK to PH_L and its duty error
+    make notch_sweeps # outside CI: the notch rows at the crossings, fc_notch alone, OUTN into a resetting converter
     make stops        # outside CI: the decks that reproduce runs stopping in ngspice
+    make plots        # installs matplotlib and draws doc/*.png from the sign-off's run folders
 
 `.ci/run` installs what the project imports, checks for the tools, and runs `make test`. The
 runs outside CI use sweeps/fatchop_sweeps.toml, which includes the sign-off configuration and
@@ -328,54 +335,42 @@ curves from a whole run's folders (and `--records build/records` for the model's
 
 ## Bench timings
 
-The notch mode's landing (commit a1fc913) was run as a whole `.ci/run` on a clean clone with an
-empty HOME, and that run had not ended when this was written, so the table below is still the
-run before the notch. Read from that run's folders: its held benches (stability) stopped in ngspice
-in some cases at every corner (design failure notes, entry 37), its 60 direct offset seeds gave
--14.6 to +5.7 uV, its gain seeds 39.825 to 40.106, its notch seeds -18.5 to +1.5 uV with at most
-0.39 mVpp at OUTN, and the notch's 60 seeds took the better part of a quarter of an hour on the 8
-cores. The budget of 12,000 core-seconds is not shown met (signoff/pending, ci_budget).
-
 Wall time of each run in the whole run above, on one thread each while up to eight runs shared
 the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
-`.ci/run` took 22.1 minutes (1,328 s): 19.4 minutes for the channel's benches, 75 s for its
-planted faults, about 20 s for the drawn core's sign-off and 40 s for `make flow`. The channel's
-runs, its faults included, took 9,123 core-seconds against the budget of 12,000. The last
-`.ci/run`, of commit 2f6d195 (the same circuits and benches, with the pending list and documents
-changed), gave the same figures in 20.4 minutes and 8,360 core-seconds.
+`.ci/run` of commit 6567955 took 44.1 minutes (2,647 s): 39.4 minutes for the channel's benches,
+3.1 minutes for its planted faults, about 20 s for the drawn core's sign-off and 63 s for
+`make flow`. The channel's runs took 18,250 core-seconds and its planted faults 332, so the whole
+run is 18,582 core-seconds against the budget of 12,000 (and the hard limit of 14,400). The budget
+is not met, and the item stays open in signoff/pending (ci_budget).
 
-| bench | runs a corner | tt | slow | fast | note |
-|---|---|---|---|---|---|
-| offset | 20 | 24 to 29 s | 25 to 30 s | 24 to 29 s | 25 us, controller co-simulated |
-| gain | 10 | 248 to 306 s | 286 to 318 s | 299 s | one stepped run of 155.6 us a seed, CPU time of its own runs (below) |
-| function | 1 | 72 s | 88 s | 90 s | 64 us, controller on transistors |
-| offset_eq | 1 | 24 s | 24 s | 26 s | |
-| wake | 1 | 71 s | 71 s | 70 s | 25 us and 50 us |
-| supply | 1 | 84 s | | 87 s | 26 us and 60 us, controller on transistors |
-| startup | 1 | 161 s | 160 s | 159 s | four runs, 2 ms ramp with the clock stopped |
-| stability | 1 | 212 s | 224 s | 218 s | twelve AC runs from a transient operating point |
-| noise | 1 | 50 s | 48 s | 43 s | |
-| ringing | 1 | 127 s | 129 s | 123 s | six current steps from the held operating point |
-| ls_timing | 1 | 5 s | 5 s | 5 s | fc_ls alone |
-| model | 1 | 128 s | 127 s | 122 s | network, held follower, held-phase run, 10 mV run |
-| logic | 1 | 1 s | | | Icarus, RTL and gates |
-| flow | 1 | 40 s | | | ORFS on up to 8 threads, counted at its wall time |
+| bench | runs a corner | tt | slow | fast | core-seconds, three corners | note |
+|---|---|---|---|---|---|---|
+| gain | 10 | 197 to 226 s | 183 to 204 s | 176 to 187 s | 5,921 | one stepped run of 155.6 us a seed |
+| notch | 20 | 62 to 73 s | 63 to 78 s | 62 to 73 s | 4,014 | notch offset and ripple, 41 us from the tracking state |
+| offset | 20 | 31 to 34 s | 31 to 38 s | 33 to 42 s | 2,061 | 25 us, controller co-simulated |
+| stability | 1 | 381 s | 434 s | 367 s | 1,182 | twelve AC runs from a transient operating point |
+| model | 1 | 353 s | 406 s | 367 s | 1,126 | network, held follower, held-phase runs at OUT and OUTN, 10 mV run |
+| startup | 1 | 323 s | 314 s | 308 s | 945 | four runs, 2 ms ramp with the clock stopped |
+| ringing | 1 | 240 s | 247 s | 244 s | 731 | six current steps from the held operating point |
+| function | 1 | 174 s | 167 s | 172 s | 513 | 64 us, controller on transistors |
+| stability_notch | 1 | 137 s | 147 s | 131 s | 415 | two AC runs with the notch's loads |
+| noise | 1 | 107 s | 123 s | 101 s | 331 | |
+| supply | 1 | 163 s | | 163 s | 326 | 26 us and 60 us, controller on transistors |
+| wake | 1 | 85 s | 86 s | 89 s | 260 | 25 us and 50 us |
+| notch_wake | 1 | 81 s | 82 s | 82 s | 245 | wake and function at OUTN in one run |
+| offset_eq | 1 | 32 s | 33 s | 34 s | 99 | |
+| ls_timing | 1 | 6 s | 6 s | 5 s | 17 | fc_ls alone |
+| flow | 1 | 63 s | | | 63 | ORFS on up to 8 threads, counted at its wall time |
+| logic | 1 | 3 s | | | 3 | Icarus, RTL and gates |
 
-In core-seconds the gain bench is about half of the run (4,666) and the offset bench a sixth
-(1,560). The runs took about a fifth longer than at commit f2e3dfa (gain seeds 124 to 142 s there),
-where the controller's netlist was the hand-written one and the mismatch draws were other; which
-of the two, or the machine, made the difference was not looked into.
-
-The gain row is the bench as it now stands, one run a seed in place of three (design failure
-notes, entry 38), and was measured apart from the whole run: `signoff sim` of the gain bench with
-fc_core extracted and the controller through d_cosim, for the nominal channel at each corner and
-for seeds 1 and 2 at tt, two runs at a time on a machine shared with other work. Its figures are
-CPU seconds of ngspice, which such sharing stretches, so they are not comparable with the wall
-times above. Run side by side with the three runs it replaced, on the same machine and at the
-same time, the one run took 248 against 274 s at tt, 286 against 286 s at slow and 299 against
-273 s at fast. That is no gain in CPU time, because every level needs its settling at the slow
-corner's time constants, but the gain now reads within 0.01 of its settled value, where the three
-runs read up to 0.084 off.
+The gain bench is a third of the run and the notch's seeds a fifth. Against the whole run before
+the notch (commit c156feb, 9,123 core-seconds in 22.1 minutes), the notch's own benches add 4,674
+core-seconds, and every direct-mode run is slower, because fc_notch's switches and level shifters
+sit in each netlist (design failure notes, entry 31), and the held benches now take 2 to 5 ns
+steps in their operating-point transient to run at slow (entry 37). The gain bench was made one
+run a seed to shorten it, which gave no saving in CPU time because each level needs its settling
+at the slow corner's time constants (entry 38). Fewer seeds or corners would bring the run inside
+the budget, and neither is taken.
 
 ## Documents
 

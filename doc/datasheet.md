@@ -103,7 +103,14 @@ CL = 10 pF. The four capacitors take 4 x 81.6 x 81.6 um = 26,600 um2 of cmim. Af
 or NE rises, or a held phase ends, the controller keeps NS_L low for a whole chop period (OUTN
 joined to OUT, both banks open) and releases it at a quarter point; the first period after that
 primes, all four capacitors joined to OUTN while it still tracks OUT, and then the banks take
-turns. OUTN is within 0.1 % of its final value, sample by sample, in 16.5, 12.5 and 16.5 us at tt, slow and fast after EN rises (bench notch_wake, signoff sim, fc_core extracted). A held
+turns. OUTN is within 0.1 % of its final value, sample by sample, in 16.5, 12.5 and 16.5 us at
+tt, slow and fast after EN rises (the results below). The capacitors keep whatever charge
+power-down left on them, and they join OUTN, and through the tracking switch OUT, at the release:
+at tt OUTN falls by about 0.87 V, OUT swings from 0.11 V below to 0.83 V above VCM for about
+65 ns, ringing at about 200 MHz, and both are back within a few mV in 0.5 us (notch_wake at tt,
+the whole run's folder). Priming keeps that charge out of the samples. In the notch mode OUT
+carries no 10 pF, and it rings for a few tens of ns, by a few mV, after each switching event; OUTN
+does not show it, and the loop's phase margin with the notch's loads is 83.7 deg at tt. A held
 phase or NE low stops the notch at once: OUTN tracks OUT, so the tester reads the same held
 outputs at OUTN as at OUT. Changing TM1 and TM0 together passes through a held code for an
 instant; a held code that no falling clock edge sees leaves the notch running.
@@ -111,7 +118,8 @@ instant; a held code that no falling clock edge sees leaves the notch running.
 OUTN is passive. It suits a capacitive input that keeps its charge between samples: a converter
 with its own input buffer, a continuous-time modulator, a gate. A sampling converter that resets
 its capacitor before each acquisition takes charge from the holding bank: a 10 pF input reset to
-VCM once a period reads 226 mV above VCM against 339 mV at VD = 10 mV at tt, 113 mV low (bench notch_reset_adc outside CI; -107 and -120 mV at slow and fast). Such a converter takes OUT and
+VCM once a period reads 226 mV above VCM against 339 mV at VD = 10 mV at tt, 113 mV low (bench
+notch_reset_adc outside CI; -107 and -120 mV at slow and fast). Such a converter takes OUT and
 averages whole chop periods, as in the direct mode.
 
 **Test mode.** TM1 TM0 = 01 holds phase A and 10 holds phase B, with EN high. Each held output is
@@ -122,16 +130,18 @@ is labelled with.
 
 ## Results
 
-The figures come from one whole sign-off, `.ci/run` on a clean clone of commit c156feb
+The figures come from one whole sign-off, `.ci/run` on a clean clone of commit 6567955
 (`signoff run` of signoff/fatchop.toml and signoff/fatchop_core.toml, both ending in SIGNOFF PASS).
-Mismatch rows run 20 seeds (offset) or 10 seeds (gain) at each corner with fixed seeds, and give
-the range over the seeds. The netlist column says what was simulated.
+Mismatch rows run 20 seeds (offset, notch offset) or 10 seeds (gain) at each corner with fixed
+seeds, and give the range over the seeds. The netlist column says what was simulated. The direct
+mode's figures are taken at OUT with the converter's 10 pF there (NE low), the notch mode's at
+OUTN with the 10 pF at OUTN (NE high).
 
 | parameter | condition | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
-| residual input offset | VD = 0, VCM = VDD/2, chopping, 20 seeds, bridge volts | within 50 uV | -7.2 to +4.8 uV | -8.1 to +3.9 uV | -6.3 to +5.9 uV | extracted |
-| gain at the pins | 5 to 25 mV, VCM 0.2 V, VDD/2, VDD - 0.2 V, 10 seeds | 40 within 1 % | 39.919 to 40.038 | 39.910 to 40.043 | 39.918 to 40.037 | extracted |
-| main function, output error at the pins | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.140 mV | -0.159 mV | -0.071 mV | extracted |
+| residual input offset | VD = 0, VCM = VDD/2, chopping, 20 seeds, bridge volts | within 50 uV | -12.6 to +4.3 uV | -14.6 to +3.5 uV | -10.7 to +5.7 uV | extracted |
+| gain at the pins | 5 to 25 mV, VCM 0.2 V, VDD/2, VDD - 0.2 V, 10 seeds | 40 within 1 % | 39.959 to 40.075 | 39.949 to 40.080 | 39.957 to 40.074 | extracted |
+| main function, output error at the pins | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.119 mV | -0.171 mV | -0.076 mV | extracted |
 | wake-up to 0.1 % | VD = 10 mV, from EN rising | at most 40 us | 13.5 us | 13.5 us | 9.5 us | extracted |
 | reference start-up | 10 us and 2 ms VDD ramps, 1 us enable pulse | at most 40 us | 0, 0, 1.23 us | 0, 0, 1.28 us | 0, 0, 1.17 us | extracted |
 | amplifier's input noise at 1 MHz | follower, choppers held in A and B (.noise estimate) | at most 30 nV/rtHz | 16.6 | 15.5 | 16.9 | extracted |
@@ -139,13 +149,21 @@ the range over the seeds. The netlist column says what was simulated.
 | 0.1 to 10 Hz noise at the pins | chopped (.noise estimate) | | 0.072 uVrms | 0.066 uVrms | 0.074 uVrms | model |
 | loop phase margin | choppers held in A and B, three common modes | at least 60 deg | 83.7 to 87.3 | 84.3 to 87.4 | 82.9 to 87.0 | extracted |
 | loop crossover | the same six points | | 59 to 131 kHz | 51 to 109 kHz | 71 to 162 kHz | extracted |
-| supply current, enabled | VDD and VDL, chopping | at most 400 uA at tt | 238.9 uA | | 324.4 uA | extracted |
-| supply current, powered down | EN low, clock running | at most 1 uA at fast | | | 0.097 uA | extracted |
-| output ripple (stretch) | VD = 0, 20 seeds | at most 50 mVpp at tt | 3.9 to 46.8 mVpp | | | extracted |
-| model against transistors | <V(OUT)> - VCM at VD = 10 mV | within 0.5 % | +0.0037 % | +0.0078 % | -0.0049 % | model and extracted |
+| supply current, enabled | VDD and VDL, chopping | at most 400 uA at tt | 239.0 uA | | 324.7 uA | extracted |
+| supply current, powered down | EN low, clock running | at most 1 uA at fast | 0.087 uA | | 0.405 uA | extracted |
+| output ripple at OUT (stretch) | VD = 0, 20 seeds | at most 50 mVpp at tt | 3.8 to 73.6 mVpp | | | extracted |
+| model against transistors | <V(OUT)> - VCM at VD = 10 mV | within 0.5 % | +0.0035 % | +0.0067 % | -0.0055 % | model and extracted |
+| notch mode: ripple at OUTN | VD = 0, 20 seeds, two periods | at most 5 mVpp at tt | 0.155 to 0.275 mVpp | 0.129 to 0.231 mVpp | 0.182 to 0.390 mVpp | extracted |
+| notch mode: residual offset at OUTN | VD = 0, VCM = VDD/2, 20 seeds, bridge volts | within 50 uV | -16.4 to +1.5 uV | -18.5 to +0.02 uV | -14.7 to +3.9 uV | extracted |
+| notch mode: wake-up at OUTN to 0.1 % | VD = 10 mV, from EN rising | at most 40 us | 16.5 us | 12.5 us | 16.5 us | extracted |
+| notch mode: output error at OUTN | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.229 mV | -0.303 mV | -0.138 mV | extracted |
+| notch mode: loop phase margin | notch's loads, held phases, VCM = VDD/2 | at least 60 deg | 83.7 deg | 84.3 deg | 82.8 deg | extracted |
+| notch mode: ripple at OUT | VD = 0, 20 seeds, the notch's capacitors on OUT | | 15.7 to 86.2 mVpp | 14.7 to 74.6 mVpp | 16.5 to 98.0 mVpp | extracted |
 
-The fast corner's enabled current is from the same supply bench and is not a row of the
-specification. The amplifier's own parameters, as the model bench measured them at each corner
+The fast corner's enabled current and the typical powered-down current are from the same supply
+bench and are not rows of the specification. The residual offset's stretch target of 10 uV is
+missed at 7 of the 60 seeds, and the ripple's stretch target of 50 mVpp at 2 of the 20 seeds at
+tt, in the direct mode. The notch mode holds the ripple at OUTN under 0.4 mVpp at every seed. The amplifier's own parameters, as the model bench measured them at each corner
 (nominal, no mismatch), were as follows.
 
 | parameter | tt | slow | fast | netlist |
@@ -153,8 +171,8 @@ specification. The amplifier's own parameters, as the model bench measured them 
 | unity-gain bandwidth of the held amplifier | 4.5 MHz | 3.8 MHz | 5.5 MHz | extracted |
 | white input noise, held, and its 1/f corner | 15.1 nV/rtHz, 14 kHz | 13.9 nV/rtHz, 13 kHz | 15.7 nV/rtHz, 15 kHz | extracted |
 | RF/RG, and RG | 39.0000, 15.03 kOhm | 39.0000, 16.37 kOhm | 39.0000, 13.68 kOhm | schematic |
-| raw offset, static term, chopped residual | -0.12, +0.24, -2.58 uV | -1.05, -1.08, -3.78 uV | 0.00, +0.96, -1.09 uV | extracted |
-| input bias current while chopping, IP and IM | 0.074, -0.132 nA | 0.063, -0.101 nA | 0.081, -0.152 nA | extracted |
+| raw offset, static term, chopped residual | -0.15, +0.21, -5.88 uV | -1.12, -1.15, -7.49 uV | 0.00, +0.96, -3.70 uV | extracted |
+| input bias current while chopping, IP and IM | 0.095, -0.124 nA | 0.076, -0.097 nA | 0.103, -0.146 nA | extracted |
 
 The held amplifier's open-loop gain, with its loop broken between OUT and IM and OUT loaded by the
 network, is 133.9 dB at tt, 134.3 dB at slow and 130.4 dB at fast (model bench), so the gain error
@@ -162,8 +180,8 @@ at the pins is set by the network; times the network's feedback factor it gives 
 10 Hz that the stability bench measures through its probe, 82.3, 80.8 and 84.1 dB, within 0.01 dB.
 
 The controller, through the kit's OpenROAD flow (scripts/flow.sh, in the same run), has no
-routing violation and a setup slack of 18.4 ns (slow) and 19.3 ns (fast) and a hold slack of
-0.79 ns (slow) and 0.28 ns (fast), with a 5 % derate. Its self-checking testbench and reset test
+routing violation and a setup slack of 18.7 ns (slow) and 19.4 ns (fast) and a hold slack of
+0.39 ns (slow) and 0.11 ns (fast), with a 5 % derate. Its self-checking testbench and reset test
 report no failure and no unknown output, on the RTL and on the flow's gates.
 
 ## Curves
@@ -175,10 +193,8 @@ above (the noise spectrum from the model bench's run at tt), and the model's gai
 ![gain against common mode](gain_vs_cm.png)
 
 The gain at the pins of every gain seed at each common mode. The spread comes from the mismatch
-of the rppd units of RF and RG. Part of it may be the bench's: that run's gain bench averaged the
-first level at the rails from 12 us after chopping started, before the level had settled at slow.
-The bench now lets every level settle, and reads 40.011 to 40.049 for seeds 1 and 2 at tt,
-with the three common modes of each seed within 0.006 of each other (signoff sim, extracted).
+of the rppd units of RF and RG, and the three common modes of each seed lie within 0.02 of each
+other.
 
 ![offset over seeds](offset_seeds.png)
 
@@ -189,6 +205,18 @@ target of 10 uV and the dashed ones the 50 uV limit.
 
 The output after EN rises at each corner, and below it each chop period's mean against the final
 signal. The dashed lines are the 0.1 % band and the vertical line is the 40 us limit.
+
+![notch ripple](notch_ripple.png)
+
+The notch mode's ripple over the 20 seeds at tt, peak-to-peak over two chop periods at OUT
+(which carries the notch's capacitors) and at OUTN (with the converter's 10 pF), from the notch
+bench. The dashed line is the notch_ripple limit of 5 mVpp.
+
+![notch wake-up](notch_wake.png)
+
+OUT (faint) and OUTN after EN rises in the notch mode at each corner, and below it OUTN against
+its final signal. OUTN tracks OUT for the first chop period after EN rises, the notch primes for
+the next, and then the banks take turns, so OUTN settles in steps of one period.
 
 ![loop gain](loop_gain.png)
 
@@ -203,7 +231,7 @@ once the chop has moved the 1/f part to the odd harmonics of 250 kHz.
 ![model gain](model_gain.png)
 
 The model's gain at the pins over the bridge input at each common mode and corner (`make records`
-at commit 89e46e4, the model's parameters from its runs with fc_core extracted). Points where OUT would come within 0.3 V of a rail are left out.
+at commit 6567955, the model's parameters from its runs with fc_core extracted). Points where OUT would come within 0.3 V of a rail are left out.
 
 ## Verification
 
