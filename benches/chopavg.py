@@ -493,7 +493,7 @@ def ringing(folder, args):
     """ring_pct for each point: the late residual peak-to-peak of OUT after the current step, in percent
     of the early one (each less a quadratic, which takes out the slow outer loop's recovery)."""
     for phase in ("a", "b"):
-        for case in ("low", "mid", "high"):
+        for case in args.cases:
             path = Path(folder) / f"ring_{phase}_{case}.dat"
             table = read_wrdata(path)
             time, out = column(table, "time"), column(table, "v(out)", path)
@@ -575,6 +575,7 @@ def main(argv=None):
     p = sub.add_parser("ringing")
     p.add_argument("--step-us", type=float, default=0.5)
     p.add_argument("--span-us", type=float, default=0.5)
+    p.add_argument("--cases", nargs="+", default=["low", "mid", "high"])
     args = parser.parse_args(argv)
     if not args.dir:
         print("chopavg: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)

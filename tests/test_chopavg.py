@@ -433,6 +433,16 @@ def test_ringing_that_persists_scores_near_100(tmp_path):
     assert figures(done.stdout)["ring_pct"] == pytest.approx([100] * 6, abs=5)
 
 
+def test_ringing_reads_only_the_cases_named(tmp_path):
+    ring_records(tmp_path, decay_tau=30e-9)
+    for phase in ("a", "b"):
+        for case in ("low", "high"):
+            (tmp_path / f"ring_{phase}_{case}.dat").unlink()
+    done = run("ringing", tmp_path, "--cases", "mid")
+    assert done.returncode == 0, done.stderr
+    assert len(figures(done.stdout)["ring_pct"]) == 2
+
+
 def test_ringing_missing_point_fails(tmp_path):
     ring_records(tmp_path, decay_tau=30e-9)
     (tmp_path / "ring_b_high.dat").unlink()

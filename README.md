@@ -29,7 +29,7 @@ after power-down release.
 ## Getting started
 
     .ci/run      # set-up and test: installs what the project uses, then runs make test
-    make demo    # function, nominal offset, supply and wake at tt in one call, about 2 minutes
+    make demo    # function, nominal offset, supply and wake at tt in one call, about 3 minutes
 
 `.ci/run` is the whole sign-off of the repository (about 45 minutes on 8 cores, see Bench timings);
 its last line, and the last line of each `signoff run` in it, says what is signed off: only

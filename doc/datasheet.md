@@ -109,8 +109,10 @@ power-down left on them, and they join OUTN, and through the tracking switch OUT
 at tt OUTN falls by about 0.87 V, OUT swings from 0.11 V below to 0.83 V above VCM for about
 65 ns, ringing at about 200 MHz, and both are back within a few mV in 0.5 us (notch_wake at tt,
 the whole run's folder). Priming keeps that charge out of the samples. In the notch mode OUT
-carries no 10 pF, and it rings for a few tens of ns, by a few mV, after each switching event; OUTN
-does not show it, and the loop's phase margin with the notch's loads is 83.7 deg at tt. A held
+carries the converter's 10 pF only through the tracking switch, so the output stage's inner loop
+rings faster and settles sooner than in the direct mode: after a 5 uA step at tt, 2.4 mV at about
+140 MHz, under a tenth of its first peak after 12 ns, against 1.1 mV at about 54 MHz for 96 ns
+with the 10 pF at OUT (ringing and ringing_notch benches, signoff sim at tt). A held
 phase or NE low stops the notch at once: OUTN tracks OUT, so the tester reads the same held
 outputs at OUTN as at OUT. Changing TM1 and TM0 together passes through a held code for an
 instant; a held code that no falling clock edge sees leaves the notch running.

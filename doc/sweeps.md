@@ -168,16 +168,18 @@ README), `signoff sim` with fc_core extracted and the other blocks from their ne
 |---|---|---|---|---|---|---|
 | slow, 3.6 V | 16.5 | -0.289 | 84.19 | 84.15 | -9.9 to -2.2 | 0.156 to 0.209 |
 | fast, 3.0 V | 16.5 | -0.136 | 82.94 | 82.89 | -6.7 to +4.5 | 0.172 to 0.409 |
-| sf, -40 C | 12.5 | -0.138 | stops in ngspice | 83.32 | -6.6 to +1.3 | 0.160 to 0.290 |
+| sf, -40 C | 12.5 | -0.138 | stops in ngspice (phase B 83.37) | 83.32 | -6.6 to +1.3 | 0.160 to 0.290 |
 | fs, 85 C | 16.5 | -0.219 | 83.90 | 83.85 | -8.3 to +2.3 | 0.157 to 0.251 |
-| ss, fast passives | 12.5 | -0.243 | stops in ngspice | 82.69 | -8.4 to +1.1 | 0.149 to 0.525 |
+| ss, fast passives | 12.5 | -0.243 | stops in ngspice (phase B 82.74) | 82.69 | -8.4 to +1.1 | 0.149 to 0.525 |
 | ff, slow passives | 16.5 | -0.166 | 84.39 | 84.35 | -7.1 to +1.5 | 0.186 to 0.232 |
 
 Every notch row that gave a figure is met at every crossing, with ten chop periods in each wake
 run and two in each seed's window. The notch's stability bench stops in ngspice's
-operating-point transient ("timestep too small") at the two crossings at -40 C with VDL at
-1.08 V, sf and ss with fast passives, so notch_phase_margin has no figure there. Both are listed
-in signoff/pending. The priming bench (stability_priming, the loop with all four capacitors on
+operating-point transient ("timestep too small") in phase A at the two crossings at -40 C with
+VDL at 1.08 V, sf and ss with fast passives, so notch_phase_margin has no figure there, while
+phase B gives 83.37 and 82.74 deg. Both are listed in signoff/pending. The direct mode's stability
+bench at sf, run again at the same commit, stops in phase A at VDD/2 and VDD - 0.2 V, and its
+other four cases give 83.4 to 87.0 deg. The priming bench (stability_priming, the loop with all four capacitors on
 OUTN while it tracks) runs at both and gives 83.3 and 82.7 deg, and the notch's bench runs at tt,
 slow and fast in CI (83.7, 84.3 and 82.8 deg).
 
