@@ -245,7 +245,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - medium
      - one notch run measured before the benches were written; runs from the tracking state; wake and function from one run per corner; the gain bench's first level at the rails shortened from 26 to 21 us, since undone, as it read the gain before the level had settled (design failure notes, entry 38); the gain bench as one run, which takes about the CPU time of its three
      - the README's timing table of the whole run
-     - open: the whole .ci/run of commit 6567955 took 18,582 core-seconds (18,250 for the channel's benches, 332 for its planted faults) in 44.1 minutes, against 12,000 (hard limit 14,400); the gain bench takes 5,921 and the notch's seeds 4,014; attempts: the notch runs from the tracking state with wake and function from one run, the gain bench's first level shortened (undone, entry 38), the gain bench as one run a seed (no CPU saving, entry 38), the held benches' steps widened from 2 to 5 ns where they still run; listed in signoff/pending (ci_budget)
+     - open: the whole .ci/run of commit e5e7f4d took 18,623 core-seconds (18,292 for the channel's benches, 331 for its planted faults) in 44.1 minutes, against 12,000 (hard limit 14,400); the gain bench takes 5,179 and the notch's seeds 4,243; attempts: the notch runs from the tracking state with wake and function from one run, the gain bench's first level shortened (undone, entry 38), the gain bench as one run a seed (no CPU saving, entry 38), the held benches' steps widened from 2 to 5 ns where they still run; listed in signoff/pending (ci_budget)
    * - N4
      - The notch's offset row ran fewer seeds than the offset row
      - high

@@ -143,8 +143,10 @@ the bank and reads about a third low, so it takes OUT and averages (doc/datashee
 
 ## Results
 
-These figures come from the whole `signoff run` of both configurations at commit 6567955, run by
-`.ci/run` on a clean clone with an empty HOME on 2026-12-26; both end in **SIGNOFF PASS**. fc_core
+These figures come from the whole `signoff run` of both configurations at commit e5e7f4d, run by
+`.ci/run` on a clean clone with an empty HOME on 2026-12-26; both end in **SIGNOFF PASS**. The run
+of commit 6567955 before it, without the notch_ringing row, gave the same figure for every other
+row. fc_core
 is simulated from its extraction (**extracted**: Magic, capacitance only, from the GDS of
 layout/fc_core.py), every other block from its SPICE netlist with estimated wire loads, and fc_ctrl
 from the flow's netlist (function, supply and start-up benches) or as its RTL through d_cosim
@@ -214,6 +216,7 @@ The project's own rows of the channel, from the same run:
 | demodulator_before_make, dem_lag_ns | at least 0 ns | 14.0, 15.1 to 15.2, 11.6 ns | met |
 | phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
 | ringing, ring_pct (S2) | at most 10 % | 0.013 to 0.064, 0.019 to 0.065, 0.026 to 0.076 % | met |
+| notch_ringing, ring_pct (the ringing row in the notch mode) | at most 10 % | 0.022, 0.016, 0.029 % | met |
 | offset_chopping, offset_equal_source_chopping (V4) | at least 2 | 2 | met |
 | gain_chopping (V4) | at least 4 | 4 | met |
 | wake_chopping (V4) | at least 10 | 10 | met |
@@ -337,35 +340,37 @@ curves from a whole run's folders (and `--records build/records` for the model's
 
 Wall time of each run in the whole run above, on one thread each while up to eight runs shared
 the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
-`.ci/run` of commit 6567955 took 44.1 minutes (2,647 s): 39.4 minutes for the channel's benches,
-3.1 minutes for its planted faults, about 20 s for the drawn core's sign-off and 63 s for
-`make flow`. The channel's runs took 18,250 core-seconds and its planted faults 332, so the whole
-run is 18,582 core-seconds against the budget of 12,000 (and the hard limit of 14,400). The budget
-is not met, and the item stays open in signoff/pending (ci_budget).
+`.ci/run` of commit e5e7f4d took 44.1 minutes (2,646 s): 39.5 minutes for the channel's benches,
+3.1 minutes for its planted faults, about 20 s for the drawn core's sign-off and 53 s for
+`make flow`. The channel's runs took 18,292 core-seconds and its planted faults 331, so the whole
+run is 18,623 core-seconds against the budget of 12,000 (and the hard limit of 14,400). The budget
+is not met, and the item stays open in signoff/pending (ci_budget). The run of commit 6567955,
+without ringing_notch, took 18,582 core-seconds in 2,647 s.
 
 | bench | runs a corner | tt | slow | fast | core-seconds, three corners | note |
 |---|---|---|---|---|---|---|
-| gain | 10 | 197 to 226 s | 183 to 204 s | 176 to 187 s | 5,921 | one stepped run of 155.6 us a seed |
-| notch | 20 | 62 to 73 s | 63 to 78 s | 62 to 73 s | 4,014 | notch offset and ripple, 41 us from the tracking state |
-| offset | 20 | 31 to 34 s | 31 to 38 s | 33 to 42 s | 2,061 | 25 us, controller co-simulated |
-| stability | 1 | 381 s | 434 s | 367 s | 1,182 | twelve AC runs from a transient operating point |
-| model | 1 | 353 s | 406 s | 367 s | 1,126 | network, held follower, held-phase runs at OUT and OUTN, 10 mV run |
-| startup | 1 | 323 s | 314 s | 308 s | 945 | four runs, 2 ms ramp with the clock stopped |
-| ringing | 1 | 240 s | 247 s | 244 s | 731 | six current steps from the held operating point |
-| function | 1 | 174 s | 167 s | 172 s | 513 | 64 us, controller on transistors |
-| stability_notch | 1 | 137 s | 147 s | 131 s | 415 | two AC runs with the notch's loads |
-| noise | 1 | 107 s | 123 s | 101 s | 331 | |
-| supply | 1 | 163 s | | 163 s | 326 | 26 us and 60 us, controller on transistors |
-| wake | 1 | 85 s | 86 s | 89 s | 260 | 25 us and 50 us |
-| notch_wake | 1 | 81 s | 82 s | 82 s | 245 | wake and function at OUTN in one run |
-| offset_eq | 1 | 32 s | 33 s | 34 s | 99 | |
-| ls_timing | 1 | 6 s | 6 s | 5 s | 17 | fc_ls alone |
-| flow | 1 | 63 s | | | 63 | ORFS on up to 8 threads, counted at its wall time |
-| logic | 1 | 3 s | | | 3 | Icarus, RTL and gates |
+| gain | 10 | 165 to 173 s | 171 to 175 s | 170 to 185 s | 5,179 | one stepped run of 155.6 us a seed |
+| notch | 20 | 65 to 78 s | 65 to 78 s | 66 to 75 s | 4,243 | notch offset and ripple, 41 us from the tracking state |
+| offset | 20 | 28 to 30 s | 28 to 32 s | 29 to 31 s | 1,775 | 25 us, controller co-simulated |
+| stability | 1 | 420 s | 444 s | 390 s | 1,254 | twelve AC runs from a transient operating point |
+| model | 1 | 392 s | 441 s | 392 s | 1,225 | network, held follower, held-phase runs at OUT and OUTN, 10 mV run |
+| startup | 1 | 364 s | 369 s | 363 s | 1,096 | four runs, 2 ms ramp with the clock stopped |
+| ringing | 1 | 288 s | 301 s | 277 s | 866 | six current steps from the held operating point |
+| function | 1 | 177 s | 184 s | 181 s | 542 | 64 us, controller on transistors |
+| stability_notch | 1 | 132 s | 146 s | 125 s | 403 | four AC runs with the notch's loads |
+| noise | 1 | 107 s | 140 s | 115 s | 362 | |
+| supply | 1 | 177 s | | 183 s | 360 | 26 us and 60 us, controller on transistors |
+| ringing_notch | 1 | 103 s | 102 s | 111 s | 316 | two current steps with the notch's loads |
+| wake | 1 | 82 s | 88 s | 90 s | 260 | 25 us and 50 us |
+| notch_wake | 1 | 74 s | 75 s | 75 s | 224 | wake and function at OUTN in one run |
+| offset_eq | 1 | 40 s | 40 s | 35 s | 115 | |
+| flow | 1 | 53 s | | | 53 | ORFS on up to 8 threads, counted at its wall time |
+| ls_timing | 1 | 5 s | 6 s | 6 s | 17 | fc_ls alone |
+| logic | 1 | 2 s | | | 2 | Icarus, RTL and gates |
 
-The gain bench is a third of the run and the notch's seeds a fifth. Against the whole run before
-the notch (commit c156feb, 9,123 core-seconds in 22.1 minutes), the notch's own benches add 4,674
-core-seconds, and every direct-mode run is slower, because fc_notch's switches and level shifters
+The gain bench is over a quarter of the run and the notch's seeds nearly a quarter. Against the
+whole run before the notch (commit c156feb, 9,123 core-seconds in 22.1 minutes), the notch's own
+benches add 5,186 core-seconds, and every direct-mode run is slower, because fc_notch's switches and level shifters
 sit in each netlist (design failure notes, entry 31), and the held benches now take 2 to 5 ns
 steps in their operating-point transient to run at slow (entry 37). The gain bench was made one
 run a seed to shorten it, which gave no saving in CPU time because each level needs its settling

@@ -132,8 +132,9 @@ is labelled with.
 
 ## Results
 
-The figures come from one whole sign-off, `.ci/run` on a clean clone of commit 6567955
+The figures come from one whole sign-off, `.ci/run` on a clean clone of commit e5e7f4d
 (`signoff run` of signoff/fatchop.toml and signoff/fatchop_core.toml, both ending in SIGNOFF PASS).
+The curves below were drawn from the run of commit 6567955, whose figures are the same.
 Mismatch rows run 20 seeds (offset, notch offset) or 10 seeds (gain) at each corner with fixed
 seeds, and give the range over the seeds. The netlist column says what was simulated. The direct
 mode's figures are taken at OUT with the converter's 10 pF there (NE low), the notch mode's at
