@@ -1,7 +1,7 @@
 * A 5 uA current step into OUT from the held operating point, shared by the ringing decks
 * The deck sets notch, the list cms of common modes (1, 2, 3: 0.2 V, VDD/2, VDD - 0.2 V) and the
 * operating-point transient in a .control block before this one. Each point writes
-* ring_PHASE_CASE.dat.
+* ring_PHASE_CASE.dat, phase 1 holding A and 2 holding B.
 .param phase = 1 cm = 1 t_step = 0.2u
 .param vcm = {cm == 1 ? 0.2 : (cm == 2 ? vdd/2 : vdd - 0.2)}
 .param vd = {cm == 3 ? -10m : 10m} rinp = 2.5k

@@ -1,4 +1,4 @@
-* The notch mode's loads on OUT for the stability decks, choppers held, mid common mode, VD = 10 mV
+* The stability decks' set-up in the notch mode (notch_loads.inc), choppers held, mid common mode, VD = 10 mV
 * Case 1: one Cs, phase A held; 2: one Cs, phase B held; 3: priming, phase A held.
 .include ../analog/fatchop.spice
 .include setup_held.inc

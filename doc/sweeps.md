@@ -179,7 +179,8 @@ operating-point transient ("timestep too small") in phase A at the two crossings
 VDL at 1.08 V, sf and ss with fast passives, so notch_phase_margin has no figure there, while
 phase B gives 83.37 and 82.74 deg. Both are listed in signoff/pending. The direct mode's stability
 bench at sf, run again at the same commit, stops in phase A at VDD/2 and VDD - 0.2 V, and its
-other four cases give 83.4 to 87.0 deg. The priming bench (stability_priming, the loop with all four capacitors on
+other four cases give 83.4 to 87.0 deg. At ss with fast passives it stops in phase A at
+VDD - 0.2 V, and its other five cases give 82.8 to 86.8 deg. The priming bench (stability_priming, the loop with all four capacitors on
 OUTN while it tracks) runs at both and gives 83.3 and 82.7 deg, and the notch's bench runs at tt,
 slow and fast in CI (83.7, 84.3 and 82.8 deg).
 
