@@ -9,14 +9,18 @@
 .include fc_notch.spice
 .include fc_ctrl.spice
 .include fc_ctrl_cosim.spice
+.include fc_ctrl_lines.spice
 
-* controller choice: 0 the standard-cell netlist, 1 the RTL through d_cosim
+* controller choice: 0 the standard-cell netlist, 1 the RTL through d_cosim, 2 the notch's lines
+* running with a chop phase held (fc_ctrl_lines), which the controller never makes
 .param ctrl_cosim = 0
 
 .subckt fc_amp VDD VSS VDL IP IM OUT OUTN CLK RST_N EN TM1 TM0 NE
 * chop control at VDL, then level shifters and non-overlap drivers at VDD
 .if (ctrl_cosim == 1)
 xctrl VDL VSS CLK RST_N EN TM1 TM0 NE ph_l en_l nq_l nb_l ns_l fc_ctrl_cosim
+.elseif (ctrl_cosim == 2)
+xctrl VDL VSS CLK RST_N EN TM1 TM0 NE ph_l en_l nq_l nb_l ns_l fc_ctrl_lines
 .else
 xctrl VDL VSS CLK RST_N EN TM1 TM0 NE ph_l en_l nq_l nb_l ns_l fc_ctrl
 .endif

@@ -13,9 +13,9 @@
 * The decode is mostly in the switches: a sampling path is a series of CMOS switches, one for
 * each line it depends on. Each line's level shifter gives its two phases, each falling at once
 * and rising slowly through a weak load, so they never overlap: every switch opens before its
-* successor closes. Nothing is drawn from VDD but switching charge; ENH low holds NS_L's
-* shifter low, which opens both banks and tracks. The device count is kept low on purpose:
-* each hv MOS costs every bench of the channel simulation time.
+* successor closes. Nothing is drawn from VDD but switching charge; ENH low holds each shifter
+* low, VDL absent too, and NS_L's low opens both banks and tracks. The device count is kept low
+* on purpose: each hv MOS costs every bench of the channel simulation time.
 
 * ---- level shifter VDL to VDD, as fc_ls's: MN1 gate-driven, MN2 source-driven, so both edges
 * see the same VGS. P1 is high while IN is high, P0 while IN is low; each falls at once and
@@ -65,6 +65,8 @@ XLQ VDD VSS VDL NQ_L q1 q1b q0 q0b fc_notch_ls
 XLB VDD VSS VDL NB_L b1 b1b b0 b0b fc_notch_ls
 XLS VDD VSS VDL NS_L s sn sb sbn fc_notch_ls
 XRS s ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; while disabled (VDL absent too) holds NS_L's shifter low
+XRQ q1 ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; as XRS for NQ_L's shifter: with VDL absent both its NMOS are off
+XRB b1 ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; as XRS for NB_L's shifter, so no shifter floats to mid supply
 * primed = s and (b1 or primed), set at NB_L's first rise after a release and cleared while
 * NS_L is low; its complement trk is the tracking switch's gate
 XPR trk b1 primed s VDD VSS fc_notch_oai21

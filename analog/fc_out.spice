@@ -46,4 +46,16 @@ XCN2 OUT CN cap_cmim w=40u l=40u
 XCN3 OUT CN cap_cmim w=40u l=40u
 XCN4 OUT CN cap_cmim w=40u l=40u
 
+* ---- damping of the output pair's gates. The Miller loop through the cascodes (OUT, a Miller cap,
+* CP or CN, the cascode, GP or GN, the output pair) integrates twice, on the gate's capacitance and
+* on OUT's, so without these networks it needs capacitance at OUT to settle: with almost none, as
+* in the notch mode's gaps between samples, it oscillates near 150 MHz. Each network makes its gate
+* resistive above 1/(2 pi R C) = 20 MHz, which leaves that loop one integrator, on OUT. The
+* capacitor blocks DC, so the gain, the class-AB bias and the main loop (crossover about 0.1 MHz)
+* are not moved. Each goes to its device's source rail.
+XCGP GP gpr cap_cmim w=51.6u l=51.6u   ; 4 pF
+XRGP gpr VDD VSS rppd w=2u l=15.4u   ; 2 kOhm
+XCGN GN gnr cap_cmim w=51.6u l=51.6u   ; 4 pF
+XRGN gnr VSS VSS rppd w=2u l=15.4u   ; 2 kOhm
+
 .ends fc_out

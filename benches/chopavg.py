@@ -407,6 +407,20 @@ def supply(folder, args):
     show("idd_off_ua", mean_over(time, column(off, "idd", off_path), windows) * 1e6)
 
 
+def supply_novdl(folder, args):
+    """idd_novdl_ua and enh_max_v for each case (EN high, EN low) of the VDL-absent run: the
+    magnitudes of VDD's and VDL's mean currents added (leakage may flow either way at either pin),
+    over whole clock periods after --off-after-us, and ENH's highest level there."""
+    for case in (1, 2):
+        path = Path(folder) / f"supply_novdl_{case}.dat"
+        table = read_wrdata(path)
+        time = column(table, "time")
+        windows = chop_windows(time, column(table, "v(clk)", path), start=args.off_after_us * 1e-6)
+        drawn = sum(abs(mean_over(time, column(table, name, path), windows)) for name in ("idd", "idl"))
+        show("idd_novdl_ua", drawn * 1e6)
+        show("enh_max_v", float(np.max(column(table, "enh", path)[time >= args.off_after_us * 1e-6])))
+
+
 def level_spans(time, signal, high):
     """(start, stop) spans in which the signal lies above (high) or below half its swing."""
     level = (np.min(signal) + np.max(signal)) / 2
@@ -489,10 +503,25 @@ def residual_pp(time, y, ta, tb, degree=2):
     return float(np.max(rest) - np.min(rest))
 
 
+def late_ringing(folder, args):
+    """late_ring_mv for each half period of the last --periods chop periods of the offset run: OUT's
+    residual peak-to-peak (less a quadratic, which takes out the ripple's smooth segment) from --from-us
+    to --to-us after the chop edge, late in the half period, after the notch's quarter-point edge."""
+    path = Path(folder) / "offset.dat"
+    table = read_wrdata(path)
+    time, pha, out = column(table, "time"), column(table, "pha", path), column(table, "v(out)", path)
+    for ta, tb in last_windows(time, pha, args.periods):
+        half = (tb - ta) / 2
+        if args.to_us * 1e-6 >= half:
+            raise MeasureError(f"the window ends {args.to_us:.4g} us after a chop edge, past the half period")
+        for edge in (ta, ta + half):
+            show("late_ring_mv", residual_pp(time, out, edge + args.from_us * 1e-6, edge + args.to_us * 1e-6) * 1e3)
+
+
 def ringing(folder, args):
     """ring_pct for each point: the late residual peak-to-peak of OUT after the current step, in percent
     of the early one (each less a quadratic, which takes out the slow outer loop's recovery)."""
-    for phase in ("a", "b"):
+    for phase in args.phases:
         for case in args.cases:
             path = Path(folder) / f"ring_{phase}_{case}.dat"
             table = read_wrdata(path)
@@ -570,12 +599,19 @@ def main(argv=None):
     p.add_argument("--periods", type=int, default=STATIC_WINDOWS["periods"])
     p.add_argument("--held-periods", type=int, default=STATIC_WINDOWS["held_periods"])
     p.add_argument("--settle-us", type=float, default=STATIC_WINDOWS["settle_us"])
+    p = sub.add_parser("supply_novdl")
+    p.add_argument("--off-after-us", type=float, default=20.0)
     p = sub.add_parser("sequencing")
     p.add_argument("--periods", type=int, default=2)
+    p = sub.add_parser("late_ringing")
+    p.add_argument("--periods", type=int, default=2)
+    p.add_argument("--from-us", type=float, default=1.2)
+    p.add_argument("--to-us", type=float, default=1.9)
     p = sub.add_parser("ringing")
     p.add_argument("--step-us", type=float, default=0.5)
     p.add_argument("--span-us", type=float, default=0.5)
     p.add_argument("--cases", nargs="+", default=["low", "mid", "high"])
+    p.add_argument("--phases", nargs="+", default=["a", "b"])
     args = parser.parse_args(argv)
     if not args.dir:
         print("chopavg: no run folder (--dir or $SIGNOFF_DIR)", file=sys.stderr)

@@ -10,7 +10,7 @@
 .include logic_static.inc
 .include sources.inc
 .param phase = 1
-Een  en_s  0 supply_on 0 {vdl}
+Een  en_s  0 enable_on 0 {vdl}
 Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
 Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
 Vin  ip ip_dc DC 0 AC 1

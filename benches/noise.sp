@@ -6,7 +6,7 @@
 .include sources.inc
 * phase 1 holds A, 2 holds B
 .param phase = 1
-Een  en_s  0 supply_on 0 {vdl}
+Een  en_s  0 enable_on 0 {vdl}
 Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
 Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
 Vin  ip ip_dc DC 0 AC 1

@@ -5,7 +5,7 @@
 .param phase = 1 cm = 1 t_step = 0.2u
 .param vcm = {cm == 1 ? 0.2 : (cm == 2 ? vdd/2 : vdd - 0.2)}
 .param vd = {cm == 3 ? -10m : 10m} rinp = 2.5k
-Een  en_s  0 supply_on 0 {vdl}
+Een  en_s  0 enable_on 0 {vdl}
 Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
 Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
 Vtie outf out 0

@@ -7,7 +7,7 @@
 .param phase = {case <= 3 ? 1 : 2}
 .param vcm = {case == 1 || case == 4 ? 0.2 : (case == 2 || case == 5 ? vdd/2 : vdd - 0.2)}
 .param vd = {case == 3 || case == 6 ? -10m : 10m} rinp = 2.5k notch = 0
-Een  en_s  0 supply_on 0 {vdl}
+Een  en_s  0 enable_on 0 {vdl}
 Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
 Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
 Vp outf out DC 0 AC {vac}

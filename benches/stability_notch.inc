@@ -7,7 +7,7 @@
 .param phase = {case == 2 ? 2 : 1}
 .param running = {case <= 2 ? 1 : 0}
 .param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 3
-Een  en_s  0 supply_on 0 {vdl}
+Een  en_s  0 enable_on 0 {vdl}
 Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
 Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}
 Vp outf out DC 0 AC {vac}

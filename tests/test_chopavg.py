@@ -389,6 +389,22 @@ def test_supply_on_and_off(tmp_path):
     assert got["idd_off_ua"][0] == pytest.approx(0.2, abs=0.01)
 
 
+def test_supply_novdl_adds_both_pins_magnitudes(tmp_path):
+    t = grid(30e-6)
+    clk = square(t, period=2e-6)
+    for case, enh in ((1, 0.0), (2, 0.0)):
+        idd = np.where(t > 20e-6, 0.3e-6, 6e-6)
+        write(tmp_path / f"supply_novdl_{case}.dat", {"time": t, "idd": idd, "idl": np.full_like(t, -0.1e-6),
+                                                      "enh": np.where(t > 1e-6, enh, 2.0), "v(clk)": clk})
+    done = run("supply_novdl", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["idd_novdl_ua"] == pytest.approx([0.4, 0.4], abs=0.01)
+    assert got["enh_max_v"] == pytest.approx([0.0, 0.0], abs=1e-6)
+    (tmp_path / "supply_novdl_2.dat").unlink()
+    assert run("supply_novdl", tmp_path).returncode == 1
+
+
 @pytest.mark.parametrize("case", ["garbled_offset.dat", "short_row_offset.dat"])
 def test_garbled_file_fails(tmp_path, case):
     shutil.copy(HERE / "cases" / case, tmp_path / "offset.dat")
@@ -404,6 +420,44 @@ def test_missing_file_or_gb_fails(tmp_path):
     write(tmp_path / "offset.dat", {"time": t, "v(out)": np.full_like(t, VCM), "v(vcm)": np.full_like(t, VCM), "pha": square(t)})
     done = run("offset", tmp_path)                      # no run.log, so no Gb
     assert done.returncode == 1 and "run.log" in done.stderr
+
+
+def late_record(folder, burst_half):
+    """An offset run of three periods: a 40 mVpp triangle ripple at OUT, plus a 200 MHz burst of 1.7 Vpp through
+    one half period of the last two (0 to 3 in time order; None for none)."""
+    t = grid(12.6e-6, 0.25e-9)
+    pha = square(t)
+    out = VCM + triangle(t, 40e-3)
+    if burst_half is not None:
+        start = 0.3e-6 + T + burst_half * T / 2
+        inside = (t >= start) & (t < start + T / 2)
+        out = out + 0.85 * np.sin(2 * np.pi * 200e6 * t) * inside
+    write(folder / "offset.dat", {"time": t, "v(out)": out, "v(vcm)": np.full_like(t, VCM), "pha": pha})
+
+
+def test_late_ringing_reads_the_ripple_as_smooth(tmp_path):
+    late_record(tmp_path, None)
+    done = run("late_ringing", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)["late_ring_mv"]
+    assert len(got) == 4 and max(got) < 0.05
+
+
+def test_late_ringing_finds_a_burst_in_its_own_half_period(tmp_path):
+    for half in (1, 2):
+        late_record(tmp_path, half)
+        done = run("late_ringing", tmp_path)
+        assert done.returncode == 0, done.stderr
+        got = figures(done.stdout)["late_ring_mv"]
+        assert got[half] == pytest.approx(1700, rel=0.03)
+        assert max(got[:half] + got[half + 1:]) < 0.05
+
+
+def test_late_ringing_window_past_the_half_period_fails(tmp_path):
+    late_record(tmp_path, None)
+    assert run("late_ringing", tmp_path, "--to-us", "2.1").returncode == 1
+    (tmp_path / "offset.dat").unlink()
+    assert run("late_ringing", tmp_path).returncode == 1
 
 
 def ring_records(folder, decay_tau):
@@ -441,6 +495,16 @@ def test_ringing_reads_only_the_cases_named(tmp_path):
     done = run("ringing", tmp_path, "--cases", "mid")
     assert done.returncode == 0, done.stderr
     assert len(figures(done.stdout)["ring_pct"]) == 2
+
+
+def test_ringing_reads_only_the_phases_named(tmp_path):
+    ring_records(tmp_path, decay_tau=None)
+    for case in ("low", "mid", "high"):
+        (tmp_path / f"ring_b_{case}.dat").unlink()
+    done = run("ringing", tmp_path, "--phases", "a", "--cases", "mid", "high")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["ring_pct"] == pytest.approx([100] * 2, abs=5)
+    assert run("ringing", tmp_path, "--cases", "mid").returncode == 1
 
 
 def test_ringing_missing_point_fails(tmp_path):
