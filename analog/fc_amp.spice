@@ -11,8 +11,8 @@
 .include fc_ctrl_cosim.spice
 .include fc_ctrl_lines.spice
 
-* controller choice: 0 the standard-cell netlist, 1 the RTL through d_cosim, 2 the notch's lines
-* running with a chop phase held (fc_ctrl_lines), which the controller never makes
+* controller choice: 0 the standard-cell netlist, 1 the RTL through d_cosim, 2 static lines of a
+* held chop phase (fc_ctrl_lines, for the benches that hold one)
 .param ctrl_cosim = 0
 
 .subckt fc_amp VDD VSS VDL IP IM OUT OUTN CLK RST_N EN TM1 TM0 NE

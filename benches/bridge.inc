@@ -10,4 +10,14 @@ Vbdp bp vcm PWL(0 {vd/2} {t_step} {vd/2} {t_step + 5n} {vd_step/2})
 Vbdn vcm bn PWL(0 {vd/2} {t_step} {vd/2} {t_step + 5n} {vd_step/2})
 .endif
 Rbp bp inp {rinp}
+* the input pins' pad, protection and board wiring, about 1 pF each as bonded, in the transient
+* benches (pin_pad = 1, setup.inc). Without it INP carried only its 40 fF of wire against the
+* input switches' charge at each chop edge, and ngspice stopped there in a notch run at tt. With
+* the 2.5 kOhm arm it is a pole near 64 MHz, far above the loop's 0.1 MHz crossover; the held
+* benches leave it out (setup_held.inc), as their operating-point transient stopped with it in
+* the notch mode's held cases (design failure notes, entry 40).
+.if (pin_pad == 1)
+Cpad_inp inp 0 1p
+Cpad_inn inn 0 1p
+.endif
 Rbn bn inn 2.5k

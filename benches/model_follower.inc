@@ -10,6 +10,7 @@
 .include logic_static.inc
 .include sources.inc
 .param phase = 1
+.param ctrl_cosim = 2 lines_notch = 0 lines_phase = {phase}
 Een  en_s  0 enable_on 0 {vdl}
 Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
 Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}

@@ -6,6 +6,7 @@
 .include sources.inc
 * phase 1 holds A, 2 holds B
 .param phase = 1
+.param ctrl_cosim = 2 lines_notch = 0 lines_phase = {phase}
 Een  en_s  0 enable_on 0 {vdl}
 Etm1 tm1_s 0 supply_on 0 {phase == 2 ? vdl : 0}
 Etm0 tm0_s 0 supply_on 0 {phase == 1 ? vdl : 0}

@@ -10,7 +10,7 @@
 .include ../analog/fatchop.spice
 .include setup_held.inc
 .include sources.inc
-.param ctrl_cosim = 2 lines_phase = 1 lines_edge = 0.1u t_stop = 0.3u
+.param ctrl_cosim = 2 lines_notch = 1 lines_phase = 1 lines_edge = 0.1u t_stop = 0.3u
 .param vcm = {vdd/2} vd = 0 rinp = 2.5k notch = 1
 Een  en_s  0 enable_on 0 {vdl}
 Vtm1 tm1_s 0 0

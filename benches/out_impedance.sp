@@ -5,7 +5,8 @@
 .include ../analog/fatchop.spice
 .include setup_held.inc
 .include sources.inc
-.param load = 0
+.param load = 0 phase = 1
+.param ctrl_cosim = 2 lines_notch = 0 lines_phase = {phase}
 .param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 2
 Een  en_s  0 enable_on 0 {vdl}
 Etm1 tm1_s 0 supply_on 0 0

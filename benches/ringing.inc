@@ -3,6 +3,7 @@
 * operating-point transient in a .control block before this one. Each point writes
 * ring_PHASE_CASE.dat, phase 1 holding A and 2 holding B.
 .param phase = 1 cm = 1 t_step = 0.2u
+.param ctrl_cosim = 2 lines_notch = 0 lines_phase = {phase}
 .param vcm = {cm == 1 ? 0.2 : (cm == 2 ? vdd/2 : vdd - 0.2)}
 .param vd = {cm == 3 ? -10m : 10m} rinp = 2.5k
 Een  en_s  0 enable_on 0 {vdl}

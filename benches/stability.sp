@@ -5,6 +5,7 @@
 * cases 1 to 3 hold A, 4 to 6 hold B, at VCM 0.2 V, VDD/2 and VDD - 0.2 V
 .param case = 1 vac = 1 iac = 0
 .param phase = {case <= 3 ? 1 : 2}
+.param ctrl_cosim = 2 lines_notch = 0 lines_phase = {phase}
 .param vcm = {case == 1 || case == 4 ? 0.2 : (case == 2 || case == 5 ? vdd/2 : vdd - 0.2)}
 .param vd = {case == 3 || case == 6 ? -10m : 10m} rinp = 2.5k notch = 0
 Een  en_s  0 enable_on 0 {vdl}

@@ -5,6 +5,7 @@
 .include sources.inc
 .param case = 1 vac = 1 iac = 0
 .param phase = {case == 2 ? 2 : 1}
+.param ctrl_cosim = 2 lines_notch = 0 lines_phase = {phase}
 .param running = {case <= 2 ? 1 : 0}
 .param vcm = {vdd/2} vd = 10m rinp = 2.5k notch = 3
 Een  en_s  0 enable_on 0 {vdl}
