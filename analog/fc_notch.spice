@@ -68,8 +68,11 @@ XRS s ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2
 XRQ q1 ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; as XRS for NQ_L's shifter: with VDL absent both its NMOS are off
 XRB b1 ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u   ; as XRS for NB_L's shifter, so no shifter floats to mid supply
 * primed = s and (b1 or primed), set at NB_L's first rise after a release and cleared while
-* NS_L is low; its complement trk is the tracking switch's gate
-XPR trk b1 primed s VDD VSS fc_notch_oai21
+* NS_L is low; its complement trk is the tracking switch's gate. The latch takes b1 restored by
+* two inverters (b1r), a sharp edge: b1 itself rises slowly through its weak load, and the latch
+* flipping on that ramp stopped ngspice in notch runs (design failure notes, entry 42).
+XBR b1r b1b VDD VSS fc_notch_inv
+XPR trk b1r primed s VDD VSS fc_notch_oai21
 XPI primed trk VDD VSS fc_notch_inv
 * bank 0 holds while NB_L is high and while priming: h0 = b1 or (s and trk)
 XH0 h0b s trk b1 VDD VSS fc_notch_aoi21

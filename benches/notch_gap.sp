@@ -2,10 +2,11 @@
 * Each NQ_L or NB_L edge opens the sampling path before the next capacitor joins OUT, so for a few
 * ns OUT carries no Cs and the output stage's inner Miller loop sees almost no load. The deck runs
 * the notch from fc_ctrl_lines with phase A held, which the controller never does, so OUT is flat
-* but for the notch. NS_L and NB_L rise with the enable: the latch is primed, bank 0 holds
-* OUTN, and bank 1 samples OUT on its A capacitor while its B capacitor stays empty. At 0.1 us NQ_L
-* rises and the empty B capacitor joins OUT through its three switches, the largest step that a
-* sample can put on OUT (about 0.2 V). The steps of at most 0.05 ns resolve the inner loop's
+* but for the notch. The operating point is the tracking state of the held benches (every line
+* low); NB_L rises at 10 ns and NS_L at 20 ns, so the latch is primed, bank 0 holds OUTN, and bank 1
+* samples OUT on its A capacitor while its B capacitor stays empty. At 0.1 us NQ_L rises and the
+* empty B capacitor joins OUT through its three switches, the largest step that a sample can put
+* on OUT (about 0.2 V). The steps of at most 0.05 ns resolve the inner loop's
 * 100 to 200 MHz, which the channel benches' 20 ns gear steps damp.
 .include ../analog/fatchop.spice
 .include setup_held.inc

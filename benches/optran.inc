@@ -8,4 +8,8 @@
 * stopped held cases at slow and tt with every node NaN. ngspice's noise analysis needs Sparse, so
 * the noise and follower decks keep it and take steps of at most 2 ns (design failure notes,
 * entry 37).
-.options noopiter gminsteps=0 srcsteps=0
+* rshunt: 1 TOhm from every node to ground. With a phase held the notch tracks, every switch to
+* its four capacitors is open, and their nodes have only off-switch leakage to any supply; the
+* operating point then stopped at slow in some cases of each netlist (design failure notes,
+* entry 40). 3 pA a node at 3 V moves no figure of these benches.
+.options noopiter gminsteps=0 srcsteps=0 rshunt=1e12

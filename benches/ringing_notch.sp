@@ -1,6 +1,6 @@
-* fatchop ringing_notch: the ringing bench with the running notch's loads on OUT, mid common mode
-* In the notch mode OUT carries the converter's 10 pF only through the tracking switch, so the
-* inner Miller loop sees a lighter load than in the direct mode.
+* fatchop ringing_notch: the ringing bench with the notch mode's held loads on OUT, mid common mode
+* OUT carries the converter's 10 pF at OUTN through the tracking switch and one Cs through its
+* three switches (notch_loads.inc); the gaps between samples, with no Cs, are bench notch_gap's.
 .include ../analog/fatchop.spice
 .include setup_held.inc
 .include sources.inc
