@@ -5,7 +5,7 @@ The plan of the channel was reviewed twice before design work went on: once on t
 (R1 to R14), and once on the results of the first landing (R15 to R19), after which the revised
 plan was read again (V1 to V4). Two cases came from a second reading of the first plan (S1, S2).
 A third round, once every row was met, took the built channel (W1 to W5) and the plan's SC notch
-mode (N1 to N5).
+mode (N1 to N5); W6 and W7 were found in later runs of the notch mode.
 Each finding was a concrete failing case. The table gives, for each, its severity, the fix or the
 reason for none, the test or run that covers it and what that gave.
 
@@ -59,7 +59,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - fc_ls's enable has no latch: a missing VDL leaves EN_L at 0 and ENH low, and every phase static
      - bench sequencing (make sequencing, outside CI) at slow and fast, rows sequencing_disabled, sequencing_current, sequencing_return of sweeps/fatchop_sweeps.toml
-     - VDD first with VDL absent for 50 us, VDL removed while enabled, EN low while chopping, phase A held and released, at slow and fast (make sequencing, commit 634ab5c): ENH at most 0.12 uV, supply current 0.018 to 0.19 uA while off, and the averaged output back to the function bench's figure (-0.089 to +0.027 mV) after every case; rows met; doc/sweeps.md
+     - VDD first with VDL absent for 50 us, VDL removed while enabled, EN low while chopping, phase A held and released, at slow and fast (make sequencing, commit 634ab5c): ENH at most 0.12 uV, supply current 0.018 to 0.19 uA while off, and the averaged output back to the function bench's figure (-0.089 to +0.027 mV) after every case; rows met; doc/sweeps.md. With fc_notch (working tree of commit cbb94dc): at slow ENH at most 7 nV, 0.030 to 0.210 uA, errors -0.153 to -0.172 mV; at fast, and at slow with commit 4b720c5, ngspice stops as VDL rises (doc/sweeps.md); VDL absent is held by row idd_off_novdl (W7)
    * - R6
      - Skewed process never run: the level shifter may not flip at sf, -40 C, 3.6 V, VDL 1.08 V
      - high
@@ -228,6 +228,18 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - not built yet
      - none yet: listed in signoff/pending (core_systematic_offset)
      - open
+   * - W6
+     - The output stage oscillates near 200 MHz while the running notch leaves OUT without a Cs
+     - high
+     - 4 pF and 2 kOhm from each output gate to its source rail (failure notes, entry 39)
+     - row notch_gap_ringing, five draws
+     - 0.057 to 0.244 % at 14 of 15 draws; tt draw 1 stops in ngspice's operating point (signoff sim, commit 4b720c5); open in signoff/pending
+   * - W7
+     - With VDL absent, NQ_L's and NB_L's shifters float: 6.42 uA at fast
+     - high
+     - XRQ and XRB hold them from ENHB, as XRS does NS_L's
+     - rows idd_off_novdl, novdl_disabled (supply_novdl)
+     - 0.071 uA at fast, EN high and low, ENH at most 0.11 uV (signoff sim of supply_novdl, commit 4b720c5); 6.42 uA before; met
    * - N1
      - The notch could neither stop nor track: NQ_L and NB_L low is a running code, and no code joined OUTN to OUT
      - high

@@ -64,7 +64,7 @@ for RG = 15 kOhm.
 | fc_bias | analog/fc_bias.spice | VDD VSS ENH ENHB VBN VBP VCN VCP VABN VABP | rppd beta multiplier (5 uA) with a level-sensing start-up, low-voltage cascode bias, class-AB bias |
 | fc_core | analog/fc_core.spice, layout/fc_core.py | VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2 | input modulator (four CMOS switches) and complementary input pairs, 2 x 40 uA; drawn (doc/fc_core_layout.png, made by scripts/layout_png.py) |
 | fc_fold | analog/fc_fold.spice | VDD VSS DN1 DN2 DP1 DP2 DA DAB DB DBB VBP VCP VCN VBN VABN VABP GP GN CP CN | folded cascode with a demodulator between each active load and its cascodes |
-| fc_out | analog/fc_out.spice | VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT | floating class-AB output stage, Miller caps to CP and CN |
+| fc_out | analog/fc_out.spice | VDD VSS GP GN CP CN VABN VABP ENH ENHB OUT | floating class-AB output stage, Miller caps to CP and CN, each output gate damped by 4 pF and 2 kOhm to its source rail |
 | fc_fb | analog/fc_fb.spice | OUTF FB REF VSS | RG and RF = 39 RG from one rppd unit (RF lines typed out by scripts/fc_fb_rf_units.py) |
 | fc_ls | analog/fc_ls.spice | VDD VSS VDL PH_L EN_L PHA PHAB PHB PHBB DA DAB DB DBB ENH ENHB | level shifters, break-before-make modulator phases, make-before-break demodulator phases, enable with VDL detection |
 | fc_notch | analog/fc_notch.spice | VDD VSS VDL NQ_L NB_L NS_L ENH ENHB OUT OUTN | SC notch: two banks of two 10 pF cmim capacitors sampled a quarter period after each chop edge and shared with OUTN's load once a period; level shifters whose slow rise makes the non-overlap, series CMOS switches, the priming latch |
@@ -129,19 +129,30 @@ hold the phase it is labelled with. doc/datasheet.md is the channel's datasheet.
 
 With NE high the channel runs in the notch mode: fc_notch takes the chop ripple off OUT and gives
 it at OUTN, where the converter's 10 pF then sits, while OUT carries one 10 pF sampling capacitor
-at a time. Two banks of two 10 pF cmim capacitors take turns: one samples OUT at the middle of
-phase A and of the next phase B, a quarter period from the chop edges, while the other, holding
-the previous pair, is joined to OUTN, which moves by two thirds of its distance to the pair's mean
-once a period. The ripple, odd over a half period, leaves the pair's mean at the period's mean.
-The capacitors take 26,600 um2. While NE, EN or RST_N is low, or a phase is held, and for a whole
-period after, OUTN is joined to OUT; the first period after a release primes the four capacitors
-from OUTN while it still tracks, so whatever charge power-down left on them is spent before the
-first sample. That charge kicks OUT and OUTN once, at the release (doc/datasheet.md). OUTN is passive: it suits an input
-that keeps its charge between samples (a converter with its own buffer, a continuous-time
-modulator); a sampling converter that resets its input before each acquisition takes charge from
-the bank and reads about a third low, so it takes OUT and averages (doc/datasheet.md).
+through three switches, none for a few ns at each of the notch's edges, and OUTN's 10 pF while the
+notch tracks; fc_out's damped output gates keep the output stage settled with each of these. Two
+banks of two 10 pF cmim capacitors take turns: one samples OUT at the middle of phase A and of the
+next phase B, a quarter period from the chop edges, while the other, holding the previous pair, is
+joined to OUTN, which moves by two thirds of its distance to the pair's mean once a period. The
+ripple, odd over a half period, leaves the pair's mean at the period's mean. The capacitors take
+26,600 um2. While NE, EN or RST_N is low, or a phase is held, and for a whole period after, OUTN is
+joined to OUT; the first period after a release primes the four capacitors from OUTN while it still
+tracks, so whatever charge power-down left on them is spent before the first sample. That charge
+kicks OUT and OUTN once, at the release (doc/datasheet.md). OUTN is passive: it suits an input that
+keeps its charge between samples (a converter with its own buffer, a continuous-time modulator); a
+sampling converter that resets its input before each acquisition takes charge from the bank and
+reads about a third low, so it takes OUT and averages (doc/datasheet.md).
 
 ## Results
+
+The channel has changed since the figures below were taken: fc_out's output gates are damped
+(design review W6), fc_notch holds NQ_L's and NB_L's shifters in power-down (W7) and its latch
+"primed" takes a restored edge, and the held benches take the controller's static outputs from kit
+buffers. Its whole CI run at commit 4b720c5 (`.ci/run` on a clean clone, 2026-12-27) did not pass:
+ngspice stopped (timestep too small) in the function and supply benches at tt, both 13.5065 us into
+the run, and in the start-up bench at slow 20 ns in, among the runs it had finished when this was
+written (design failure notes, entry 43), so no whole run of the present circuit has completed and
+the figures below are those of commit e5e7f4d. The rows of the new benches give their own runs.
 
 These figures come from the whole `signoff run` of both configurations at commit e5e7f4d, run by
 `.ci/run` on a clean clone with an empty HOME on 2026-12-26; both end in **SIGNOFF PASS**. The run
@@ -150,7 +161,9 @@ row. fc_core
 is simulated from its extraction (**extracted**: Magic, capacitance only, from the GDS of
 layout/fc_core.py), every other block from its SPICE netlist with estimated wire loads, and fc_ctrl
 from the flow's netlist (function, supply and start-up benches) or as its RTL through d_cosim
-(offset, gain, wake and the notch's benches). Figures marked **model** come from the error-and-noise model. Mismatch rows run 20 seeds
+(offset, gain, wake and the notch's benches); the benches that hold a phase with the clock stopped
+(stability, ringing, noise, the model's follower, notch_gap) take its static outputs from kit
+buffers (analog/fc_ctrl_lines.spice). Figures marked **model** come from the error-and-noise model. Mismatch rows run 20 seeds
 (offset, notch_offset) or 10 seeds (gain) at each corner. doc/datasheet.md gives the same figures
 with their curves.
 
@@ -217,6 +230,9 @@ The project's own rows of the channel, from the same run:
 | phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
 | ringing, ring_pct (S2) | at most 10 % | 0.013 to 0.064, 0.019 to 0.065, 0.026 to 0.076 % | met |
 | notch_ringing, ring_pct (the ringing row in the notch mode) | at most 10 % | 0.022, 0.016, 0.029 % | met |
+| notch_gap_ringing, ring_pct (W6: an empty Cs joining OUT after the gap, 0.05 ns steps, 5 draws) | at most 10 % | 0.057 to 0.244 % at 14 of 15 draws (signoff sim, commit 4b720c5) | open: tt draw 1 stops in ngspice's operating point (signoff/pending) |
+| idd_off_novdl, idd_novdl_ua (W7: VDL absent, EN high and low) | at most 1 uA at fast | 0.071 uA, EN high and low (signoff sim of supply_novdl, commit 4b720c5) | met |
+| novdl_disabled, enh_max_v (W7) | at most 0.3 V at fast | 0.11 uV (the same run) | met |
 | offset_chopping, offset_equal_source_chopping (V4) | at least 2 | 2 | met |
 | gain_chopping (V4) | at least 4 | 4 | met |
 | wake_chopping (V4) | at least 10 | 10 | met |

@@ -41,6 +41,7 @@ blocks are delivered as SPICE netlists.
 | VDL | 1.08 | 1.2 | 1.32 | V |
 | temperature | -40 | 27 | 85 | C |
 | CLK frequency | | 500 | | kHz |
+| drive of CLK and the logic inputs (EN, RST_N, TM1, TM0, NE), a standard cell on VDL | sg13g2_buf_1 | | | cell |
 | bridge arm resistance (5 kOhm full bridge) | | 5 | | kOhm |
 | bridge common mode VCM | 0.2 | | VDD - 0.2 | V |
 | differential input at the pins, output 0.3 V from the rails | | | (VDD - 0.6 V)/40 | V |
@@ -72,11 +73,14 @@ ctrl_edges, the flow's netlist), and the level shifters key every event of a cho
 transition, so the clock's own duty cycle does not matter to the chop. The notch mode takes its
 quarter-period samples at the clock's falling edges, so there the clock should be within a few
 percent of 50 % duty: a sample moved by d from the quarter point moves by d times the ripple's
-slope there.
+slope there. CLK and the logic inputs (EN, RST_N, TM1, TM0, NE) are driven by standard cells, as
+the controller's timing assumes (sg13g2_buf_1 or stronger). A clock with slow edges, as through
+an RC-limited line, stops the divider at the fast corner.
 
 **Logic supply.** VDL feeds only the controller. A detector in the level shifters holds the
 channel in power-down while VDL is absent, whatever EN does, so VDD and VDL can come up in either
-order. No input should be driven above a supply that is still rising, and the bridge should
+order. With VDL absent the channel draws 0.071 uA at fast, EN high or low (the Results), against
+the 0.405 uA with EN low and VDL present. No input should be driven above a supply that is still rising, and the bridge should
 be excited from VDD (ratiometric) or come up after it.
 
 **Power-down and wake.** With EN low the bias, the input tails and the output pair are off, OUT is
@@ -91,8 +95,10 @@ average over whole chop periods (4 us, or a multiple), as every figure below doe
 aligned to the chop clock's rising edges sees the residual offset alone.
 
 **Notch mode.** With NE high an SC notch (fc_notch) takes the chop ripple off the signal and
-gives it at OUTN; the converter's 10 pF then goes on OUTN, and OUT carries only the notch's
-sampling capacitor, one Cs of 10 pF at any time, as the direct mode's load. Two banks of two
+gives it at OUTN; the converter's 10 pF then goes on OUTN, and OUT carries the notch's sampling
+path: one Cs of 10 pF through three series switches while a capacitor samples, none for a few ns
+at each NQ_L and NB_L edge, where one path opens before the next closes, and OUTN's 10 pF through
+the tracking switch while the notch tracks or primes. Two banks of two
 cmim capacitors Cs = 10 pF take turns. While a bank samples, its A capacitor follows OUT until
 the middle of phase A and its B capacitor until the middle of phase B, a quarter period from the
 chop edges (the controller takes these instants from the clock's falling edges); while it holds,
@@ -103,16 +109,18 @@ CL = 10 pF. The four capacitors take 4 x 81.6 x 81.6 um = 26,600 um2 of cmim. Af
 or NE rises, or a held phase ends, the controller keeps NS_L low for a whole chop period (OUTN
 joined to OUT, both banks open) and releases it at a quarter point; the first period after that
 primes, all four capacitors joined to OUTN while it still tracks OUT, and then the banks take
-turns. OUTN is within 0.1 % of its final value, sample by sample, in 16.5, 12.5 and 16.5 us at
-tt, slow and fast after EN rises (the results below). The capacitors keep whatever charge
+turns. OUTN is within 0.1 % of its final value, sample by sample, 20.5 us after EN rises at tt
+(signoff sim of notch_wake, commit 4b720c5; 16.5, 12.5 and 16.5 us at tt, slow and fast in the
+results below, before the output gates were damped). The capacitors keep whatever charge
 power-down left on them, and they join OUTN, and through the tracking switch OUT, at the release:
-at tt OUTN falls by about 0.87 V, OUT swings from 0.11 V below to 0.83 V above VCM for about
-65 ns, ringing at about 200 MHz, and both are back within a few mV in 0.5 us (notch_wake at tt,
-the whole run's folder). Priming keeps that charge out of the samples. In the notch mode OUT
-carries the converter's 10 pF only through the tracking switch, so the output stage's inner loop
-rings faster and settles sooner than in the direct mode: after a 5 uA step at tt, 2.4 mV at about
-140 MHz, under a tenth of its first peak after 12 ns, against 1.1 mV at about 54 MHz for 96 ns
-with the 10 pF at OUT (ringing and ringing_notch benches, signoff sim at tt). A held
+at tt OUTN falls by about 0.98 V, OUT moves by at most 0.33 V below its level (0.34 V above VCM
+at VD = 10 mV) and is within 5 mV of it again 0.41 us after the release (signoff sim of notch_wake
+at tt, commit 4b720c5). Priming keeps that charge out of the samples. The output pair's gates
+are damped (fc_out: 4 pF and 2 kOhm from each gate to its source rail), so the output stage's
+inner loop settles with any of these loads, none included: after an empty Cs joins OUT at the
+end of a gap, OUT's ringing from 0.1 to 0.2 us is 0.057 to 0.244 % of that in the first 0.1 us
+over five mismatch draws at each of tt, slow and fast (signoff sim of notch_gap, steps of 0.05 ns,
+commit 4b720c5; draw 1 at tt gives no figure, as ngspice's operating point stops there). A held
 phase or NE low stops the notch at once: OUTN tracks OUT, so the tester reads the same held
 outputs at OUTN as at OUT. Changing TM1 and TM0 together passes through a held code for an
 instant; a held code that no falling clock edge sees leaves the notch running.
@@ -132,13 +140,19 @@ is labelled with.
 
 ## Results
 
-The figures come from one whole sign-off, `.ci/run` on a clean clone of commit e5e7f4d
-(`signoff run` of signoff/fatchop.toml and signoff/fatchop_core.toml, both ending in SIGNOFF PASS).
-The curves below were drawn from the run of commit 6567955, whose figures are the same.
-Mismatch rows run 20 seeds (offset, notch offset) or 10 seeds (gain) at each corner with fixed
-seeds, and give the range over the seeds. The netlist column says what was simulated. The direct
-mode's figures are taken at OUT with the converter's 10 pF there (NE low), the notch mode's at
-OUTN with the 10 pF at OUTN (NE high).
+The figures come from one whole sign-off, `.ci/run` on a clean clone of commit e5e7f4d (`signoff
+run` of signoff/fatchop.toml and signoff/fatchop_core.toml, both ending in SIGNOFF PASS). The
+channel has changed since (the output gates' damping, the notch's holds in power-down and its
+latch's restored edge); Its whole CI run at commit 4b720c5 (`.ci/run` on a clean clone, 2026-12-27)
+did not pass: ngspice stopped (timestep too small) in the function and supply benches at tt, both
+13.5065 us into the run, and in the start-up bench at slow 20 ns in, among the runs it had finished
+when this was written (design failure notes, entry 43), so no whole run of the present circuit has
+completed and the figures below are those of commit e5e7f4d. The last two rows of the table come
+from their own runs, named there. The curves below were drawn from the run of commit 6567955, whose
+figures are the same. Mismatch rows run 20 seeds (offset, notch offset) or 10 seeds (gain) at each
+corner with fixed seeds, and give the range over the seeds. The netlist column says what was
+simulated. The direct mode's figures are taken at OUT with the converter's 10 pF there (NE low),
+the notch mode's at OUTN with the 10 pF at OUTN (NE high).
 
 | parameter | condition | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
@@ -162,6 +176,8 @@ OUTN with the 10 pF at OUTN (NE high).
 | notch mode: output error at OUTN | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.229 mV | -0.303 mV | -0.138 mV | extracted |
 | notch mode: loop phase margin | notch's loads, held phases, VCM = VDD/2 | at least 60 deg | 83.7 deg | 84.3 deg | 82.8 deg | extracted |
 | notch mode: ripple at OUT | VD = 0, 20 seeds, the notch's capacitors on OUT | | 15.7 to 86.2 mVpp | 14.7 to 74.6 mVpp | 16.5 to 98.0 mVpp | extracted |
+| notch mode: output stage's ringing at a sampling edge | phase A held, an empty Cs joining OUT after the gap, 5 draws (signoff sim of notch_gap, commit 4b720c5) | at most 10 % | 0.057 to 0.156 % (draws 2 to 5; draw 1 gives no figure) | 0.112 to 0.173 % | 0.227 to 0.244 % | extracted |
+| supply current, powered down, VDL absent | VDD up, VDL at 0 V, EN high or low, clock and inputs from cells on their own 1.2 V (signoff sim of supply_novdl, commit 4b720c5) | at most 1 uA at fast | | | 0.071 uA | extracted |
 
 The fast corner's enabled current and the typical powered-down current are from the same supply
 bench and are not rows of the specification. The residual offset's stretch target of 10 uV is

@@ -372,3 +372,100 @@ Each entry: what failed, in which run, its cause and its fix.
    low at 0.2 V at slow is the largest), and the one run takes about the CPU time of the three.
    Shorter levels were looked at in the long run's windows: 16 us at the rails and 8 us at
    mid-supply read up to 0.034 off at slow, so the levels were not cut further.
+39. **The output stage oscillated in the notch mode's gaps between samples.** With NE high, the
+   converter's 10 pF at OUTN and the notch running, OUT burst at 1.6 to 1.9 Vpp near 200 MHz
+   through much of a half period: in the channel with phase A held and NQ_L toggling, from the
+   first NQ_L edge to the run's end at tt and slow without mismatch, and in a chopping run at tt at
+   one mismatch draw of five, where the chop-period means of OUTN then read -56 to -198 uV. The
+   notch_gap bench (phase A held, an empty Cs joining OUT after the gap at 0.05 ns steps) read a
+   ringing of 17.4 % at slow and 96 % at fast, 42.8 to 82.5 % over five draws at tt and 89.4 to
+   97.7 % at fast (signoff sim, fc_core extracted; the nominal tt run stopped in the operating
+   point, entry 40). Cause: the Miller capacitors return to the cascodes' sources, so the inner
+   loop through OUT, a Miller cap, the cascode, GP or GN and the output pair integrates on the
+   gate's capacitance and on OUT's. Broken at the output pair's drains (Tian), that loop had
+   7.8 deg of phase margin with 10 pF at OUT and -3 deg with 1 fF at tt (6.9 and -3.4 deg at slow,
+   9.2 and -3.1 deg at fast), and the running notch joins OUT to one Cs through three switches
+   and, for a few ns at each NQ_L and NB_L edge, to none. The channel benches integrate with gear
+   at up to 20 ns, which damps 200 MHz, and the notch's ringing bench loads OUT with OUTN's 10 pF,
+   the tracking state. Tried and not kept: a direct Miller capacitor of 1 to 3 pF from OUT to GP
+   and GN (it moved the main loop's crossover from 130 to 99 kHz), a series resistor with the
+   Miller capacitors (less margin), an RC snubber at OUT (16.5 deg). Fix: a 4 pF cmim and 2 kOhm
+   rppd from each output gate to its device's source rail, so each gate is resistive above 20 MHz
+   and the inner loop keeps one integrator, on OUT: 72 to 82 deg with 10 to 30 pF at OUT and
+   108 to 111 deg unloaded, at tt, slow and fast, with the main loop's margin unchanged (82 to
+   84 deg, crossover 109 to 162 kHz). notch_gap then read 0.030 to 0.209 % at all 15 draws in
+   the whole CI run of commit cbb94dc, and 0.057 to 0.244 % at 14 of them at commit 4b720c5
+   (signoff sim; the fifteenth stops in the operating point, entry 40).
+40. **The held benches' operating point stopped in a few cases of every netlist.** With the fix of
+   entry 39 in place, ngspice's optran ("timestep too small", every node nan) stopped in 1 to 3
+   of about 36 nominal held runs at tt, slow and fast, and which case stopped moved with every
+   change tried: the networks' values, the capacitor CST1 in fc_bias, optran's steps (3 ns did
+   worse), its ramp argument (0, 0.3, 1, 2 and 3 us), itl4 = 40 (seven decks that stopped all
+   still stopped) and supply_on's RC. Decks cut from the run folders, ended at chosen optran
+   times, showed two places where it stopped. With supply_on's 1 us RC it stopped at VDD near
+   1.5 to 1.7 V, where the enable, the reference's start-up and the level shifters flip slowly;
+   there fc_bias's ST1, with only junctions on it, swung to -8.6 V at ENHB's fall (CST1, 54 fF,
+   now holds it; with it ST1 stays above 0 V in the same power-up as a transient from 0 V). With a
+   50 ns RC the supplies were up by 0.4 us, but the controller's flip-flops, whose reset RST_N and
+   EN rose with VDL, came up in no defined state, and some flipped between 0.42 and 0.48 us in the
+   optran with the clock stopped; it stopped at 0.47 to 0.5 us. A plain transient of the same
+   deck ran through, its flip-flops held at 0. What was done, in order:
+   - RST_N and EN released once the supplies are up (benches/sources.inc), with the 50 ns supply
+     RC. An op-only replay of the 72 held operating points that CI runs, each case in its own
+     ngspice, stopped in none (with the 1 us RC, 7 of 57), but the whole CI run of commit cbb94dc,
+     whose decks step their cases by alterparam and reset in one ngspice, stopped at slow in the
+     stability, ringing and noise benches.
+   - The held benches take the controller's static outputs from kit buffers of those levels
+     (fc_ctrl_lines with lines_notch = 0) in place of fc_ctrl's flip-flops, whose outputs do not
+     change with the clock stopped. The CI run's decks of the five held benches, each with its
+     loop of cases at tt, slow and fast, then stopped in none with their analyses replaced by op,
+     but the whole CI run of commit 7088918 stopped at fast in the notch ringing bench, whose
+     operating point is the transient's own.
+   - After fc_notch's change of entry 42 the stability and ringing benches stopped at slow again.
+     With a phase held the notch tracks and every switch to its four capacitors is open, so their
+     nodes have only off-switch leakage. optran.inc sets rshunt = 1 TOhm: the stability, notch
+     stability, ringing, notch ringing, noise and model benches then ran at tt, slow and fast
+     (signoff sim, fc_core extracted) with their printed figures unchanged but for the ringing
+     ratio's fourth digit (0.014205 to 0.014219 % at tt).
+   - notch_gap, the one held bench that runs mismatch draws, kept stopping at one or more of its 15
+     draws: 1 of 15 with 10 GOhm shunts at 5 ns optran steps, 7 of 15 with 10 GOhm or 1 TOhm at
+     10 ns, 1 of 15 with 100 GOhm at 5 ns, tt draw 1 with 1 TOhm at 5 ns (the one draw run so),
+     and 1 of 15 (tt draw 1) with 1 TOhm, its operating point taken in the tracking state and
+     the lines started in the transient, as the deck now does. The row stays in
+     signoff/pending with the other draws' figures.
+   The transient benches' input pins now carry 1 pF each (setup.inc), the pad, protection and
+   board wiring of a bonded part, after a notch seed at tt stopped at a chop edge with INP's 40 fF
+   of wire alone; that seed's stop was then traced to the latch of entry 42. The held benches leave
+   the 1 pF out: with it their notch cases stopped at tt and slow.
+41. **With VDL absent the notch's level shifters floated.** supply_novdl bench at fast, VDD up,
+   VDL at 0 V, EN high or low, the clock and inputs from the bench's own 1.2 V cells: 6.42 uA
+   from VDD and VDL together against the 1 uA of the powered-down row. Cause: fc_notch's
+   shifters for NQ_L and NB_L had no hold in power-down. With VDL at 0 V both their NMOS are off
+   (MN1's gate is the controller's output at 0 V, MN2's gate is VDL), so the cross-coupled weak
+   PMOS pair floats toward mid supply and the VDD inverters and switch gates behind it conduct.
+   NS_L's shifter was held low by XRS from ENHB. The sequencing run that read 0.018 to 0.029 uA
+   with VDL absent was last made before fc_notch.
+   Fix: XRQ and XRB, NMOS like XRS from P1 of each shifter to VSS gated by ENHB: 0.071 uA at
+   fast, EN high and low (signoff sim, commit 4b720c5) (the magnitudes of VDD's and VDL's mean currents added; VDD's own mean is
+   slightly negative there, leakage into it).
+42. **ngspice stopped in notch runs as the latch "primed" flipped on a slow edge.** Notch bench
+   at tt, mismatch seeds 1 (the whole CI run of commit cbb94dc) and 13 and 14 (that of commit
+   7088918): "timestep too small" at 14.5065 to 14.5067 us, node inp, with the phases static
+   (phase B) and NB_L's first rise after the release under way. A run of seed 13 writing fc_notch's
+   nodes showed b1, NB_L's level-shifted phase, rising slowly through its weak load (1.67 to
+   1.72 V over the last 0.2 ns) while the latch it sets was flipping: trk falling from 2.02 to
+   1.65 V and primed rising from 0.06 to 0.23 V. Cause: the regenerative latch took the slow ramp
+   itself as its set input. Fix: XBR restores b1 from b1b, and the latch takes that sharp edge
+   (b1r); b1 still drives the bank switches, whose slow rise is the non-overlap.
+43. **ngspice's stops in the transient benches move with each change of the netlist.** Whole CI
+   runs on clean clones: commit cbb94dc stopped in notch seed 1 at tt (14.5066 us); commit
+   7088918, with 1 pF at the input pins, in notch seeds 13 and 14 at tt (the latch of entry 42)
+   and in the notch ringing bench's operating point at fast; commit 4b720c5, with the latch's
+   restored edge, in the function and supply benches at tt, both at 13.5065 us, 6.5 ns after a
+   falling clock edge with the chop static, and in the start-up bench at slow 20 ns in (node
+   ne), all "timestep too small" and all in benches that passed in the run before. The notch's
+   60 seeds at tt, slow and fast all ran at 4b720c5 (signoff sim), and so did the held benches
+   but notch_gap's tt draw 1 (entry 40). Not yet traced: the stops at 13.5065 us lie where no
+   analog switch of the direct mode moves, and each change tried so far moved stops to other
+   runs rather than removing them, as entries 30 and 37 found. Open: a whole CI run of the
+   present circuit.

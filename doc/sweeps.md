@@ -94,6 +94,24 @@ sequencing_current at most 1 uA, sequencing_return within 6 mV) at both corners.
 the function row's measure, so each case returns to the function bench's figure at its corner
 (-0.086 mV at slow, +0.027 mV at fast in the whole run).
 
+These figures are from before fc_notch. Run again with fc_notch, fc_core extracted (`make
+sequencing`, the working tree of commit cbb94dc, with fc_out's damped gates and fc_notch's holds
+XRQ and XRB), slow gave:
+
+| case | slow: ENH, current, error |
+|---|---|
+| VDD first, VDL absent for 50 us | 9.2 pV, 0.030 uA, -0.156 mV |
+| VDL removed for 20 us while enabled | 49 pV, 0.086 uA, -0.153 mV |
+| EN low for 10 us while chopping | 7.0 nV, 0.210 uA, -0.172 mV |
+| phase A held for 10 us, then chopping | -, -, -0.153 mV |
+
+At fast the first case stopped in ngspice ("timestep too small", node tm1) at 49.99 us, as VDL
+rose, and the other three stopped 31 ns into their runs, also when run alone. At commit 4b720c5
+(fc_notch's latch on the restored b1r) the first case stopped as VDL rose at both corners (49.99
+us at fast, 50.19 us at slow, node inp), and the run was not continued. So the sequencing rows
+have no figure at fast, nor with the committed netlist at slow; the VDL-absent current is held in
+CI by the row idd_off_novdl (supply_novdl, 0.071 uA at fast, EN high and low).
+
 ## Stop reproducers (`make stops`)
 
 At the slow corner, 16 mismatch seeds each: the kit flip-flop clocked through a kit inverter from
@@ -158,6 +176,21 @@ With the amplifier's |A0| of 148 dB or more, the gain is set by RF/RG, which mov
 over the range (38.99992 to 39.00008 at tt), so the nominal channel is linear to 2 uV at OUT. On
 transistors the gain row spreads from 39.974 to 40.156 over its 10 seeds at the three corners (the
 whole run in the README), and the model at nominal holds no mismatch.
+
+## The output stage
+
+`signoff sim sweeps/fatchop_sweeps.toml out_impedance --corner tt` at commit cbb94dc, fc_core
+extracted: OUT's impedance with the loop closed, phase A held, NE high (OUTN tracking OUT and
+carrying only its wire), from a 1 A AC current into OUT. The peak of |Z(OUT)| from 1 MHz to 1 GHz:
+
+| load at OUT | peak of abs(Z(OUT)) | at |
+|---|---|---|
+| none (the notch's switches and OUTN's wire) | 789 Ohm | 133 MHz |
+| 10 pF | 612 Ohm | 12.6 MHz |
+| 30 pF | 501 Ohm | 6.3 MHz |
+
+The main loop's crossover lies near 0.1 MHz, well below each peak. The notch mode's offset run
+by the trapezoidal rule (bench notch_fine, OUT late in each half period) has not been run yet.
 
 ## The notch mode (`make notch_sweeps`)
 
