@@ -233,7 +233,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - 4 pF and 2 kOhm from each output gate to its source rail (failure notes, entry 39)
      - row notch_gap_ringing, five draws
-     - 0.057 to 0.244 % at 14 of 15 draws; tt draw 1 stops in ngspice's operating point (signoff sim, commit 4b720c5); open in signoff/pending
+     - 0.099 to 0.237 % at 13 of 15 draws; two stop in ngspice's operating point (whole CI run of commit 4b720c5); open in signoff/pending
    * - W7
      - With VDL absent, NQ_L's and NB_L's shifters float: 6.42 uA at fast
      - high

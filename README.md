@@ -152,7 +152,10 @@ buffers. Its whole CI run at commit 4b720c5 (`.ci/run` on a clean clone, 2026-12
 ngspice stopped (timestep too small) in the function and supply benches at tt, both 13.5065 us into
 the run, and in the start-up bench at slow 20 ns in, among the runs it had finished when this was
 written (design failure notes, entry 43), so no whole run of the present circuit has completed and
-the figures below are those of commit e5e7f4d. The rows of the new benches give their own runs.
+the figures below are those of commit e5e7f4d. Every row that run measured is met, among them
+offset -15.8 to +1.8 uV and notch_offset -18.6 to -1.1 uV over 60 seeds, gain 39.932 to 40.065,
+phase margin 82.3 to 87.1 deg, wake 13.5, 13.5 and 9.5 us and notch_wake 20.5, 24.5 and 20.5 us at
+tt, slow and fast, and idd_off 0.405 uA at fast. The rows of the new benches give their own runs.
 
 These figures come from the whole `signoff run` of both configurations at commit e5e7f4d, run by
 `.ci/run` on a clean clone with an empty HOME on 2026-12-26; both end in **SIGNOFF PASS**. The run
@@ -230,7 +233,7 @@ The project's own rows of the channel, from the same run:
 | phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
 | ringing, ring_pct (S2) | at most 10 % | 0.013 to 0.064, 0.019 to 0.065, 0.026 to 0.076 % | met |
 | notch_ringing, ring_pct (the ringing row in the notch mode) | at most 10 % | 0.022, 0.016, 0.029 % | met |
-| notch_gap_ringing, ring_pct (W6: an empty Cs joining OUT after the gap, 0.05 ns steps, 5 draws) | at most 10 % | 0.057 to 0.244 % at 14 of 15 draws (signoff sim, commit 4b720c5) | open: tt draw 1 stops in ngspice's operating point (signoff/pending) |
+| notch_gap_ringing, ring_pct (W6: an empty Cs joining OUT after the gap, 0.05 ns steps, 5 draws) | at most 10 % | 0.099 to 0.237 % at 13 of 15 draws (the whole CI run of commit 4b720c5) | open: slow draw 2 and fast draw 5 stop in ngspice's operating point (signoff/pending) |
 | idd_off_novdl, idd_novdl_ua (W7: VDL absent, EN high and low) | at most 1 uA at fast | 0.071 uA, EN high and low (signoff sim of supply_novdl, commit 4b720c5) | met |
 | novdl_disabled, enh_max_v (W7) | at most 0.3 V at fast | 0.11 uV (the same run) | met |
 | offset_chopping, offset_equal_source_chopping (V4) | at least 2 | 2 | met |

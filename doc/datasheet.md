@@ -118,9 +118,10 @@ at VD = 10 mV) and is within 5 mV of it again 0.41 us after the release (signoff
 at tt, commit 4b720c5). Priming keeps that charge out of the samples. The output pair's gates
 are damped (fc_out: 4 pF and 2 kOhm from each gate to its source rail), so the output stage's
 inner loop settles with any of these loads, none included: after an empty Cs joins OUT at the
-end of a gap, OUT's ringing from 0.1 to 0.2 us is 0.057 to 0.244 % of that in the first 0.1 us
-over five mismatch draws at each of tt, slow and fast (signoff sim of notch_gap, steps of 0.05 ns,
-commit 4b720c5; draw 1 at tt gives no figure, as ngspice's operating point stops there). A held
+end of a gap, OUT's ringing from 0.1 to 0.2 us is 0.099 to 0.237 % of that in the first 0.1 us
+over five mismatch draws at each of tt, slow and fast (notch_gap, steps of 0.05 ns, the whole CI
+run of commit 4b720c5; draw 2 at slow and draw 5 at fast give no figure, as ngspice's operating
+point stops there). A held
 phase or NE low stops the notch at once: OUTN tracks OUT, so the tester reads the same held
 outputs at OUTN as at OUT. Changing TM1 and TM0 together passes through a held code for an
 instant; a held code that no falling clock edge sees leaves the notch running.
@@ -176,7 +177,7 @@ the notch mode's at OUTN with the 10 pF at OUTN (NE high).
 | notch mode: output error at OUTN | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.229 mV | -0.303 mV | -0.138 mV | extracted |
 | notch mode: loop phase margin | notch's loads, held phases, VCM = VDD/2 | at least 60 deg | 83.7 deg | 84.3 deg | 82.8 deg | extracted |
 | notch mode: ripple at OUT | VD = 0, 20 seeds, the notch's capacitors on OUT | | 15.7 to 86.2 mVpp | 14.7 to 74.6 mVpp | 16.5 to 98.0 mVpp | extracted |
-| notch mode: output stage's ringing at a sampling edge | phase A held, an empty Cs joining OUT after the gap, 5 draws (signoff sim of notch_gap, commit 4b720c5) | at most 10 % | 0.057 to 0.156 % (draws 2 to 5; draw 1 gives no figure) | 0.112 to 0.173 % | 0.227 to 0.244 % | extracted |
+| notch mode: output stage's ringing at a sampling edge | phase A held, an empty Cs joining OUT after the gap, 5 draws (the whole CI run of commit 4b720c5) | at most 10 % | 0.099 to 0.124 % | 0.113 to 0.164 % (draw 2 gives no figure) | 0.225 to 0.237 % (draw 5 gives no figure) | extracted |
 | supply current, powered down, VDL absent | VDD up, VDL at 0 V, EN high or low, clock and inputs from cells on their own 1.2 V (signoff sim of supply_novdl, commit 4b720c5) | at most 1 uA at fast | | | 0.071 uA | extracted |
 
 The fast corner's enabled current and the typical powered-down current are from the same supply

@@ -394,8 +394,8 @@ Each entry: what failed, in which run, its cause and its fix.
    and the inner loop keeps one integrator, on OUT: 72 to 82 deg with 10 to 30 pF at OUT and
    108 to 111 deg unloaded, at tt, slow and fast, with the main loop's margin unchanged (82 to
    84 deg, crossover 109 to 162 kHz). notch_gap then read 0.030 to 0.209 % at all 15 draws in
-   the whole CI run of commit cbb94dc, and 0.057 to 0.244 % at 14 of them at commit 4b720c5
-   (signoff sim; the fifteenth stops in the operating point, entry 40).
+   the whole CI run of commit cbb94dc, and 0.099 to 0.237 % at 13 of them in that of commit
+   4b720c5 (the other two stop in the operating point, entry 40).
 40. **The held benches' operating point stopped in a few cases of every netlist.** With the fix of
    entry 39 in place, ngspice's optran ("timestep too small", every node nan) stopped in 1 to 3
    of about 36 nominal held runs at tt, slow and fast, and which case stopped moved with every
@@ -431,7 +431,9 @@ Each entry: what failed, in which run, its cause and its fix.
      draws: 1 of 15 with 10 GOhm shunts at 5 ns optran steps, 7 of 15 with 10 GOhm or 1 TOhm at
      10 ns, 1 of 15 with 100 GOhm at 5 ns, tt draw 1 with 1 TOhm at 5 ns (the one draw run so),
      and 1 of 15 (tt draw 1) with 1 TOhm, its operating point taken in the tracking state and
-     the lines started in the transient, as the deck now does. The row stays in
+     the lines started in the transient (signoff sim); the committed deck, the same circuit with
+     the lines written under .if, stopped at slow draw 2 and fast draw 5 in the whole CI run of
+     commit 4b720c5 instead. The row stays in
      signoff/pending with the other draws' figures.
    The transient benches' input pins now carry 1 pF each (setup.inc), the pad, protection and
    board wiring of a bonded part, after a notch seed at tt stopped at a chop edge with INP's 40 fF
@@ -465,7 +467,8 @@ Each entry: what failed, in which run, its cause and its fix.
    falling clock edge with the chop static, and in the start-up bench at slow 20 ns in (node
    ne), all "timestep too small" and all in benches that passed in the run before. The notch's
    60 seeds at tt, slow and fast all ran at 4b720c5 (signoff sim), and so did the held benches
-   but notch_gap's tt draw 1 (entry 40). Not yet traced: the stops at 13.5065 us lie where no
+   but two of notch_gap's draws (entry 40). Put back to b1 for the latch, the function deck at tt
+   of that run ran through. Not yet traced: the stops at 13.5065 us lie where no
    analog switch of the direct mode moves, and each change tried so far moved stops to other
    runs rather than removing them, as entries 30 and 37 found. Open: a whole CI run of the
    present circuit.
