@@ -150,12 +150,13 @@ The channel has changed since the figures below were taken: fc_out's output gate
 "primed" takes a restored edge, and the held benches take the controller's static outputs from kit
 buffers. Its whole CI run at commit 4b720c5 (`.ci/run` on a clean clone, 2026-12-27) did not pass:
 ngspice stopped (timestep too small) in the function and supply benches at tt, both 13.5065 us into
-the run, and in the start-up bench at slow 20 ns in, among the runs it had finished when this was
-written (design failure notes, entry 43), so no whole run of the present circuit has completed and
-the figures below are those of commit e5e7f4d. Every row that run measured is met, among them
-offset -15.8 to +1.8 uV and notch_offset -18.6 to -1.1 uV over 60 seeds, gain 39.932 to 40.065,
-phase margin 82.3 to 87.1 deg, wake 13.5, 13.5 and 9.5 us and notch_wake 20.5, 24.5 and 20.5 us at
-tt, slow and fast, and idd_off 0.405 uA at fast. The rows of the new benches give their own runs.
+the run, and in the start-up bench at slow 20 ns in, and at two of notch_gap's draws at slow and
+fast (38 of the 45 spec items passed) (design failure notes, entry 43), so no whole run of the
+present circuit has completed and the figures below are those of commit e5e7f4d. Every row that run
+measured is met, among them offset -15.8 to +1.8 uV and notch_offset -18.6 to -1.1 uV over 60
+seeds, gain 39.932 to 40.065, phase margin 82.3 to 87.1 deg, wake 13.5, 13.5 and 9.5 us and
+notch_wake 20.5, 24.5 and 20.5 us at tt, slow and fast, and idd_off 0.405 uA at fast. The rows of
+the new benches give their own runs.
 
 These figures come from the whole `signoff run` of both configurations at commit e5e7f4d, run by
 `.ci/run` on a clean clone with an empty HOME on 2026-12-26; both end in **SIGNOFF PASS**. The run
