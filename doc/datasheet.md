@@ -144,10 +144,10 @@ is labelled with.
 The figures come from one whole sign-off, `.ci/run` on a clean clone of commit e5e7f4d (`signoff
 run` of signoff/fatchop.toml and signoff/fatchop_core.toml, both ending in SIGNOFF PASS). The
 channel has changed since (the output gates' damping, the notch's holds in power-down and its
-latch's restored edge); Its whole CI run at commit 4b720c5 (`.ci/run` on a clean clone, 2026-12-27)
+latch's restored edge), and its whole CI run at commit 4b720c5 (`.ci/run` on a clean clone, 2026-12-27)
 did not pass: ngspice stopped (timestep too small) in the function and supply benches at tt, both
 13.5065 us into the run, and in the start-up bench at slow 20 ns in, and at two of notch_gap's
-draws at slow and fast (38 of the 45 spec items passed) (design failure notes, entry 43), so no
+draws at slow and fast (38 of the 45 spec items passed; design failure notes, entry 43), so no
 whole run of the present circuit has completed and the figures below are those of commit e5e7f4d.
 The last two rows of the table come from their own runs, named there. The curves below were drawn
 from the run of commit 6567955, whose figures are the same. Mismatch rows run 20 seeds (offset,
