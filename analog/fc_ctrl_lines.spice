@@ -24,6 +24,9 @@ XUNQ  NQ_L nq_s VDL VSS sg13g2_buf_1
 XUNB  NB_L nb_s VDL VSS sg13g2_buf_1
 XUNS  NS_L ns_s VDL VSS sg13g2_buf_1
 .else
+* the lines held low; the zero-gain sources are kept as they are because the held benches' runs
+* without ngspice stops were made with this netlist, and each change to it moved such stops
+* (design failure notes, entry 40)
 Enl nl_s VSS EN VSS 0
 Vnq nq_p VSS PULSE(0 1 {lines_edge} 0.2n 0.2n 2u 4u)
 Bnq nq_s VSS V = V(VDL)*V(nq_p)*0

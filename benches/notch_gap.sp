@@ -6,8 +6,8 @@
 * low); NB_L rises at 10 ns and NS_L at 20 ns, so the latch is primed, bank 0 holds OUTN, and bank 1
 * samples OUT on its A capacitor while its B capacitor stays empty. At 0.1 us NQ_L rises and the
 * empty B capacitor joins OUT through its three switches, the largest step that a sample can put
-* on OUT (about 0.2 V). The steps of at most 0.05 ns resolve the inner loop's
-* 100 to 200 MHz, which the channel benches' 20 ns gear steps damp.
+* on OUT (about 0.2 V). The steps of at most 0.05 ns resolve the inner loop's 100 to 200 MHz,
+* which the channel benches' 20 ns gear steps damp.
 .include ../analog/fatchop.spice
 .include setup_held.inc
 .include sources.inc

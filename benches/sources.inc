@@ -7,7 +7,8 @@
 * deck's EN, from enable_on, as it passes 0.7 (about 1.25 us in), each in 0.2 to 0.3 us. With RST_N
 * and EN rising with the supplies, the controller's flip-flops came up in no defined state and
 * some flipped late in the transient, and ngspice's optran stopped with every node nan in a few
-* cases of every netlist tried (design failure notes, entry 40).
+* cases of every netlist tried (design failure notes, entry 40). The held benches now take
+* fc_ctrl_lines, which reads EN alone; RST_N is still driven so.
 Vsupply_on supply_src 0 1
 Rsupply_on supply_src supply_on 1k noisy=0
 Csupply_on supply_on 0 50p

@@ -21,12 +21,9 @@ Vtie outf out 0
 .control
 set wr_singlescale
 set wr_vecnames
+set ens = ( 1 0 )
 foreach c 1 2
-  if $c = 1
-    alterparam en_on = 1
-  else
-    alterparam en_on = 0
-  end
+  alterparam en_on = $ens[$c]
   reset
   tran 5n 30u uic
   let idd = -i(vvdd)
