@@ -12,4 +12,6 @@
 * its four capacitors is open, and their nodes have only off-switch leakage to any supply; the
 * operating point then stopped at slow in some cases of each netlist (design failure notes,
 * entry 40). 3 pA a node at 3 V moves no figure of these benches.
-.options noopiter gminsteps=0 srcsteps=0 rshunt=1e12
+* trtol = 1, as in the transient set-up (setup.inc, design failure notes, entry 44): without it
+* notch_gap's operating point stopped at slow draw 2 and fast draw 5; with it all 15 draws ran.
+.options noopiter gminsteps=0 srcsteps=0 rshunt=1e12 trtol=1

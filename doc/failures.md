@@ -472,3 +472,17 @@ Each entry: what failed, in which run, its cause and its fix.
    analog switch of the direct mode moves, and each change tried so far moved stops to other
    runs rather than removing them, as entries 30 and 37 found. Open: a whole CI run of the
    present circuit.
+44. **ngspice stopped where one long step crossed a fast edge.** The stops of entry 43 at
+   13.5065 us (function and supply at tt) are not chaotic: a run of the function deck at tt
+   that writes every node showed fc_ls's restorer chain (sa1, ra0, ra1) switching 6.5 ns after
+   the clock edge in steps of 0.5 to 1 ns, ra0 falling by 1 V in one step, and the run stopping
+   at the next step; the same deck with the clock shifted by 1.4 to 33 ps stopped there in 23 of
+   24 runs. Cause: ngspice's default truncation-error tolerance (trtol = 7) lets a step cross
+   such an edge whole, the kit's PSP model has no limiting, so Newton diverges, and ngspice
+   evaluates OSDI devices at the last Newton iterate, on a retried step too (read in ngspice's
+   source, dctran.c and osdiload.c, of a public repository, not in version 45's own), so every
+   shorter retry starts from the same bad point and the step falls to 6e-21 s. Fix: trtol = 1
+   in the transient set-up (benches/setup.inc) and in the held benches' operating point
+   (benches/optran.inc). The 24 shifted runs then all ran (16 us each), the function and supply
+   benches at tt and the start-up bench at slow ran through (signoff sim), and notch_gap ran all
+   15 draws at tt, slow and fast.
