@@ -7,7 +7,8 @@
 * one long step leaves every shorter retry at the same bad point and the run stops with "timestep
 * too small" near 6e-21 s. With the default, the function deck at tt stopped so at one chop edge
 * in 23 of 24 runs with the clock shifted by 1.4 to 33 ps; with trtol = 1 none of the 24 stopped
-* (design failure notes, entry 44).
+* (design failure notes, entry 44). The decks that co-simulate the controller through d_cosim ran
+* at trtol = 1 before, as ngspice lowers it so for XSPICE devices.
 .options trtol=1
 .include bridge.inc
 .include logic_in.inc

@@ -59,13 +59,13 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - high
      - fc_ls's enable has no latch: a missing VDL leaves EN_L at 0 and ENH low, and every phase static
      - bench sequencing (make sequencing, outside CI) at slow and fast, rows sequencing_disabled, sequencing_current, sequencing_return of sweeps/fatchop_sweeps.toml
-     - VDD first with VDL absent for 50 us, VDL removed while enabled, EN low while chopping, phase A held and released, at slow and fast (make sequencing, commit 634ab5c): ENH at most 0.12 uV, supply current 0.018 to 0.19 uA while off, and the averaged output back to the function bench's figure (-0.089 to +0.027 mV) after every case; rows met; doc/sweeps.md. With fc_notch (working tree of commit cbb94dc): at slow ENH at most 7 nV, 0.030 to 0.210 uA, errors -0.153 to -0.172 mV; at fast, and at slow with commit 4b720c5, ngspice stops as VDL rises (doc/sweeps.md); VDL absent is held by row idd_off_novdl (W7)
+     - VDD first with VDL absent for 50 us, VDL removed while enabled, EN low while chopping, phase A held and released, at slow and fast (make sequencing, commit 634ab5c): ENH at most 0.12 uV, supply current 0.018 to 0.19 uA while off, and the averaged output back to the function bench's figure (-0.089 to +0.027 mV) after every case; rows met; doc/sweeps.md. With fc_notch and trtol = 1 (signoff sim of sequencing, working tree of commit f6aa70f): ENH at most 0.16 uV, 0.017 to 0.529 uA while off, errors -0.203 mV at slow and -0.179 mV at fast; rows met; VDL absent is held in CI by row idd_off_novdl (W7)
    * - R6
      - Skewed process never run: the level shifter may not flip at sf, -40 C, 3.6 V, VDL 1.08 V
      - high
      - crossing corners (sf, fs, slow at 3.6 V, fast at 3.0 V, passives against transistors) in sweeps/fatchop_sweeps.toml
      - make crossings: ls_timing, startup and stability at the six crossings, the static bench with 4 seeds
-     - at slow 3.6 V, fast 3.0 V, sf, fs and passives against transistors (make crossings, commit 634ab5c): dead time 15.2 to 28.4 ns, overlap 0.56 to 0.91 ns, duty error at most 0.42 ns, phase margin 82.8 to 87.6 deg, loop gain at 10 Hz 72.7 to 84.4 dB, t_ref at most 1.39 us; every row met but the startup bench at fs, which stopped in ngspice during its VDL ramp; again with fc_core extracted and the logic supply stepped (make crossings, commit 4f4de54) it runs at fs and stops at sf 1.2 ns after EN falls for its enable pulse; with the controller from the flow's netlist (make crossings, commit 8e361a9) the start-up bench runs at all six crossings and the stability bench stops at sf in one operating-point transient (pending, fatchop_sweeps:spec:phase_margin and loop_broken); doc/sweeps.md
+     - at slow 3.6 V, fast 3.0 V, sf, fs and passives against transistors (make crossings, commit 634ab5c): dead time 15.2 to 28.4 ns, overlap 0.56 to 0.91 ns, duty error at most 0.42 ns, phase margin 82.8 to 87.6 deg, loop gain at 10 Hz 72.7 to 84.4 dB, t_ref at most 1.39 us; every row met but the startup bench at fs, which stopped in ngspice during its VDL ramp; again with fc_core extracted and the logic supply stepped (make crossings, commit 4f4de54) it runs at fs and stops at sf 1.2 ns after EN falls for its enable pulse; with the controller from the flow's netlist (make crossings, commit 8e361a9) the start-up bench runs at all six crossings and the stability bench stops at sf in one operating-point transient; with trtol = 1 (signoff sim, working tree of commit f6aa70f) the stability benches run at all six, phase margin 82.2 to 87.3 deg; doc/sweeps.md
    * - R7
      - Phase margin taken with the output at a rail
      - medium
@@ -229,17 +229,17 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - none yet: listed in signoff/pending (core_systematic_offset)
      - open
    * - W6
-     - The output stage oscillates near 200 MHz while the running notch leaves OUT without a Cs
+     - Output stage oscillates near 200 MHz in the notch's gaps
      - high
-     - 4 pF and 2 kOhm from each output gate to its source rail (failure notes, entry 39)
-     - row notch_gap_ringing, five draws
-     - 0.099 to 0.237 % at 13 of 15 draws; two stop in ngspice's operating point (whole CI run of commit 4b720c5); open in signoff/pending
+     - 4 pF and 2 kOhm from each output gate to its rail
+     - notch_gap_ringing
+     - 0.100 to 0.247 % over 15 draws (CI run of f6aa70f); up to 96 % before; met
    * - W7
-     - With VDL absent, NQ_L's and NB_L's shifters float: 6.42 uA at fast
+     - VDL absent: NQ_L's and NB_L's shifters float, 6.42 uA at fast
      - high
-     - XRQ and XRB hold them from ENHB, as XRS does NS_L's
-     - rows idd_off_novdl, novdl_disabled (supply_novdl)
-     - 0.071 uA at fast, EN high and low, ENH at most 0.11 uV (signoff sim of supply_novdl, commit 4b720c5); 6.42 uA before; met
+     - XRQ and XRB hold them from ENHB
+     - idd_off_novdl, novdl_disabled
+     - 0.071 uA (CI run of f6aa70f); met
    * - N1
      - The notch could neither stop nor track: NQ_L and NB_L low is a running code, and no code joined OUTN to OUT
      - high

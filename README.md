@@ -29,9 +29,9 @@ after power-down release.
 ## Getting started
 
     .ci/run      # set-up and test: installs what the project uses, then runs make test
-    make demo    # function, nominal offset, supply and wake at tt in one call, about 3 minutes
+    make demo    # function, nominal offset, supply and wake at tt in one call, about 4 minutes
 
-`.ci/run` is the whole sign-off of the repository (about 45 minutes on 8 cores, see Bench timings);
+`.ci/run` is the whole sign-off of the repository (about 48 minutes on 8 cores, see Bench timings);
 its last line, and the last line of each `signoff run` in it, says what is signed off: only
 SIGNOFF PASS is. `make plots` installs matplotlib and draws the datasheet's curves from the run
 folders that `make test` leaves under build/.
@@ -145,55 +145,45 @@ reads about a third low, so it takes OUT and averages (doc/datasheet.md).
 
 ## Results
 
-The channel has changed since the figures below were taken: fc_out's output gates are damped
-(design review W6), fc_notch holds NQ_L's and NB_L's shifters in power-down (W7) and its latch
-"primed" takes a restored edge, and the held benches take the controller's static outputs from kit
-buffers. Its whole CI run at commit 4b720c5 (`.ci/run` on a clean clone, 2026-12-27) did not pass:
-ngspice stopped (timestep too small) in the function and supply benches at tt, both 13.5065 us into
-the run, and in the start-up bench at slow 20 ns in, and at two of notch_gap's draws at slow and
-fast (38 of the 45 spec items passed) (design failure notes, entry 43), so no whole run of the
-present circuit has completed and the figures below are those of commit e5e7f4d. Every row that run
-measured is met, among them offset -15.8 to +1.8 uV and notch_offset -18.6 to -1.1 uV over 60
-seeds, gain 39.932 to 40.065, phase margin 82.3 to 87.1 deg, wake 13.5, 13.5 and 9.5 us and
-notch_wake 20.5, 24.5 and 20.5 us at tt, slow and fast, and idd_off 0.405 uA at fast. The rows of
-the new benches give their own runs.
-
-These figures come from the whole `signoff run` of both configurations at commit e5e7f4d, run by
-`.ci/run` on a clean clone with an empty HOME on 2026-12-26; both end in **SIGNOFF PASS**. The run
-of commit 6567955 before it, without the notch_ringing row, gave the same figure for every other
-row. fc_core
+These figures come from the whole `.ci/run` of commit f6aa70f on a clean clone with an empty HOME
+(2026-12-27): `signoff run` of signoff/fatchop.toml and signoff/fatchop_core.toml. The drawn
+core's run ends in **SIGNOFF PASS**; the channel's run met every row and planted fault (46 spec
+items, 4 faults) and ended SIGNOFF FAIL only because signoff/pending still listed
+notch_gap_ringing, which that run met at all 15 draws; the row was then taken out of the list. fc_core
 is simulated from its extraction (**extracted**: Magic, capacitance only, from the GDS of
 layout/fc_core.py), every other block from its SPICE netlist with estimated wire loads, and fc_ctrl
 from the flow's netlist (function, supply and start-up benches) or as its RTL through d_cosim
 (offset, gain, wake and the notch's benches); the benches that hold a phase with the clock stopped
 (stability, ringing, noise, the model's follower, notch_gap) take its static outputs from kit
-buffers (analog/fc_ctrl_lines.spice). Figures marked **model** come from the error-and-noise model. Mismatch rows run 20 seeds
+buffers (analog/fc_ctrl_lines.spice). Every bench integrates with ngspice's truncation-error
+tolerance trtol = 1 (benches/setup.inc, benches/optran.inc; design failure notes, entry 44).
+Figures marked **model** come from the error-and-noise model. Mismatch rows run 20 seeds
 (offset, notch_offset) or 10 seeds (gain) at each corner. doc/datasheet.md gives the same figures
 with their curves.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| offset, vos_uv | -50 to 50 uV | -12.6 to +4.3 uV | -14.6 to +3.5 uV | -10.7 to +5.7 uV | met |
-| gain, gain | 39.6 to 40.4 | 39.959 to 40.075 | 39.949 to 40.080 | 39.957 to 40.074 | met |
+| offset, vos_uv | -50 to 50 uV | -15.6 to +1.2 uV | -15.8 to +1.4 uV | -14.8 to +1.8 uV | met |
+| gain, gain | 39.6 to 40.4 | 39.937 to 40.063 | 39.932 to 40.065 | 39.933 to 40.062 | met |
 | wake, t_wake_us | at most 40 us | 13.5 us | 13.5 us | 9.5 us | met |
-| noise, vn_1mhz_nv | at most 30 nV/rtHz | 16.6 | 15.5 | 16.9 | met (.noise estimate, both held phases) |
-| phase_margin, pm_deg | at least 60 deg | 83.7 to 87.3 | 84.3 to 87.4 | 82.9 to 87.0 | met |
+| noise, vn_1mhz_nv | at most 30 nV/rtHz | 16.6 | 15.6 | 17.0 | met (.noise estimate, both held phases) |
+| phase_margin, pm_deg | at least 60 deg | 83.2 to 87.0 | 83.8 to 87.1 | 82.3 to 86.7 | met |
 | idd_on, idd_on_ua | at most 400 uA at tt | 239.0 uA | | | met |
-| idd_off, idd_off_ua | at most 1 uA at fast | | | 0.405 uA | met |
-| model, err_pct (model against extracted) | -0.5 to 0.5 % at tt | +0.0035 % | (+0.0067 %) | (-0.0055 %) | met |
-| function_tt and function, out_err_mv | -6 to 6 mV | -0.119 mV | -0.171 mV | -0.076 mV | met |
+| idd_off, idd_off_ua | at most 1 uA at fast | | | 0.402 uA | met |
+| model, err_pct (model against extracted) | -0.5 to 0.5 % at tt | +0.017 % | (+0.017 %) | (+0.012 %) | met |
+| function_tt and function, out_err_mv | -6 to 6 mV | -0.203 mV | -0.203 mV | -0.179 mV | met |
 | chopping, chop_periods | at least 10 | 10 | 10 | 10 | met |
-| startup, t_ref_us (10 us ramp, 2 ms ramp, 1 us enable pulse) | at most 40 us | 0, 0, 1.23 us | 0, 0, 1.28 us | 0, 0, 1.17 us | met |
+| startup, t_ref_us (10 us ramp, 2 ms ramp, 1 us enable pulse) | at most 40 us | 0, 0, 1.27 us | 0, 0, 1.32 us | 0, 0, 1.20 us | met |
 | logic_bench, failures; logic_unknown, reset_unknowns | 0 | 0; 0 | | | met |
 | route_drc, route_drc_violations | 0 | 0 | | | met |
 | setup_slow, hold_slow; setup_fast, hold_fast (ns, 5 % derate) | at least 0 | 18.69, 0.39; 19.40, 0.11 | | | met |
-| notch_ripple, V(OUTN) peak-to-peak | at most 5 mVpp at tt | 0.155 to 0.275 mVpp | | | met |
-| notch_offset, (<V(OUTN)> - VCM)/Gb | -50 to 50 uV | -16.4 to +1.5 uV | -18.5 to +0.02 uV | -14.7 to +3.9 uV | met |
-| notch_wake and notch_wake_tt, t_wake_us at OUTN | at most 40 us | 16.5 us | 12.5 us | 16.5 us | met |
-| notch_function, out_err_mv at OUTN | -6 to 6 mV | -0.229 mV | -0.303 mV | -0.138 mV | met |
-| notch_phase_margin, pm_deg (notch's loads, mid common mode) | at least 60 deg | 83.7 | 84.3 | 82.8 | met |
-| offset_stretch (stretch) | -10 to 10 uV | 3 seeds outside | 3 seeds outside | 1 seed outside | not met at 7 of 60 seeds (down to -14.6 uV), printed |
-| ripple (stretch) | at most 50 mVpp at tt | 3.8 to 73.6 mVpp | | | not met at 2 of 20 seeds, printed; 0.16 to 0.27 mVpp at OUTN in the notch mode |
+| notch_ripple, V(OUTN) peak-to-peak | at most 5 mVpp at tt | 0.157 to 0.266 mVpp | | | met |
+| notch_offset, (<V(OUTN)> - VCM)/Gb | -50 to 50 uV | -17.7 to -2.1 uV | -18.6 to -1.7 uV | -15.3 to -1.1 uV | met |
+| notch_wake and notch_wake_tt, t_wake_us at OUTN | at most 40 us | 20.5 us | 24.5 us | 20.5 us | met |
+| notch_function, out_err_mv at OUTN | -6 to 6 mV | -0.324 mV | -0.350 mV | -0.252 mV | met |
+| notch_phase_margin, pm_deg (notch's loads, mid common mode) | at least 60 deg | 83.0 | 83.6 | 82.1 | met |
+| offset_stretch (stretch) | -10 to 10 uV | 2 seeds outside | 2 seeds outside | 1 seed outside | not met at 5 of 60 seeds (down to -15.8 uV), printed |
+| ripple (stretch) | at most 50 mVpp at tt | 10.6 to 71.1 mVpp | | | not met at 2 of 20 seeds, printed; 0.16 to 0.27 mVpp at OUTN in the notch mode |
 
 The model's agreement is judged at tt. The logic and flow rows are figures of one run each, with
 no analog corner. The gain bench lets each of its three levels settle at the slow corner's time
@@ -206,9 +196,10 @@ The mismatch draws are taken over every device of the netlist, so fc_notch's dev
 seed's draws against the runs before it (at commit c156feb the offset row was -8.1 to +5.9 uV and
 the ripple at tt 3.9 to 46.8 mVpp, and both stretch rows were met at every seed). The stretch rows
 gate nothing. With these draws the direct mode misses them at a few seeds, and the notch mode takes
-the ripple at OUTN to under 0.3 mVpp at every seed.
+the ripple at OUTN to under 0.3 mVpp at every seed at tt (0.131 to 0.174 mVpp at slow and 0.185 to
+0.420 mVpp at fast, notch bench).
 
-The powered-down current is 0.087 uA at tt and 0.405 uA at fast, against 0.097 uA at fast at
+The powered-down current is 0.088 uA at tt and 0.402 uA at fast, against 0.097 uA at fast at
 commit c156feb, before fc_notch; the rise at fast has not been traced to a device. The limit is
 1 uA at fast.
 
@@ -224,19 +215,19 @@ The project's own rows of the channel, from the same run:
 | row | limit | figure (tt, slow, fast) | state |
 |---|---|---|---|
 | channel_floor, floor_nv (model, design review R9) | at most 30 nV/rtHz | 21.7, 19.9, 22.6 | met (.noise estimate) |
-| offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | 0.71, -0.64, 1.55 uV | met |
-| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 32.9, 24.7, 30.7 mV | met |
-| loop_broken, lg10_db (R8) | at least 60 dB | 74.9 to 82.3, 74.0 to 80.8, 73.9 to 84.1 dB | met |
+| offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | -6.87, -5.39, -7.57 uV | met |
+| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 39.7, 38.0, 37.2 mV | met |
+| loop_broken, lg10_db (R8) | at least 60 dB | 74.9 to 82.3, 73.9 to 80.7, 73.9 to 84.1 dB | met |
 | modulator_dead_time, mod_dead_ns | 10 to 40 ns | 21.3, 21.8 to 21.9, 19.7 ns | met |
 | demodulator_overlap, dem_overlap_ns (R15, V3) | 0.5 to 1 ns | 0.71 to 0.74, 0.63 to 0.66, 0.78 to 0.81 ns | met |
 | demodulator_inside, dem_lead_ns | at least 0 ns | 4.6, 4.6 to 4.7, 4.4 to 4.5 ns | met |
 | demodulator_before_make, dem_lag_ns | at least 0 ns | 14.0, 15.1 to 15.2, 11.6 ns | met |
 | phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
-| ringing, ring_pct (S2) | at most 10 % | 0.013 to 0.064, 0.019 to 0.065, 0.026 to 0.076 % | met |
-| notch_ringing, ring_pct (the ringing row in the notch mode) | at most 10 % | 0.022, 0.016, 0.029 % | met |
-| notch_gap_ringing, ring_pct (W6: an empty Cs joining OUT after the gap, 0.05 ns steps, 5 draws) | at most 10 % | 0.099 to 0.237 % at 13 of 15 draws (the whole CI run of commit 4b720c5) | open: slow draw 2 and fast draw 5 stop in ngspice's operating point (signoff/pending) |
-| idd_off_novdl, idd_novdl_ua (W7: VDL absent, EN high and low) | at most 1 uA at fast | 0.071 uA, EN high and low (signoff sim of supply_novdl, commit 4b720c5) | met |
-| novdl_disabled, enh_max_v (W7) | at most 0.3 V at fast | 0.11 uV (the same run) | met |
+| ringing, ring_pct (S2) | at most 10 % | 0.014 to 0.072, 0.0008 to 0.042, 0.006 to 0.128 % | met |
+| notch_ringing, ring_pct (the ringing row in the notch mode) | at most 10 % | 0.065, 0.017, 0.137 % | met |
+| notch_gap_ringing, ring_pct (W6: an empty Cs joining OUT after the gap, 0.05 ns steps, 5 draws) | at most 10 % | 0.100 to 0.125, 0.113 to 0.164, 0.226 to 0.247 % | met |
+| idd_off_novdl, idd_novdl_ua (W7: VDL absent, EN high and low) | at most 1 uA at fast | 0.071 uA, EN high and low | met |
+| novdl_disabled, enh_max_v (W7) | at most 0.3 V at fast | 0.11 uV | met |
 | offset_chopping, offset_equal_source_chopping (V4) | at least 2 | 2 | met |
 | gain_chopping (V4) | at least 4 | 4 | met |
 | wake_chopping (V4) | at least 10 | 10 | met |
@@ -360,39 +351,44 @@ curves from a whole run's folders (and `--records build/records` for the model's
 
 Wall time of each run in the whole run above, on one thread each while up to eight runs shared
 the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
-`.ci/run` of commit e5e7f4d took 44.1 minutes (2,646 s): 39.5 minutes for the channel's benches,
-3.1 minutes for its planted faults, about 20 s for the drawn core's sign-off and 53 s for
-`make flow`. The channel's runs took 18,292 core-seconds and its planted faults 331, so the whole
-run is 18,623 core-seconds against the budget of 12,000 (and the hard limit of 14,400). The budget
-is not met, and the item stays open in signoff/pending (ci_budget). The run of commit 6567955,
-without ringing_notch, took 18,582 core-seconds in 2,647 s.
+`.ci/run` of commit f6aa70f took 48.0 minutes (2,883 s): 42.2 minutes for the channel's benches,
+3.9 minutes for its planted faults, about 20 s for the drawn core's sign-off and 51 s for
+`make flow`; for 26 minutes of it two single-thread runs of the sequencing bench, outside CI,
+shared the machine, so its runs are slower than alone. The channel's runs took 20,051
+core-seconds and its planted faults 310, so the whole run is 20,361 core-seconds against the
+budget of 12,000 (and the hard limit of 14,400). The budget is not met, and the item stays open
+in signoff/pending (ci_budget). The run of commit e5e7f4d, with ngspice's default trtol = 7 and
+without notch_gap, supply_novdl and the 1 pF input pins, took 18,623 core-seconds in 2,646 s.
 
 | bench | runs a corner | tt | slow | fast | core-seconds, three corners | note |
 |---|---|---|---|---|---|---|
-| gain | 10 | 165 to 173 s | 171 to 175 s | 170 to 185 s | 5,179 | one stepped run of 155.6 us a seed |
-| notch | 20 | 65 to 78 s | 65 to 78 s | 66 to 75 s | 4,243 | notch offset and ripple, 41 us from the tracking state |
-| offset | 20 | 28 to 30 s | 28 to 32 s | 29 to 31 s | 1,775 | 25 us, controller co-simulated |
-| stability | 1 | 420 s | 444 s | 390 s | 1,254 | twelve AC runs from a transient operating point |
-| model | 1 | 392 s | 441 s | 392 s | 1,225 | network, held follower, held-phase runs at OUT and OUTN, 10 mV run |
-| startup | 1 | 364 s | 369 s | 363 s | 1,096 | four runs, 2 ms ramp with the clock stopped |
-| ringing | 1 | 288 s | 301 s | 277 s | 866 | six current steps from the held operating point |
-| function | 1 | 177 s | 184 s | 181 s | 542 | 64 us, controller on transistors |
-| stability_notch | 1 | 132 s | 146 s | 125 s | 403 | four AC runs with the notch's loads |
-| noise | 1 | 107 s | 140 s | 115 s | 362 | |
-| supply | 1 | 177 s | | 183 s | 360 | 26 us and 60 us, controller on transistors |
-| ringing_notch | 1 | 103 s | 102 s | 111 s | 316 | two current steps with the notch's loads |
-| wake | 1 | 82 s | 88 s | 90 s | 260 | 25 us and 50 us |
-| notch_wake | 1 | 74 s | 75 s | 75 s | 224 | wake and function at OUTN in one run |
-| offset_eq | 1 | 40 s | 40 s | 35 s | 115 | |
-| flow | 1 | 53 s | | | 53 | ORFS on up to 8 threads, counted at its wall time |
-| ls_timing | 1 | 5 s | 6 s | 6 s | 17 | fc_ls alone |
+| gain | 10 | 220 to 256 s | 238 to 264 s | 220 to 242 s | 7,093 | one stepped run of 155.6 us a seed |
+| notch | 20 | 55 to 68 s | 59 to 72 s | 56 to 66 s | 3,703 | notch offset and ripple, 41 us from the tracking state |
+| offset | 20 | 42 to 53 s | 42 to 58 s | 39 to 48 s | 2,749 | 25 us, controller co-simulated |
+| startup | 1 | 368 s | 369 s | 359 s | 1,096 | four runs, 2 ms ramp with the clock stopped |
+| function | 1 | 325 s | 303 s | 264 s | 892 | 64 us, controller on transistors |
+| stability | 1 | 291 s | 283 s | 283 s | 857 | twelve AC runs from a transient operating point |
+| model | 1 | 305 s | 257 s | 256 s | 818 | network, held follower, held-phase runs at OUT and OUTN, 10 mV run |
+| supply | 1 | 296 s | | 288 s | 584 | 26 us and 60 us, controller on transistors |
+| notch_gap | 5 | 26 to 34 s | 32 to 35 s | 24 to 31 s | 454 | 0.3 us at 0.05 ns steps from the held operating point |
+| ringing | 1 | 129 s | 126 s | 128 s | 383 | six current steps from the held operating point |
+| wake | 1 | 114 s | 118 s | 100 s | 332 | 25 us and 50 us |
+| stability_notch | 1 | 90 s | 91 s | 85 s | 266 | four AC runs with the notch's loads |
+| notch_wake | 1 | 75 s | 71 s | 77 s | 223 | wake and function at OUTN in one run |
+| noise | 1 | 57 s | 67 s | 64 s | 188 | |
+| ringing_notch | 1 | 48 s | 47 s | 43 s | 138 | two current steps with the notch's loads |
+| supply_novdl | 1 | | | 116 s | 116 | VDL absent, EN high and low, 30 us each |
+| offset_eq | 1 | 35 s | 33 s | 29 s | 97 | |
+| flow | 1 | 51 s | | | 51 | ORFS on up to 8 threads, counted at its wall time |
+| ls_timing | 1 | 5 s | 5 s | 5 s | 15 | fc_ls alone |
 | logic | 1 | 2 s | | | 2 | Icarus, RTL and gates |
 
-The gain bench is over a quarter of the run and the notch's seeds nearly a quarter. Against the
-whole run before the notch (commit c156feb, 9,123 core-seconds in 22.1 minutes), the notch's own
-benches add 5,186 core-seconds, and every direct-mode run is slower, because fc_notch's switches and level shifters
-sit in each netlist (design failure notes, entry 31), and the held benches now take 2 to 5 ns
-steps in their operating-point transient to run at slow (entry 37). The gain bench was made one
+The gain bench is over a third of the run and the notch's seeds nearly a fifth. Against the
+whole run before the notch (commit c156feb, 9,123 core-seconds in 22.1 minutes), every
+direct-mode run is slower, because fc_notch's switches and level shifters sit in each netlist
+(design failure notes, entry 31), the held benches take 2 to 5 ns steps in their
+operating-point transient to run at slow (entry 37), and trtol = 1 shortens the steps at every
+edge (entry 44). The gain bench was made one
 run a seed to shorten it, which gave no saving in CPU time because each level needs its settling
 at the slow corner's time constants (entry 38). Fewer seeds or corners would bring the run inside
 the budget, and neither is taken.

@@ -80,7 +80,7 @@ an RC-limited line, stops the divider at the fast corner.
 **Logic supply.** VDL feeds only the controller. A detector in the level shifters holds the
 channel in power-down while VDL is absent, whatever EN does, so VDD and VDL can come up in either
 order. With VDL absent the channel draws 0.071 uA at fast, EN high or low (the Results), against
-the 0.405 uA with EN low and VDL present. No input should be driven above a supply that is still rising, and the bridge should
+the 0.402 uA with EN low and VDL present. No input should be driven above a supply that is still rising, and the bridge should
 be excited from VDD (ratiometric) or come up after it.
 
 **Power-down and wake.** With EN low the bias, the input tails and the output pair are off, OUT is
@@ -109,19 +109,17 @@ CL = 10 pF. The four capacitors take 4 x 81.6 x 81.6 um = 26,600 um2 of cmim. Af
 or NE rises, or a held phase ends, the controller keeps NS_L low for a whole chop period (OUTN
 joined to OUT, both banks open) and releases it at a quarter point; the first period after that
 primes, all four capacitors joined to OUTN while it still tracks OUT, and then the banks take
-turns. OUTN is within 0.1 % of its final value, sample by sample, 20.5 us after EN rises at tt
-(signoff sim of notch_wake, commit 4b720c5; 16.5, 12.5 and 16.5 us at tt, slow and fast in the
-results below, before the output gates were damped). The capacitors keep whatever charge
+turns. OUTN is within 0.1 % of its final value, sample by sample, 20.5, 24.5 and 20.5 us after
+EN rises at tt, slow and fast (results below). The capacitors keep whatever charge
 power-down left on them, and they join OUTN, and through the tracking switch OUT, at the release:
 at tt OUTN falls by about 0.98 V, OUT moves by at most 0.33 V below its level (0.34 V above VCM
 at VD = 10 mV) and is within 5 mV of it again 0.41 us after the release (signoff sim of notch_wake
 at tt, commit 4b720c5). Priming keeps that charge out of the samples. The output pair's gates
 are damped (fc_out: 4 pF and 2 kOhm from each gate to its source rail), so the output stage's
 inner loop settles with any of these loads, none included: after an empty Cs joins OUT at the
-end of a gap, OUT's ringing from 0.1 to 0.2 us is 0.099 to 0.237 % of that in the first 0.1 us
-over five mismatch draws at each of tt, slow and fast (notch_gap, steps of 0.05 ns, the whole CI
-run of commit 4b720c5; draw 2 at slow and draw 5 at fast give no figure, as ngspice's operating
-point stops there). A held
+end of a gap, OUT's ringing from 0.1 to 0.2 us is 0.100 to 0.247 % of that in the first 0.1 us
+over five mismatch draws at each of tt, slow and fast (notch_gap, steps of 0.05 ns, results
+below). A held
 phase or NE low stops the notch at once: OUTN tracks OUT, so the tester reads the same held
 outputs at OUTN as at OUT. Changing TM1 and TM0 together passes through a held code for an
 instant; a held code that no falling clock edge sees leaves the notch running.
@@ -141,49 +139,45 @@ is labelled with.
 
 ## Results
 
-The figures come from one whole sign-off, `.ci/run` on a clean clone of commit e5e7f4d (`signoff
-run` of signoff/fatchop.toml and signoff/fatchop_core.toml, both ending in SIGNOFF PASS). The
-channel has changed since (the output gates' damping, the notch's holds in power-down and its
-latch's restored edge), and its whole CI run at commit 4b720c5 (`.ci/run` on a clean clone, 2026-12-27)
-did not pass: ngspice stopped (timestep too small) in the function and supply benches at tt, both
-13.5065 us into the run, and in the start-up bench at slow 20 ns in, and at two of notch_gap's
-draws at slow and fast (38 of the 45 spec items passed; design failure notes, entry 43), so no
-whole run of the present circuit has completed and the figures below are those of commit e5e7f4d.
-The last two rows of the table come from their own runs, named there. The curves below were drawn
-from the run of commit 6567955, whose figures are the same. Mismatch rows run 20 seeds (offset,
+The figures come from one whole sign-off, `.ci/run` on a clean clone of commit f6aa70f (`signoff
+run` of signoff/fatchop.toml and signoff/fatchop_core.toml, 2026-12-27). Every row and planted
+fault of both was met; the channel's run ended SIGNOFF FAIL only because the project's list of
+open items still held the notch_gap row, which that run met at all 15 draws. The curves below
+were drawn from the same run, but the model's gain record, from `make records` at commit 6567955.
+Mismatch rows run 20 seeds (offset,
 notch offset) or 10 seeds (gain) at each corner with fixed seeds, and give the range over the
 seeds. The netlist column says what was simulated. The direct mode's figures are taken at OUT with
 the converter's 10 pF there (NE low), the notch mode's at OUTN with the 10 pF at OUTN (NE high).
 
 | parameter | condition | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
-| residual input offset | VD = 0, VCM = VDD/2, chopping, 20 seeds, bridge volts | within 50 uV | -12.6 to +4.3 uV | -14.6 to +3.5 uV | -10.7 to +5.7 uV | extracted |
-| gain at the pins | 5 to 25 mV, VCM 0.2 V, VDD/2, VDD - 0.2 V, 10 seeds | 40 within 1 % | 39.959 to 40.075 | 39.949 to 40.080 | 39.957 to 40.074 | extracted |
-| main function, output error at the pins | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.119 mV | -0.171 mV | -0.076 mV | extracted |
+| residual input offset | VD = 0, VCM = VDD/2, chopping, 20 seeds, bridge volts | within 50 uV | -15.6 to +1.2 uV | -15.8 to +1.4 uV | -14.8 to +1.8 uV | extracted |
+| gain at the pins | 5 to 25 mV, VCM 0.2 V, VDD/2, VDD - 0.2 V, 10 seeds | 40 within 1 % | 39.937 to 40.063 | 39.932 to 40.065 | 39.933 to 40.062 | extracted |
+| main function, output error at the pins | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.203 mV | -0.203 mV | -0.179 mV | extracted |
 | wake-up to 0.1 % | VD = 10 mV, from EN rising | at most 40 us | 13.5 us | 13.5 us | 9.5 us | extracted |
-| reference start-up | 10 us and 2 ms VDD ramps, 1 us enable pulse | at most 40 us | 0, 0, 1.23 us | 0, 0, 1.28 us | 0, 0, 1.17 us | extracted |
-| amplifier's input noise at 1 MHz | follower, choppers held in A and B (.noise estimate) | at most 30 nV/rtHz | 16.6 | 15.5 | 16.9 | extracted |
+| reference start-up | 10 us and 2 ms VDD ramps, 1 us enable pulse | at most 40 us | 0, 0, 1.27 us | 0, 0, 1.32 us | 0, 0, 1.20 us | extracted |
+| amplifier's input noise at 1 MHz | follower, choppers held in A and B (.noise estimate) | at most 30 nV/rtHz | 16.6 | 15.6 | 17.0 | extracted |
 | channel's in-band thermal floor | amplifier, RG and RF/40 at the pins (.noise estimate) | at most 30 nV/rtHz | 21.7 | 19.9 | 22.6 | model |
 | 0.1 to 10 Hz noise at the pins | chopped (.noise estimate) | | 0.072 uVrms | 0.066 uVrms | 0.074 uVrms | model |
-| loop phase margin | choppers held in A and B, three common modes | at least 60 deg | 83.7 to 87.3 | 84.3 to 87.4 | 82.9 to 87.0 | extracted |
-| loop crossover | the same six points | | 59 to 131 kHz | 51 to 109 kHz | 71 to 162 kHz | extracted |
+| loop phase margin | choppers held in A and B, three common modes | at least 60 deg | 83.2 to 87.0 | 83.8 to 87.1 | 82.3 to 86.7 | extracted |
+| loop crossover | the same six points | | 58 to 130 kHz | 51 to 109 kHz | 71 to 162 kHz | extracted |
 | supply current, enabled | VDD and VDL, chopping | at most 400 uA at tt | 239.0 uA | | 324.7 uA | extracted |
-| supply current, powered down | EN low, clock running | at most 1 uA at fast | 0.087 uA | | 0.405 uA | extracted |
-| output ripple at OUT (stretch) | VD = 0, 20 seeds | at most 50 mVpp at tt | 3.8 to 73.6 mVpp | | | extracted |
-| model against transistors | <V(OUT)> - VCM at VD = 10 mV | within 0.5 % | +0.0035 % | +0.0067 % | -0.0055 % | model and extracted |
-| notch mode: ripple at OUTN | VD = 0, 20 seeds, two periods | at most 5 mVpp at tt | 0.155 to 0.275 mVpp | 0.129 to 0.231 mVpp | 0.182 to 0.390 mVpp | extracted |
-| notch mode: residual offset at OUTN | VD = 0, VCM = VDD/2, 20 seeds, bridge volts | within 50 uV | -16.4 to +1.5 uV | -18.5 to +0.02 uV | -14.7 to +3.9 uV | extracted |
-| notch mode: wake-up at OUTN to 0.1 % | VD = 10 mV, from EN rising | at most 40 us | 16.5 us | 12.5 us | 16.5 us | extracted |
-| notch mode: output error at OUTN | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.229 mV | -0.303 mV | -0.138 mV | extracted |
-| notch mode: loop phase margin | notch's loads, held phases, VCM = VDD/2 | at least 60 deg | 83.7 deg | 84.3 deg | 82.8 deg | extracted |
-| notch mode: ripple at OUT | VD = 0, 20 seeds, the notch's capacitors on OUT | | 15.7 to 86.2 mVpp | 14.7 to 74.6 mVpp | 16.5 to 98.0 mVpp | extracted |
-| notch mode: output stage's ringing at a sampling edge | phase A held, an empty Cs joining OUT after the gap, 5 draws (the whole CI run of commit 4b720c5) | at most 10 % | 0.099 to 0.124 % | 0.113 to 0.164 % (draw 2 gives no figure) | 0.225 to 0.237 % (draw 5 gives no figure) | extracted |
-| supply current, powered down, VDL absent | VDD up, VDL at 0 V, EN high or low, clock and inputs from cells on their own 1.2 V (signoff sim of supply_novdl, commit 4b720c5) | at most 1 uA at fast | | | 0.071 uA | extracted |
+| supply current, powered down | EN low, clock running | at most 1 uA at fast | 0.088 uA | | 0.402 uA | extracted |
+| output ripple at OUT (stretch) | VD = 0, 20 seeds | at most 50 mVpp at tt | 10.6 to 71.1 mVpp | | | extracted |
+| model against transistors | <V(OUT)> - VCM at VD = 10 mV | within 0.5 % | +0.017 % | +0.017 % | +0.012 % | model and extracted |
+| notch mode: ripple at OUTN | VD = 0, 20 seeds, two periods | at most 5 mVpp at tt | 0.157 to 0.266 mVpp | 0.131 to 0.174 mVpp | 0.185 to 0.420 mVpp | extracted |
+| notch mode: residual offset at OUTN | VD = 0, VCM = VDD/2, 20 seeds, bridge volts | within 50 uV | -17.7 to -2.1 uV | -18.6 to -1.7 uV | -15.3 to -1.1 uV | extracted |
+| notch mode: wake-up at OUTN to 0.1 % | VD = 10 mV, from EN rising | at most 40 us | 20.5 us | 24.5 us | 20.5 us | extracted |
+| notch mode: output error at OUTN | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.324 mV | -0.350 mV | -0.252 mV | extracted |
+| notch mode: loop phase margin | notch's loads, held phases, VCM = VDD/2 | at least 60 deg | 83.0 deg | 83.6 deg | 82.1 deg | extracted |
+| notch mode: ripple at OUT | VD = 0, 20 seeds, the notch's capacitors on OUT | | 22.5 to 82.9 mVpp | 20.0 to 71.9 mVpp | 23.5 to 93.4 mVpp | extracted |
+| notch mode: output stage's ringing at a sampling edge | phase A held, an empty Cs joining OUT after the gap, 5 draws | at most 10 % | 0.100 to 0.125 % | 0.113 to 0.164 % | 0.226 to 0.247 % | extracted |
+| supply current, powered down, VDL absent | VDD up, VDL at 0 V, EN high or low, clock and inputs from cells on their own 1.2 V | at most 1 uA at fast | | | 0.071 uA | extracted |
 
 The fast corner's enabled current and the typical powered-down current are from the same supply
 bench and are not rows of the specification. The residual offset's stretch target of 10 uV is
-missed at 7 of the 60 seeds, and the ripple's stretch target of 50 mVpp at 2 of the 20 seeds at
-tt, in the direct mode. The notch mode holds the ripple at OUTN under 0.4 mVpp at every seed. The amplifier's own parameters, as the model bench measured them at each corner
+missed at 5 of the 60 seeds, and the ripple's stretch target of 50 mVpp at 2 of the 20 seeds at
+tt, in the direct mode. The notch mode holds the ripple at OUTN under 0.45 mVpp at every seed. The amplifier's own parameters, as the model bench measured them at each corner
 (nominal, no mismatch), were as follows.
 
 | parameter | tt | slow | fast | netlist |
@@ -191,8 +185,14 @@ tt, in the direct mode. The notch mode holds the ripple at OUTN under 0.4 mVpp a
 | unity-gain bandwidth of the held amplifier | 4.5 MHz | 3.8 MHz | 5.5 MHz | extracted |
 | white input noise, held, and its 1/f corner | 15.1 nV/rtHz, 14 kHz | 13.9 nV/rtHz, 13 kHz | 15.7 nV/rtHz, 15 kHz | extracted |
 | RF/RG, and RG | 39.0000, 15.03 kOhm | 39.0000, 16.37 kOhm | 39.0000, 13.68 kOhm | schematic |
-| raw offset, static term, chopped residual | -0.15, +0.21, -5.88 uV | -1.12, -1.15, -7.49 uV | 0.00, +0.96, -3.70 uV | extracted |
-| input bias current while chopping, IP and IM | 0.095, -0.124 nA | 0.076, -0.097 nA | 0.103, -0.146 nA | extracted |
+| raw offset, static term, chopped residual | -0.06, +0.29, -8.96 uV | -0.82, -0.86, -9.01 uV | +0.01, +0.96, -7.86 uV | extracted |
+| input bias current while chopping, IP and IM | 0.191, -0.245 nA | 0.139, -0.161 nA | 0.242, -0.311 nA | extracted |
+
+The input bias currents are about twice those of the run of commit e5e7f4d (0.095 and -0.124 nA
+at tt); the whole CI run of commit 4b720c5 gave the same figures as the run above, so the rise came
+with the changes between those commits (the output gates' damping, the notch's holds, the 1 pF
+at each input pin of the benches, the held benches' controller lines), and it has not been traced
+to one of them.
 
 The held amplifier's open-loop gain, with its loop broken between OUT and IM and OUT loaded by the
 network, is 133.9 dB at tt, 134.3 dB at slow and 130.4 dB at fast (model bench), so the gain error

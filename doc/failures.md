@@ -395,7 +395,8 @@ Each entry: what failed, in which run, its cause and its fix.
    108 to 111 deg unloaded, at tt, slow and fast, with the main loop's margin unchanged (82 to
    84 deg, crossover 109 to 162 kHz). notch_gap then read 0.030 to 0.209 % at all 15 draws in
    the whole CI run of commit cbb94dc, and 0.099 to 0.237 % at 13 of them in that of commit
-   4b720c5 (the other two stop in the operating point, entry 40).
+   4b720c5 (the other two stop in the operating point, entry 40); with trtol = 1 (entry 44), 0.100
+   to 0.247 % at all 15 in that of commit f6aa70f.
 40. **The held benches' operating point stopped in a few cases of every netlist.** With the fix of
    entry 39 in place, ngspice's optran ("timestep too small", every node nan) stopped in 1 to 3
    of about 36 nominal held runs at tt, slow and fast, and which case stopped moved with every
@@ -433,8 +434,8 @@ Each entry: what failed, in which run, its cause and its fix.
      and 1 of 15 (tt draw 1) with 1 TOhm, its operating point taken in the tracking state and
      the lines started in the transient (signoff sim); the committed deck, the same circuit with
      the lines written under .if, stopped at slow draw 2 and fast draw 5 in the whole CI run of
-     commit 4b720c5 instead. The row stays in
-     signoff/pending with the other draws' figures.
+     commit 4b720c5 instead. With trtol = 1 in optran.inc (entry 44) all 15 draws ran, in
+     signoff sim and in the whole CI run of commit f6aa70f.
    The transient benches' input pins now carry 1 pF each (setup.inc), the pad, protection and
    board wiring of a bonded part, after a notch seed at tt stopped at a chop edge with INP's 40 fF
    of wire alone; that seed's stop was then traced to the latch of entry 42. The held benches leave
@@ -468,21 +469,27 @@ Each entry: what failed, in which run, its cause and its fix.
    ne), all "timestep too small" and all in benches that passed in the run before. The notch's
    60 seeds at tt, slow and fast all ran at 4b720c5 (signoff sim), and so did the held benches
    but two of notch_gap's draws (entry 40). Put back to b1 for the latch, the function deck at tt
-   of that run ran through. Not yet traced: the stops at 13.5065 us lie where no
-   analog switch of the direct mode moves, and each change tried so far moved stops to other
-   runs rather than removing them, as entries 30 and 37 found. Open: a whole CI run of the
-   present circuit.
+   of that run ran through. Each change tried moved stops to other runs rather than removing
+   them, as entries 30 and 37 found; entry 44 traced the stops at 13.5065 us and removed them.
 44. **ngspice stopped where one long step crossed a fast edge.** The stops of entry 43 at
    13.5065 us (function and supply at tt) are not chaotic: a run of the function deck at tt
    that writes every node showed fc_ls's restorer chain (sa1, ra0, ra1) switching 6.5 ns after
    the clock edge in steps of 0.5 to 1 ns, ra0 falling by 1 V in one step, and the run stopping
    at the next step; the same deck with the clock shifted by 1.4 to 33 ps stopped there in 23 of
-   24 runs. Cause: ngspice's default truncation-error tolerance (trtol = 7) lets a step cross
-   such an edge whole, the kit's PSP model has no limiting, so Newton diverges, and ngspice
+   24 runs. Cause, as far as traced (Newton's iterates were not seen): ngspice's default
+   truncation-error tolerance (trtol = 7) lets a step cross such an edge whole, the kit's PSP
+   model has no limiting ($limit appears nowhere in its Verilog-A), and ngspice
    evaluates OSDI devices at the last Newton iterate, on a retried step too (read in ngspice's
    source, dctran.c and osdiload.c, of a public repository, not in version 45's own), so every
    shorter retry starts from the same bad point and the step falls to 6e-21 s. Fix: trtol = 1
    in the transient set-up (benches/setup.inc) and in the held benches' operating point
    (benches/optran.inc). The 24 shifted runs then all ran (16 us each), the function and supply
-   benches at tt and the start-up bench at slow ran through (signoff sim), and notch_gap ran all
-   15 draws at tt, slow and fast.
+   benches at tt and the start-up bench at slow ran through (signoff sim), notch_gap ran all
+   15 draws at tt, slow and fast, and the whole CI run of commit f6aa70f stopped in no run and
+   met every row and planted fault. The benches that co-simulate the controller through
+   d_cosim already ran at trtol = 1, as ngspice lowers it for XSPICE devices ("Reducing trtol
+   to 1 for xspice 'A' devices" in their logs of the run of commit 4b720c5): their figures (offset, gain, wake, the notch's)
+   are those of the run of commit 4b720c5 to every printed digit. The sequencing bench at slow,
+   with trtol = 1, still stopped 8.5 ns after the clock edge at 0.5 us in three of its cases:
+   RST_N and TM1 rose over the first 1 us and crossed their thresholds at that edge. They now
+   rise 0.9 us in, between clock edges, and every case ran at slow and fast (doc/sweeps.md).

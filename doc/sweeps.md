@@ -30,7 +30,7 @@ startup), but one run. The startup bench at fs stops in ngspice 5.6 ns into its 
 (node clk), while VDL is at about 0.37 V and the kit cells power up. With the VDL ramp at 100 ns,
 300 ns or 1 us it runs at fs (t_ref 0, 0 and 1.33 us) but stops at sf instead, and 20 ns is the
 ramp that runs at tt, slow, fast and sf (design failure notes, runs that stop in ngspice). This
-case is listed in signoff/pending under crossings. The held-phase bench with 4 seeds gives the
+case was listed in signoff/pending under crossings. The held-phase bench with 4 seeds gives the
 raw offset's sigma 609 to 669 uV and the chopped residual -2.1 to +9.1 uV over the six
 crossings (four seeds are too few for a three-sigma figure, and the stretch row's 2.3 mV is
 printed only).
@@ -40,8 +40,8 @@ logic supply stepped up in 0.1 ns (design failure notes, entry 23). Dead time, o
 margin and loop gain are those of the table within 0.1 (fc_ls alone, and a loop that the core's
 wiring does not move). The start-up bench now runs at fs (t_ref 0, 0 and 1.33 us) and at every
 other crossing but sf, where it stops in ngspice 1.2 ns after EN falls for the 1 us enable
-pulse (10.0012 us, node inp, step 6e-21 s); its three other runs end there. This case is listed
-in signoff/pending under crossings. The held-phase bench with 4 seeds gives a static term with a
+pulse (10.0012 us, node inp, step 6e-21 s); its three other runs end there. This case was listed
+in signoff/pending under crossings until the third run. The held-phase bench with 4 seeds gives a static term with a
 sigma of 2.3 to 2.8 uV (row static_term, at most 4 uV, met), a chopped residual of -8.1 to +3.1 uV,
 and a raw offset whose three sigma over 4 seeds reaches 3.09 mV at ff with the slow passives, 2 of
 the 12 figures over the stretch row's 3 mV (printed only). The extracted core's unit devices draw
@@ -57,10 +57,17 @@ that case alone stops the same way. It runs with the hand-written controller, an
 with the flow's netlist once any one of four changes is made to it (the hold buffer as a buf_1,
 the flip-flop as a dfrbp_1, the input buffers or the output buffers left out), so this stop
 follows the numerics of the controller's netlist, as the start-up bench's stop at sf did before.
-The case stays listed in signoff/pending as fatchop_sweeps:spec:phase_margin and loop_broken. Dead time (15.2 to 28.4 ns), overlap
+The case was listed in signoff/pending as fatchop_sweeps:spec:phase_margin and loop_broken until the fourth run below. Dead time (15.2 to 28.4 ns), overlap
 (0.56 to 0.91 ns), phase margin (82.8 to 87.6 deg at the five crossings that ran) and loop gain at
 10 Hz (72.7 to 84.4 dB) meet their rows. The held-phase bench with 4 seeds gives a static term
 with a sigma of 2.9 to 3.6 uV and a chopped residual of -8.4 to +5.3 uV.
+
+The stability benches were run a fourth time at all six crossings once every bench took
+trtol = 1 (`signoff sim` of stability and stability_notch, working tree of commit f6aa70f, fc_core
+extracted; design failure notes, entry 44). Both run at every crossing, sf and ss with fast
+passives included: phase margin 82.2 to 87.3 deg (82.2 to 86.4 at ss with fast passives, 82.9 to
+86.6 at sf), loop gain at 10 Hz 72.7 to 84.4 dB, and the notch's loads 82.0 to 83.8 deg
+(notch_phase_margin; 82.7 at sf and 82.0 at ss with fast passives). Every row met.
 
 ## Held-phase split of the offset (`make static`)
 
@@ -94,23 +101,28 @@ sequencing_current at most 1 uA, sequencing_return within 6 mV) at both corners.
 the function row's measure, so each case returns to the function bench's figure at its corner
 (-0.086 mV at slow, +0.027 mV at fast in the whole run).
 
-These figures are from before fc_notch. Run again with fc_notch, fc_core extracted (`make
-sequencing`, the working tree of commit cbb94dc, with fc_out's damped gates and fc_notch's holds
-XRQ and XRB), slow gave:
+These figures are from before fc_notch. Run again with fc_notch, fc_core extracted and every
+bench at trtol = 1 (`signoff sim` of sequencing at slow and fast, working tree of commit f6aa70f
+with RST_N and TM1 rising 0.9 us in, between clock edges; design failure notes, entry 44):
 
-| case | slow: ENH, current, error |
-|---|---|
-| VDD first, VDL absent for 50 us | 9.2 pV, 0.030 uA, -0.156 mV |
-| VDL removed for 20 us while enabled | 49 pV, 0.086 uA, -0.153 mV |
-| EN low for 10 us while chopping | 7.0 nV, 0.210 uA, -0.172 mV |
-| phase A held for 10 us, then chopping | -, -, -0.153 mV |
+| case | slow: ENH, current, error | fast: ENH, current, error |
+|---|---|---|
+| VDD first, VDL absent for 50 us | 9.2 pV, 0.030 uA, -0.203 mV | 0.11 uV, 0.017 uA, -0.179 mV |
+| VDL removed for 20 us while enabled | 49 pV, 0.086 uA, -0.203 mV | 0.11 uV, 0.077 uA, -0.179 mV |
+| EN low for 10 us while chopping | 22 nV, 0.208 uA, -0.203 mV | 0.16 uV, 0.529 uA, -0.179 mV |
+| phase A held for 10 us, then chopping | -, -, -0.203 mV | -, -, -0.179 mV |
 
-At fast the first case stopped in ngspice ("timestep too small", node tm1) at 49.99 us, as VDL
-rose, and the other three stopped 31 ns into their runs, also when run alone. At commit 4b720c5
-(fc_notch's latch on the restored b1r) the first case stopped as VDL rose at both corners (49.99
-us at fast, 50.19 us at slow, node inp), and the run was not continued. So the sequencing rows
-have no figure at fast, nor with the committed netlist at slow; the VDL-absent current is held in
-CI by the row idd_off_novdl (supply_novdl, 0.071 uA at fast, EN high and low).
+Every case meets its rows at both corners, and each returns to the function bench's figure at
+its corner (-0.203 mV at slow, -0.179 mV at fast in the whole CI run of commit f6aa70f). The
+current while EN is low at fast, 0.529 uA, is above the supply bench's powered-down 0.402 uA
+there: the sequencing bench averages from 5 to 9.9 us after EN falls, the supply bench from
+50 us on in a run that starts with EN low; the difference has not been traced further.
+
+Before, with fc_notch but ngspice's default trtol, the first case stopped in ngspice ("timestep
+too small") as VDL rose, at fast (working tree of commit cbb94dc) and at both corners (commit
+4b720c5). With trtol = 1 and RST_N and TM1 still ramped over the first 1 us, the first case ran
+at slow and the other three stopped 8.5 ns after the clock edge at 0.5 us, where both crossed
+their thresholds.
 
 ## Stop reproducers (`make stops`)
 
@@ -210,10 +222,11 @@ Every notch row that gave a figure is met at every crossing, with ten chop perio
 run and two in each seed's window. The notch's stability bench stops in ngspice's
 operating-point transient ("timestep too small") in phase A at the two crossings at -40 C with
 VDL at 1.08 V, sf and ss with fast passives, so notch_phase_margin has no figure there, while
-phase B gives 83.37 and 82.74 deg. Both are listed in signoff/pending. The direct mode's stability
+phase B gives 83.37 and 82.74 deg. The direct mode's stability
 bench at sf, run again at the same commit, stops in phase A at VDD/2 and VDD - 0.2 V, and its
 other four cases give 83.4 to 87.0 deg. At ss with fast passives it stops in phase A at
-VDD - 0.2 V, and its other five cases give 82.8 to 86.8 deg. The priming bench (stability_priming, the loop with all four capacitors on
+VDD - 0.2 V, and its other five cases give 82.8 to 86.8 deg. With trtol = 1 both benches run
+at every crossing (section Crossings, fourth run). The priming bench (stability_priming, the loop with all four capacitors on
 OUTN while it tracks) runs at both and gives 83.3 and 82.7 deg, and the notch's bench runs at tt,
 slow and fast in CI (83.7, 84.3 and 82.8 deg).
 
