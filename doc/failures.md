@@ -488,8 +488,8 @@ Each entry: what failed, in which run, its cause and its fix.
    15 draws at tt, slow and fast, and the whole CI run of commit f6aa70f stopped in no run and
    met every row and planted fault. The benches that co-simulate the controller through
    d_cosim already ran at trtol = 1, as ngspice lowers it for XSPICE devices ("Reducing trtol
-   to 1 for xspice 'A' devices" in their logs of the run of commit 4b720c5): their figures (offset, gain, wake, the notch's)
-   are those of the run of commit 4b720c5 to every printed digit. The sequencing bench at slow,
+   to 1 for xspice 'A' devices" in their logs of the run of commit 4b720c5): their figures
+   (offset, gain, wake, the notch's) are those of that run to every printed digit. The sequencing bench at slow,
    with trtol = 1, still stopped 8.5 ns after the clock edge at 0.5 us in three of its cases:
    RST_N and TM1 rose over the first 1 us and crossed their thresholds at that edge. They now
    rise 0.9 us in, between clock edges, and every case ran at slow and fast (doc/sweeps.md).
