@@ -6,19 +6,23 @@
 .subckt fc_core VDD VSS IP IM PHA PHAB PHB PHBB VBN VBP DN1 DN2 DP1 DP2
 
 * ---- modulator: four CMOS transmission gates, all the same size so IP and IM see equal
-* switch capacitance. Wp = 2 Wn at equal L balances the NMOS and PMOS channel charge at
-* VDD/2 (net charge about 0.1 fC into 0.2 pF at tt); Ron about 2.5 kOhm at VDD/2
-* (2 to 5 kOhm budget: 9 to 13 nV/rtHz, small against the 2.5 kOhm bridge legs).
+* switch capacitance. Wp = 2 Wn at equal L balances the NMOS and PMOS channel charge at VDD/2.
+* Toward either end of the common-mode range one device of each gate alone carries channel
+* charge, which each edge leaves at the pins and their unequal source resistances turn into
+* offset, growing with the switches' width (offset_cm bench). So both are at the kit's least
+* width, 0.3u: charge times Ron is fixed at one L. Ron is then 4.5 to 13 kOhm over the input range
+* and the corners, 9.3 kOhm at VDD/2 at tt (DC operating point of one gate), above the plan's 2 to
+* 5 kOhm budget; two in series are 17.5 nV/rtHz there, which the noise rows still hold.
 * phase A, straight
-XSA1N IP  PHA  INA VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XSA1P IP  PHAB INA VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-XSA2N IM  PHA  INB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XSA2P IM  PHAB INB VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XSA1N IP  PHA  INA VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XSA1P IP  PHAB INA VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XSA2N IM  PHA  INB VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XSA2P IM  PHAB INB VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
 * phase B, crossed
-XSB1N IP  PHB  INB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XSB1P IP  PHBB INB VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
-XSB2N IM  PHB  INA VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XSB2P IM  PHBB INA VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+XSB1N IP  PHB  INB VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XSB1P IP  PHBB INB VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
+XSB2N IM  PHB  INA VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XSB2P IM  PHBB INA VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u
 
 * ---- NMOS pair, conducts from about 1.1 V input common mode up to VDD - 0.2 V.
 * 20 uA each at W/L = 40: gm/Id about 15 (moderate, near weak inversion) for low thermal

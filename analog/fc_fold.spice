@@ -33,11 +33,16 @@ XMPCM GPM VCP CPM VDD sg13_hv_pmos w=300u l=2u ng=20 as=82.5p ad=75p ps=341u pd=
 XMPABM GNM VABP GPM VDD sg13_hv_pmos w=12u l=1u ng=2 as=6p ad=3p ps=26u pd=13u
 XMNABM GPM VABN GNM VSS sg13_hv_nmos w=6u l=1u ng=2 as=3p ad=1.5p ps=14u pd=7u
 
-* ---- NMOS cascodes: 15 NC units (W=8u L=2u each) for 30 to 70 uA. Their VGS mismatch was
-* the largest part of the residual offset (CN against CNM, times the mirror's drain
-* conductance), so they have four times the first cut's gate area.
-XMNC  GN  VCN CN  VSS sg13_hv_nmos w=120u l=2u ng=12 as=35p ad=30p ps=147u pd=126u
-XMNCM GNM VCN CNM VSS sg13_hv_nmos w=120u l=2u ng=12 as=35p ad=30p ps=147u pd=126u
+* ---- NMOS cascodes: W/L = 60 as 15 NC units (W=8u L=2u each) for 30 to 70 uA, but at L = 4u.
+* Their VGS mismatch was the largest part of the residual offset (CN against CNM, times the
+* mirror's drain conductance), so they have 16 times the first cut's gate area. Near the low
+* end of the common mode the output branch and the mirror branch part (GN - GNM about -80 mV at
+* 0.2 V against +10 mV at VDD/2), and the cascodes' drain conductance carries that to CN against
+* CNM: at L = 4u it is half (-0.21 against -0.41 mV, a run at slow, 0.2 V, phase A held), and so
+* is the held phase's static term there (-7.2 against -13.7 uV, a run at tt, nominal). VCN's
+* replica stays an NC unit at L = 2u: the mirror's drain sits 7 mV higher with these.
+XMNC  GN  VCN CN  VSS sg13_hv_nmos w=240u l=4u ng=12 as=70p ad=60p ps=287u pd=246u
+XMNCM GNM VCN CNM VSS sg13_hv_nmos w=240u l=4u ng=12 as=70p ad=60p ps=287u pd=246u
 
 * ---- bottom demodulator, NMOS switches (VGS about 3 V, Ron about 0.3 kOhm)
 XDA3 DP1 DA CN  VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u

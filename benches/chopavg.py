@@ -236,30 +236,68 @@ def offset(folder, args):
     show("ripple_mvpp", peak_to_peak(time, out, windows) * 1e3)
 
 
+def two_levels(folder, path, time, pha, case, periods):
+    """The whole chop periods of a common mode's two input levels: the deck prints the span of the
+    common mode (cm_start_us_<case> to cm_end_us_<case>) and the step of VD within it
+    (vd_step_us_<case>); the first level's are the last `periods` before the step, the second's the
+    last `periods` before the span ends."""
+    start, step, end = (log_value(folder, f"{name}_us_{case}") * 1e-6 for name in ("cm_start", "vd_step", "cm_end"))
+    if not start < step < end:
+        raise MeasureError(f"{case}: the step at {step * 1e6:.4g} us lies outside its span, {start * 1e6:.4g} to {end * 1e6:.4g} us")
+    if end > time[-1] + 1e-9:
+        raise MeasureError(f"{path}: the span of {case} ends at {end * 1e6:.4g} us, after the run")
+    levels = [chop_windows(time, pha, start=ta, stop=tb)[-periods:] for ta, tb in ((start, step), (step, end))]
+    for windows, name in zip(levels, ("before", "after")):
+        if len(windows) < periods:
+            raise MeasureError(f"{case}: {len(windows)} whole chop periods {name} the step, fewer than the {periods} asked for")
+    return levels
+
+
 def gain(folder, args):
     """gain = d<OUT-INN> / d<INP-INN> between the bridge input's two levels, at each common mode of the
-    run. The deck prints the span of each common mode (cm_start_us_<case> to cm_end_us_<case>) and the
-    step of VD within it (vd_step_us_<case>): the first level is averaged over the last --periods whole
-    chop periods before the step, the second over the last --periods before the span ends."""
+    run, each level averaged over its last --periods whole chop periods (two_levels)."""
     path = Path(folder) / "gain.dat"
     table = read_wrdata(path)
     time, pha = column(table, "time"), column(table, "pha", path)
     out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
     for case in args.cases:
-        start, step, end = (log_value(folder, f"{name}_us_{case}") * 1e-6 for name in ("cm_start", "vd_step", "cm_end"))
-        if not start < step < end:
-            raise MeasureError(f"gain at {case}: the step at {step * 1e6:.4g} us lies outside its span, {start * 1e6:.4g} to {end * 1e6:.4g} us")
-        if end > time[-1] + 1e-9:
-            raise MeasureError(f"{path}: the span of {case} ends at {end * 1e6:.4g} us, after the run")
-        levels = [chop_windows(time, pha, start=ta, stop=tb)[-args.periods:] for ta, tb in ((start, step), (step, end))]
-        for windows, name in zip(levels, ("before", "after")):
-            if len(windows) < args.periods:
-                raise MeasureError(f"gain at {case}: {len(windows)} whole chop periods {name} the step, fewer than the {args.periods} asked for")
+        levels = two_levels(folder, path, time, pha, case, args.periods)
         print(f"chop_periods = {sum(len(windows) for windows in levels)}")
         (x0, y0), (x1, y1) = [(mean_over(time, inp - inn, w), mean_over(time, out - inn, w)) for w in levels]
         if abs(x1 - x0) < 1e-4:
             raise MeasureError(f"gain at {case}: the input's two levels differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
         show("gain", (y1 - y0) / (x1 - x0))
+
+
+def intercept(x0, y0, x1, y1):
+    """The slope G and input offset Vos of the straight line y = G (x + Vos) through two levels: with G
+    taken from the two, y0/G - x0 = y1/G - x1, so Vos is the same read at either level."""
+    if abs(x1 - x0) < 1e-4:
+        raise MeasureError(f"the input's two levels differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
+    slope = (y1 - y0) / (x1 - x0)
+    return slope, y0 / slope - x0
+
+
+def offset_cm(folder, args):
+    """At each common mode of the run, vos_<case>_uv = <OUT-INN>/G - <INP-INN> (intercept), G the slope
+    between the two levels, each level averaged over its last --periods whole chop periods (two_levels);
+    settle_uv, the spread of the same intercept read from each of the last --settle-periods single
+    periods of both levels, period k of one with period k of the other; and gain_<case>, the slope."""
+    path = Path(folder) / "offset_cm.dat"
+    table = read_wrdata(path)
+    time, pha = column(table, "time"), column(table, "pha", path)
+    out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
+    for case in args.cases:
+        levels = two_levels(folder, path, time, pha, case, max(args.periods, args.settle_periods))
+        print(f"chop_periods = {sum(len(windows) for windows in levels)}")
+        slope, vos = intercept(*(v for w in levels for v in (mean_over(time, inp - inn, w[-args.periods:]),
+                                                             mean_over(time, out - inn, w[-args.periods:]))))
+        show(f"gain_{case}", slope)
+        show(f"vos_{case}_uv", vos * 1e6)
+        single = [intercept(mean_over(time, inp - inn, [a]), mean_over(time, out - inn, [a]),
+                            mean_over(time, inp - inn, [b]), mean_over(time, out - inn, [b]))[1]
+                  for a, b in zip(levels[0][-args.settle_periods:], levels[1][-args.settle_periods:])]
+        show("settle_uv", (max(single) - min(single)) * 1e6)
 
 
 def wake(folder, args):
@@ -578,6 +616,10 @@ def main(argv=None):
     p = sub.add_parser("gain")
     p.add_argument("--periods", type=int, default=2)
     p.add_argument("--cases", nargs="+", default=["low", "mid", "high"])
+    p = sub.add_parser("offset_cm")
+    p.add_argument("--periods", type=int, default=2)
+    p.add_argument("--settle-periods", type=int, default=4)
+    p.add_argument("--cases", nargs="+", default=["low", "high"])
     p = sub.add_parser("wake")
     p.add_argument("--band-pct", type=float, default=0.1)
     p.add_argument("--min-ua", type=float, default=1.0)

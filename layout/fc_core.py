@@ -221,14 +221,17 @@ port("VSS", "m1", -1, ring_n[1], 1, ring_n[1] + 0.5)
 # The switches are mirrored about x = 0, SA1 with SA2 and SB2 with SB1, so that IP and IM, and
 # INA and INB, see each other's wiring in the mirror. Source and drain swap with the signal in
 # a switch, so a mirrored switch matches as well as a shifted one.
+# Both switches of a gate are at the kit's least width, the NMOS 0.3 um and the PMOS twice it
+# (fc_core's schematic says why); their strips keep the pitch and the tracks of the wider cut.
 ph = {"PHB": (25.0, 25.3), "PHA": (25.7, 26.0), "PHAB": (33.4, 33.7), "PHBB": (34.1, 34.4)}
 mod_n, mod_p, track = 26.9, 30.45, {"IN": 28.45, "IP": 29.15, "IM": 29.85}
+SW_N, SW_P = 0.3, 0.6
 switches = {-5: ("D", None, None), -3: ("A", "IP", "INA"), -1: ("B", "INA", "IM"),
             1: ("B", "IP", "INB"), 3: ("A", "INB", "IM"), 5: ("D", None, None)}
 strips = {}
 for centre, (phase, left, right) in switches.items():
-    n = device("nmosHV", centre - 0.565, mod_n, 1, 0.45, 1, "bottom", phase)
-    p = device("pmosHV", centre - 0.565, mod_p, 2, 0.45, 1, "top", phase)
+    n = device("nmosHV", centre - 0.565, mod_n, SW_N, 0.45, 1, "bottom", phase)
+    p = device("pmosHV", centre - 0.565, mod_p, SW_P, 0.45, 1, "top", phase)
     if phase == "D":
         plate(n, y_to=ring_n[3] - 0.5)
         plate(p, y_to=34.9)
@@ -236,7 +239,7 @@ for centre, (phase, left, right) in switches.items():
     stub(centre, middle(n.strap), middle(ph["PH" + phase]))
     stub(centre, middle(p.strap), middle(ph["PH" + phase + "B"]))
     for x, net in zip(n.strips, (left, right)):
-        rect("m1", x - 0.08, mod_n + 1, x + 0.08, mod_p)
+        rect("m1", x - 0.08, mod_n + SW_N, x + 0.08, mod_p)
         strips.setdefault(net, []).append(x)
 for span in ph.values():
     rail(-7.2, 7.2, span)
@@ -259,7 +262,7 @@ for net, x in (("INA", -2), ("INB", 2)):
 # modulator wells and ties
 tie(-5.8, 34.9, 5.8, 35.4, False)
 rect("nwell", -6.5, 29.0, 6.5, 36.1)
-rect("psd", -6.0, mod_p - 0.4, 6.0, mod_p + 2.4)
+rect("psd", -6.0, mod_p - 0.4, 6.0, mod_p + SW_P + 0.4)
 
 # PMOS pair in its own well at TP, two rows ABBA over BAAB
 PW, PL = 10, 2

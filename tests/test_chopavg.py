@@ -150,7 +150,7 @@ SPANS = {"mid": (0.0, 20.4, 40.4), "low": (40.4, 60.4, 80.4), "high": (80.4, 100
 INN = {"mid": 1.65, "low": 0.2, "high": 3.1}
 
 
-def gain_record(folder, gains, spans=SPANS, first=25e-3, second=5e-3, offsets=None, tau=1e-6):
+def gain_record(folder, gains, spans=SPANS, first=25e-3, second=5e-3, offsets=None, tau=1e-6, name="gain.dat"):
     """One run through the common modes of spans, each at VD = first and then second at the pins
     (negated at high): OUT settles to INN + offset + gain VD with tau after every change, from where
     the level before left it, and carries a ripple. run.log gets the spans as the deck prints them."""
@@ -171,7 +171,7 @@ def gain_record(folder, gains, spans=SPANS, first=25e-3, second=5e-3, offsets=No
         out[inside] = target + (left - target) * np.exp(-(t[inside] - start) / tau)
         inn[inside], vd[inside] = INN[case], level
         left = target + (left - target) * np.exp(-(end - start) / tau)
-    write(folder / "gain.dat", {"time": t, "v(out)": out + triangle(t, 0.04), "v(inp)": inn + vd, "v(inn)": inn,
+    write(folder / name, {"time": t, "v(out)": out + triangle(t, 0.04), "v(inp)": inn + vd, "v(inn)": inn,
                                 "pha": square(t)})
     (folder / "run.log").write_text(spans_log(spans))
 
@@ -268,6 +268,46 @@ def test_gain_missing_or_garbled_input_fails(tmp_path):
     (tmp_path / "gain.dat").unlink()
     done = run("gain", tmp_path)
     assert done.returncode == 1 and "gain.dat" in done.stderr
+
+
+# the offset_cm bench's spans (us), and its levels: 5 then 25 mV at low, -25 then -5 mV at high
+CM_SPANS = {"low": (0.0, 40.4, 80.4), "high": (80.4, 120.4, 160.4)}
+
+
+def test_offset_cm_intercept_at_each_end(tmp_path):
+    """OUT = INN + G (VD + Vos) at each end, -30 uV at low and +20 uV at high with different slopes: the
+    intercept is read at the pins, so a reader that took the offset as OUT's departure from 40 VD, or
+    swapped the ends, misses by far more than the tolerance."""
+    gains = {"low": 39.9, "high": 40.2}
+    offsets = {"low": -30e-6 * gains["low"], "high": 20e-6 * gains["high"]}
+    gain_record(tmp_path, gains, spans=CM_SPANS, first=5e-3, second=25e-3, offsets=offsets, name="offset_cm.dat")
+    done = run("offset_cm", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["vos_low_uv"] == pytest.approx([-30.0], abs=0.05)
+    assert got["vos_high_uv"] == pytest.approx([20.0], abs=0.05)
+    assert got["gain_low"] == pytest.approx([39.9], abs=1e-3) and got["gain_high"] == pytest.approx([40.2], abs=1e-3)
+    assert got["chop_periods"] == [8, 8] and max(got["settle_uv"]) < 0.05
+
+
+def test_offset_cm_unsettled_levels_show_in_the_spread(tmp_path):
+    """With tau = 3 us the levels of 40 us are still moving over their last four periods, which start 24 us
+    after each change: the intercepts read period by period spread by far more than 0.1 uV."""
+    gain_record(tmp_path, {"low": 40.0, "high": 40.0}, spans=CM_SPANS, first=5e-3, second=25e-3, tau=3e-6,
+                name="offset_cm.dat")
+    done = run("offset_cm", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert min(figures(done.stdout)["settle_uv"]) > 1.0
+
+
+def test_offset_cm_missing_end_or_short_level_fails(tmp_path):
+    gain_record(tmp_path, {"low": 40.0, "high": 40.0}, spans=CM_SPANS, first=5e-3, second=25e-3, name="offset_cm.dat")
+    (tmp_path / "run.log").write_text(spans_log({"low": CM_SPANS["low"]}))              # high's span not printed
+    done = run("offset_cm", tmp_path)
+    assert done.returncode == 1 and "cm_start_us_high" in done.stderr
+    (tmp_path / "run.log").write_text(spans_log(CM_SPANS | {"low": (0.0, 10.0, 80.4)}))  # two periods before the step
+    done = run("offset_cm", tmp_path)
+    assert done.returncode == 1 and "before the step" in done.stderr
 
 
 def wake_records(folder, tau, final=0.34, dead=False, final_iref=5e-6):
