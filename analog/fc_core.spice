@@ -7,12 +7,11 @@
 
 * ---- modulator: four CMOS transmission gates, all the same size so IP and IM see equal
 * switch capacitance. Wp = 2 Wn at equal L balances the NMOS and PMOS channel charge at VDD/2.
-* Toward either end of the common-mode range one device of each gate alone carries channel
-* charge, which each edge leaves at the pins and their unequal source resistances turn into
-* offset, growing with the switches' width (offset_cm bench). So both are at the kit's least
-* width, 0.3u: charge times Ron is fixed at one L. Ron is then 4.5 to 13 kOhm over the input range
-* and the corners, 9.3 kOhm at VDD/2 at tt (DC operating point of one gate), above the plan's 2 to
-* 5 kOhm budget; two in series are 17.5 nV/rtHz there, which the noise rows still hold.
+* Near either end of the common-mode range only one device of each gate carries channel
+* charge, and what each edge leaves at the pins becomes offset through their unequal source
+* resistances. We therefore use the kit's least width. Charge times Ron is fixed at one L, so Ron
+* rises to 9.3 kOhm at VDD/2 at tt (4.5 to 13 kOhm over the range and corners), and two in series
+* add 17.5 nV/rtHz, which the noise rows still hold.
 * phase A, straight
 XSA1N IP  PHA  INA VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 XSA1P IP  PHAB INA VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.2u pd=2.2u

@@ -35,12 +35,11 @@ XMNABM GPM VABN GNM VSS sg13_hv_nmos w=6u l=1u ng=2 as=3p ad=1.5p ps=14u pd=7u
 
 * ---- NMOS cascodes: W/L = 60 as 15 NC units (W=8u L=2u each) for 30 to 70 uA, but at L = 4u.
 * Their VGS mismatch was the largest part of the residual offset (CN against CNM, times the
-* mirror's drain conductance), so they have 16 times the first cut's gate area. Near the low
-* end of the common mode the output branch and the mirror branch part (GN - GNM about -80 mV at
-* 0.2 V against +10 mV at VDD/2), and the cascodes' drain conductance carries that to CN against
-* CNM: at L = 4u it is half (-0.21 against -0.41 mV, a run at slow, 0.2 V, phase A held), and so
-* is the held phase's static term there (-7.2 against -13.7 uV, a run at tt, nominal). VCN's
-* replica stays an NC unit at L = 2u: the mirror's drain sits 7 mV higher with these.
+* mirror's drain conductance), so they have 16 times the first cut's gate area. L = 4u also
+* halves their drain conductance, which matters near the low end of the common mode, where the
+* output and mirror branches part by about 80 mV at GN and GNM. The held static term at 0.2 V
+* drops from -13.7 to -7.2 uV (tt, nominal). VCN's replica stays an NC unit at L = 2u, which
+* leaves the mirror's drain 7 mV higher.
 XMNC  GN  VCN CN  VSS sg13_hv_nmos w=240u l=4u ng=12 as=70p ad=60p ps=287u pd=246u
 XMNCM GNM VCN CNM VSS sg13_hv_nmos w=240u l=4u ng=12 as=70p ad=60p ps=287u pd=246u
 

@@ -1,20 +1,17 @@
-* fatchop offset_cm: residual input offset at the bridge common-mode ends, 0.2 V and VDD - 0.2 V
+* fatchop offset_cm: residual input offset at bridge common modes of 0.2 V and VDD - 0.2 V
 .include ../analog/fatchop.spice
 .include setup.inc
 .include powerup_cosim.inc
 .include hold_b.inc
 
-* Away from VDD/2 OUT can't sit at VCM, so the offset is read as the intercept of two settled
-* levels at the pins: Vos = <OUT - INN>/G - <INP - INN> at the 5 mV level, G the slope between
-* the 5 and 25 mV levels (benches/chopavg.py, offset_cm). One run takes the bridge to 0.2 V with
-* VD = 5 mV and then 25 mV (OUT about 0.4 and 1.2 V), and then to VDD - 0.2 V with VD = -25 mV and
-* then -5 mV (OUT about VDD - 1.2 and VDD - 0.4 V), so that OUT stays 0.3 V from the rails. The
-* loop's time constant is 3.05 us at 0.2 V and 2.6 us at VDD - 0.2 V at slow (tt 2.7 and 2.0 us),
-* and the intercept read from each of a level's last four periods must agree within 0.1 uV
-* (row offset_cm_settled): at slow the levels at 0.2 V need 55 us, those at VDD - 0.2 V 50 us
-* (with 45 us each, the four periods spread by 1.23 and 0.36 uV at slow in signoff sim).
+* OUT can't sit at VCM away from VDD/2, so we read the offset as the intercept of two settled
+* levels at the pins (benches/chopavg.py, offset_cm). The levels are 5 and 25 mV at 0.2 V and
+* -25 and -5 mV at VDD - 0.2 V, which keeps OUT 0.3 V from the rails. Each must settle until its
+* last four periods agree within 0.1 uV (row offset_cm_settled). At slow the loop's time constant
+* is 3.4 us at 0.2 V and 3.0 us at VDD - 0.2 V on the worst seeds, so the levels last 63 and 55 us
+* (55 and 50 us left spreads of up to 0.46 and 0.25 uV).
 .param chop_start = 2.5u t_max = 20n bridge_levels = 1
-.param t_low_step = 55u t_high = 110u t_high_step = 160u t_stop = 210u ramp = 0.2u
+.param t_low_step = 63u t_high = 126u t_high_step = 181u t_stop = 236u ramp = 0.2u
 .param vcm = 0.2 vd = 5m rinp = 2.5k notch = 0
 .param cm_low = {0.2/vdd} cm_high = {(vdd - 0.2)/vdd}
 

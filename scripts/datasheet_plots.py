@@ -83,6 +83,26 @@ def offset_seeds(spec, out):
     save(figure, out / "offset_seeds.png")
 
 
+# residual offset of every seed at the common mode's ends and at VDD/2
+def offset_vs_cm(spec, out):
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    shift = {"tt": -0.06, "slow": 0.0, "fast": 0.06}
+    for corner, vdd in CORNERS.items():
+        mid = [figures(folder / "post.log", "vos_uv")[-1] for folder in runs(spec, "offset", corner)]
+        ends = [(figures(folder / "post.log", "vos_low_uv")[-1], figures(folder / "post.log", "vos_high_uv")[-1])
+                for folder in runs(spec, "offset_cm", corner)]
+        for cm, values in ((0.2, [low for low, _ in ends]), (vdd / 2, mid), (vdd - 0.2, [high for _, high in ends])):
+            axis.plot([cm + shift[corner]] * len(values), values, "o", color=COLOURS[corner], alpha=0.6, markersize=3,
+                      label=corner if cm == 0.2 else None)
+    for limit in (50, -50):
+        axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("bridge common mode VCM (V)")
+    axis.set_ylabel("residual offset (uV)")
+    axis.set_title("Residual offset at 0.2 V, VDD/2 and VDD - 0.2 V, 20 seeds", fontsize=9)
+    axis.legend(ncol=3)
+    save(figure, out / "offset_vs_cm.png")
+
+
 # a wake run at one corner: its folder, table, time and the instant EN rises
 def wake_run(spec, bench, corner, data):
     folder = runs(spec, bench, corner)[0]
@@ -250,11 +270,11 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS), help="a subset, while trying a plot")
     parser.add_argument("--records", type=Path, default=Path("build/records"), help="the model's long records")
     parser.add_argument("plots", nargs="*",
-                        default=["gain", "offset", "wake", "loop", "noise", "model", "notch_ripple", "notch_wake"])
+                        default=["gain", "offset", "offset_cm", "wake", "loop", "noise", "model", "notch_ripple", "notch_wake"])
     args = parser.parse_args(argv)
     for corner in set(CORNERS) - set(args.corners.split(",")):
         del CORNERS[corner]
-    makers = {"gain": gain_vs_cm, "offset": offset_seeds, "wake": wake, "loop": loop_gain, "noise": noise_spectrum,
+    makers = {"gain": gain_vs_cm, "offset": offset_seeds, "offset_cm": offset_vs_cm, "wake": wake, "loop": loop_gain, "noise": noise_spectrum,
               "notch_ripple": notch_ripple, "notch_wake": notch_wake}
     for name in args.plots:
         if name == "model":

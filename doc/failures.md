@@ -493,3 +493,31 @@ Each entry: what failed, in which run, its cause and its fix.
    with trtol = 1, still stopped 8.5 ns after the clock edge at 0.5 us in three of its cases:
    RST_N and TM1 rose over the first 1 us and crossed their thresholds at that edge. They now
    rise 0.9 us in, between clock edges, and every case ran at slow and fast (doc/sweeps.md).
+45. **The residual offset missed its row at the ends of the common-mode range.** The offset row
+   names no common mode and the bridge's spans 0.2 V to VDD - 0.2 V, but the offset benches read
+   it at VDD/2 alone, and the gain bench, which runs at the ends, kept only the slope. Read as the
+   intercept of settled 5 and 25 mV levels at the pins (bench offset_cm, signoff sim, nominal,
+   fc_core extracted) it was -40.1 and +28.4 uV at 0.2 V and VDD - 0.2 V at tt, -35.7 and
+   +22.0 uV at slow, -56.9 and +42.3 uV at fast. Cause: the modulator's CMOS gates balance the
+   NMOS and PMOS channel charge at VDD/2 alone; toward either end one device of each gate carries
+   the charge, and what each chop edge leaves at the pins comes back as offset through their
+   unequal source resistances, 2.5 kOhm at INP and about 17 kOhm at IM. Hand runs at tt,
+   nominal, with 50 us levels from the gain bench's run folder: INP's source at 17.1 kOhm took
+   the offset at 0.2 V from -40.1 to -26.3 uV, and the difference between the ends scaled with
+   the switches' width (68.5 uV at Wn = 1 um, 31.8 at 0.5 um, 22.1 at 0.3 um). A second part, at
+   the low end, is unchopped: as the NMOS pair turns off, the fold's output and mirror branches
+   part (GN - GNM -89 mV at 0.2 V against +9.6 mV at VDD/2) and the NMOS cascodes' drain
+   conductance moves CN against CNM; the held phase's static term was -13.7 uV at 0.2 V.
+   Attempts, hand runs at tt: half-size dummy switches on the gate side (-40.6 uV) and on the
+   pin side (-28.3 uV); the switches at half width (-24.6 uV); with the fix below, fc_fold's
+   PMOS cascodes at L = 4 um, which moved both ends by about -10 uV (-16.9 and +6.3 uV, and at
+   fast -26.5 and +17.1 uV), so they stay at 2 um. Fix: the modulator's switches at the kit's
+   least width, 0.3 um NMOS and 0.6 um PMOS (Ron 9.3 kOhm at VDD/2 at tt, above the plan's 2 to
+   5 kOhm: the noise bench reads 21.96 against 16.6 nV/rtHz at tt, the model's floor 26.3
+   against 21.7 nV/rtHz), and fc_fold's NMOS cascodes at L = 4 um, which halve the held term
+   (-7.2 uV). signoff sim of offset_cm at fast over the 20 seeds then read -34.6 to +6.4 uV at
+   0.2 V and +20.5 to +38.7 uV at VDD - 0.2 V. The whole CI run of commit db898cc met both
+   offset rows at every seed but not offset_cm_settled at slow: with mismatch the loop's time
+   constant there reached 3.4 us, and with levels of 55 and 50 us the intercepts of the last four
+   periods spread by up to 0.46 uV. The levels are now 63 and 55 us; the whole run's figures are
+   in the README.
