@@ -5,7 +5,8 @@ The plan of the channel was reviewed twice before design work went on: once on t
 (R1 to R14), and once on the results of the first landing (R15 to R19), after which the revised
 plan was read again (V1 to V4). Two cases came from a second reading of the first plan (S1, S2).
 A third round, once every row was met, took the built channel (W1 to W5) and the plan's SC notch
-mode (N1 to N5); W6 and W7 were found in later runs of the notch mode.
+mode (N1 to N5); W6 and W7 were found in later runs of the notch mode, and W8 by reading the
+offset row over the bridge's common-mode range.
 Each finding was a concrete failing case. The table gives, for each, its severity, the fix or the
 reason for none, the test or run that covers it and what that gave.
 
@@ -240,6 +241,12 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - XRQ and XRB hold them from ENHB
      - idd_off_novdl, novdl_disabled
      - 0.071 uA (CI run of f6aa70f); met
+   * - W8
+     - Offset misses at the common-mode ends (-58.9 uV at 0.2 V)
+     - high
+     - modulator switches at the kit's least width, NMOS cascodes at L = 4 um
+     - offset_cm_low, offset_cm_high
+     - -34.6 to +38.7 uV at the ends (CI run of fa1a216); met
    * - N1
      - The notch could neither stop nor track: NQ_L and NB_L low is a running code, and no code joined OUTN to OUT
      - high
@@ -257,7 +264,7 @@ simulate fc_core's extraction (capacitance only) with the other blocks on their 
      - medium
      - one notch run measured before the benches were written; runs from the tracking state; wake and function from one run per corner; the gain bench's first level at the rails shortened from 26 to 21 us, since undone, as it read the gain before the level had settled (design failure notes, entry 38); the gain bench as one run, which takes about the CPU time of its three
      - the README's timing table of the whole run
-     - open: the whole .ci/run of commit e5e7f4d took 18,623 core-seconds (18,292 for the channel's benches, 331 for its planted faults) in 44.1 minutes, against 12,000 (hard limit 14,400); the gain bench takes 5,179 and the notch's seeds 4,243; attempts: the notch runs from the tracking state with wake and function from one run, the gain bench's first level shortened (undone, entry 38), the gain bench as one run a seed (no CPU saving, entry 38), the held benches' steps widened from 2 to 5 ns where they still run; listed in signoff/pending (ci_budget)
+     - open: the whole .ci/run of commit fa1a216 took 33,631 core-seconds (33,308 for the channel's benches, 323 for its planted faults) in 75.4 minutes, against 12,000 (hard limit 14,400); offset_cm takes 16,633, the gain bench 5,054 and the notch's seeds 3,785; attempts: the notch runs from the tracking state with wake and function from one run, the gain bench's first level shortened (undone, entry 38), the gain bench as one run a seed (no CPU saving, entry 38), the held benches' steps widened from 2 to 5 ns where they still run; listed in signoff/pending (ci_budget)
    * - N4
      - The notch's offset row ran fewer seeds than the offset row
      - high

@@ -99,7 +99,7 @@ def offset_vs_cm(spec, out):
     axis.set_xlabel("bridge common mode VCM (V)")
     axis.set_ylabel("residual offset (uV)")
     axis.set_title("Residual offset at 0.2 V, VDD/2 and VDD - 0.2 V, 20 seeds", fontsize=9)
-    axis.legend(ncol=3)
+    axis.legend(ncol=3, loc="lower center")
     save(figure, out / "offset_vs_cm.png")
 
 

@@ -91,17 +91,17 @@ PMOS pair in its own well at TP, the modulator, then the NMOS pair with its tail
 common-centroid array of two rows, ABBA over BAAB, with a one-finger dummy at every row end
 (NMOS units 20u/2u of two fingers, PMOS units 40u/2u of four). The NMOS pair and tail sit in one
 p+ ring to VSS; the PMOS pair's well has an n+ ring to TP and a p+ ring to VSS outside it. The
-four switches are mirrored about the modulator's centre line (SA1 with SA2, SB2 with SB1), so
+four switches, each an NMOS of 0.3/0.45 um and a PMOS of 0.6/0.45 um (the kit's least width), are mirrored about the modulator's centre line (SA1 with SA2, SB2 with SB1), so
 that INA and INB see each other's wiring in the mirror. IP's and IM's tracks run at two heights,
 because one crossing can't be drawn as its own mirror, and each runs on past the other output's
-strips; their wiring differs by 0.07 fF (2.89 against 2.81 fF in the extracted netlist).
+strips; their wiring differs by 0.06 fF (2.51 against 2.45 fF in the extracted netlist).
 
 | figure | value | run |
 |---|---|---|
 | size | 55.1 x 95.2 um, 5,247 um2 | signoff run signoff/fatchop_core.toml |
-| wiring capacitance | 302 fF (capacitance only) | the same run |
-| INA, INB wiring | 98.29 fF, 98.17 fF | extracted netlist |
-| input capacitance, phase A less B and IP less IM | -0.17 to +0.11 fF (limit 30 fF) | bench core_cap, tt, slow, fast, extracted |
+| wiring capacitance | 301 fF (capacitance only) | the same run |
+| INA, INB wiring | 98.03 fF, 97.90 fF | extracted netlist |
+| input capacitance, phase A less B and IP less IM | -0.18 to +0.11 fF (limit 30 fF) | bench core_cap, tt, slow, fast, extracted |
 | LU.b, farthest N+ from a substrate tie | 14.6 um (limit 20 um) | make rules |
 
 DRC (the kit's KLayout deck) finds no error and LVS matches all 14 devices. The planted layout
@@ -145,11 +145,10 @@ reads about a third low, so it takes OUT and averages (doc/datasheet.md).
 
 ## Results
 
-These figures come from the whole `.ci/run` of commit f6aa70f on a clean clone with an empty HOME
-(2026-12-27): `signoff run` of signoff/fatchop.toml and signoff/fatchop_core.toml. The drawn
-core's run ends in **SIGNOFF PASS**; the channel's run met every row and planted fault (46 spec
-items, 4 faults) and ended SIGNOFF FAIL only because signoff/pending still listed
-notch_gap_ringing, which that run met at all 15 draws; the row was then taken out of the list. fc_core
+These figures come from the whole `.ci/run` of commit fa1a216 on a clean clone with an empty HOME
+(2026-12-27): `signoff run` of signoff/fatchop.toml and signoff/fatchop_core.toml. Both runs end
+in **SIGNOFF PASS**, the channel's with every row and planted fault met (49 spec items, 4
+faults). fc_core
 is simulated from its extraction (**extracted**: Magic, capacitance only, from the GDS of
 layout/fc_core.py), every other block from its SPICE netlist with estimated wire loads, and fc_ctrl
 from the flow's netlist (function, supply and start-up benches) or as its RTL through d_cosim
@@ -158,32 +157,34 @@ from the flow's netlist (function, supply and start-up benches) or as its RTL th
 buffers (analog/fc_ctrl_lines.spice). Every bench integrates with ngspice's truncation-error
 tolerance trtol = 1 (benches/setup.inc, benches/optran.inc; design failure notes, entry 44).
 Figures marked **model** come from the error-and-noise model. Mismatch rows run 20 seeds
-(offset, notch_offset) or 10 seeds (gain) at each corner. doc/datasheet.md gives the same figures
-with their curves.
+(offset, offset_cm_low, offset_cm_high, notch_offset) or 10 seeds (gain) at each corner.
+doc/datasheet.md gives the same figures with their curves.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| offset, vos_uv | -50 to 50 uV | -15.6 to +1.2 uV | -15.8 to +1.4 uV | -14.8 to +1.8 uV | met |
-| gain, gain | 39.6 to 40.4 | 39.937 to 40.063 | 39.932 to 40.065 | 39.933 to 40.062 | met |
+| offset, vos_uv (VD = 0, VCM = VDD/2) | -50 to 50 uV | -4.2 to +6.5 uV | -5.1 to +5.8 uV | -3.8 to +7.3 uV | met |
+| offset_cm_low, vos_low_uv (VCM = 0.2 V, intercept of 5 and 25 mV at the pins) | -50 to 50 uV | -24.2 to +13.9 uV | -21.6 to +11.7 uV | -34.6 to +6.4 uV | met |
+| offset_cm_high, vos_high_uv (VCM = VDD - 0.2 V, intercept of -25 and -5 mV) | -50 to 50 uV | +11.0 to +25.9 uV | +6.1 to +21.6 uV | +20.5 to +38.7 uV | met |
+| gain, gain | 39.6 to 40.4 | 39.937 to 40.063 | 39.932 to 40.065 | 39.935 to 40.062 | met |
 | wake, t_wake_us | at most 40 us | 13.5 us | 13.5 us | 9.5 us | met |
-| noise, vn_1mhz_nv | at most 30 nV/rtHz | 16.6 | 15.6 | 17.0 | met (.noise estimate, both held phases) |
-| phase_margin, pm_deg | at least 60 deg | 83.2 to 87.0 | 83.8 to 87.1 | 82.3 to 86.7 | met |
-| idd_on, idd_on_ua | at most 400 uA at tt | 239.0 uA | | | met |
+| noise, vn_1mhz_nv | at most 30 nV/rtHz | 22.0 | 20.9 | 22.4 | met (.noise estimate, both held phases) |
+| phase_margin, pm_deg | at least 60 deg | 82.8 to 86.8 | 83.4 to 87.0 | 81.9 to 86.5 | met |
+| idd_on, idd_on_ua | at most 400 uA at tt | 238.9 uA | | | met |
 | idd_off, idd_off_ua | at most 1 uA at fast | | | 0.402 uA | met |
-| model, err_pct (model against extracted) | -0.5 to 0.5 % at tt | +0.017 % | (+0.017 %) | (+0.012 %) | met |
-| function_tt and function, out_err_mv | -6 to 6 mV | -0.203 mV | -0.203 mV | -0.179 mV | met |
+| model, err_pct (model against extracted) | -0.5 to 0.5 % at tt | -0.029 % | (-0.038 %) | (-0.028 %) | met |
+| function_tt and function, out_err_mv | -6 to 6 mV | +0.061 mV | +0.032 mV | +0.079 mV | met |
 | chopping, chop_periods | at least 10 | 10 | 10 | 10 | met |
 | startup, t_ref_us (10 us ramp, 2 ms ramp, 1 us enable pulse) | at most 40 us | 0, 0, 1.27 us | 0, 0, 1.32 us | 0, 0, 1.20 us | met |
 | logic_bench, failures; logic_unknown, reset_unknowns | 0 | 0; 0 | | | met |
 | route_drc, route_drc_violations | 0 | 0 | | | met |
 | setup_slow, hold_slow; setup_fast, hold_fast (ns, 5 % derate) | at least 0 | 18.69, 0.39; 19.40, 0.11 | | | met |
 | notch_ripple, V(OUTN) peak-to-peak | at most 5 mVpp at tt | 0.157 to 0.266 mVpp | | | met |
-| notch_offset, (<V(OUTN)> - VCM)/Gb | -50 to 50 uV | -17.7 to -2.1 uV | -18.6 to -1.7 uV | -15.3 to -1.1 uV | met |
+| notch_offset, (<V(OUTN)> - VCM)/Gb | -50 to 50 uV | -7.0 to +3.0 uV | -8.1 to +2.3 uV | -5.5 to +5.6 uV | met |
 | notch_wake and notch_wake_tt, t_wake_us at OUTN | at most 40 us | 20.5 us | 24.5 us | 20.5 us | met |
-| notch_function, out_err_mv at OUTN | -6 to 6 mV | -0.324 mV | -0.350 mV | -0.252 mV | met |
-| notch_phase_margin, pm_deg (notch's loads, mid common mode) | at least 60 deg | 83.0 | 83.6 | 82.1 | met |
-| offset_stretch (stretch) | -10 to 10 uV | 2 seeds outside | 2 seeds outside | 1 seed outside | not met at 5 of 60 seeds (down to -15.8 uV), printed |
-| ripple (stretch) | at most 50 mVpp at tt | 10.6 to 71.1 mVpp | | | not met at 2 of 20 seeds, printed; 0.16 to 0.27 mVpp at OUTN in the notch mode |
+| notch_function, out_err_mv at OUTN | -6 to 6 mV | -0.080 mV | -0.118 mV | -0.034 mV | met |
+| notch_phase_margin, pm_deg (notch's loads, mid common mode) | at least 60 deg | 82.6 | 83.2 | 81.6 | met |
+| offset_stretch (stretch) | -10 to 10 uV | -4.2 to +6.5 uV | -5.1 to +5.8 uV | -3.8 to +7.3 uV | met at every seed, printed |
+| ripple (stretch) | at most 50 mVpp at tt | 10.7 to 71.5 mVpp | | | not met at 2 of 20 seeds, printed; 0.16 to 0.27 mVpp at OUTN in the notch mode |
 
 The model's agreement is judged at tt. The logic and flow rows are figures of one run each, with
 no analog corner. The gain bench lets each of its three levels settle at the slow corner's time
@@ -192,43 +193,53 @@ constants (design failure notes, entry 38), and the three common modes of each s
 notch's capacitors on OUT, each notch run chopping for at least two whole periods in its window
 (notch_chopping) and the wake run for ten (notch_wake_chopping).
 
-The mismatch draws are taken over every device of the netlist, so fc_notch's devices moved every
-seed's draws against the runs before it (at commit c156feb the offset row was -8.1 to +5.9 uV and
-the ripple at tt 3.9 to 46.8 mVpp, and both stretch rows were met at every seed). The stretch rows
-gate nothing. With these draws the direct mode misses them at a few seeds, and the notch mode takes
-the ripple at OUTN to under 0.3 mVpp at every seed at tt (0.131 to 0.174 mVpp at slow and 0.185 to
-0.420 mVpp at fast, notch bench).
+The residual offset is read at VDD/2 with VD = 0 (offset), and at the ends of the bridge's
+common-mode range, 0.2 V and VDD - 0.2 V, as the intercept of two levels at the pins that have
+settled until their last four chop periods agree within 0.1 uV (offset_cm). At the ends one input
+pair conducts alone and one device of each modulator switch carries channel charge, which the
+pins' unequal source resistances (2.5 kOhm at INP, about 17 kOhm at IM) turn into offset. So the
+seeds sit lower at 0.2 V and higher at VDD - 0.2 V than at VDD/2, most at fast, where the
+mean of the 20 seeds is -17.4 uV at 0.2 V and +28.0 uV at VDD - 0.2 V. The switches are at the
+kit's least width to keep this inside the limit (design failure notes, entry 45).
+
+The mismatch draws are taken over every device of the netlist, so a change of any device moves
+every seed's draws. The stretch rows gate nothing. The offset stretch row is met at every seed,
+and the ripple stretch row is missed at 2 seeds at tt in the direct mode, while the notch mode
+takes the ripple at OUTN to under 0.3 mVpp at every seed at tt (0.131 to 0.174 mVpp at slow and
+0.185 to 0.421 mVpp at fast, notch bench).
 
 The powered-down current is 0.088 uA at tt and 0.402 uA at fast, against 0.097 uA at fast at
 commit c156feb, before fc_notch; the rise at fast has not been traced to a device. The limit is
 1 uA at fast.
 
 The drawn core alone, from `signoff run signoff/fatchop_core.toml` in the same CI run: DRC zero
-errors, LVS match, 5,247 um2 and 302 fF of wiring, and the row below; SIGNOFF PASS.
+errors, LVS match, 5,247 um2 and 301 fF of wiring, and the row below; SIGNOFF PASS.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| input_cap_phase, dcap_ff (design review R1, L1) | -30 to 30 fF | -0.16 to +0.11 | -0.16 to +0.11 | -0.17 to +0.11 | met |
+| input_cap_phase, dcap_ff (design review R1, L1) | -30 to 30 fF | -0.18 to +0.11 | -0.18 to +0.11 | -0.18 to +0.11 | met |
 
 The project's own rows of the channel, from the same run:
 
 | row | limit | figure (tt, slow, fast) | state |
 |---|---|---|---|
-| channel_floor, floor_nv (model, design review R9) | at most 30 nV/rtHz | 21.7, 19.9, 22.6 | met (.noise estimate) |
-| offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | -6.87, -5.39, -7.57 uV | met |
-| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 39.7, 38.0, 37.2 mV | met |
-| loop_broken, lg10_db (R8) | at least 60 dB | 74.9 to 82.3, 73.9 to 80.7, 73.9 to 84.1 dB | met |
+| channel_floor, floor_nv (model, design review R9) | at most 30 nV/rtHz | 26.3, 24.7, 27.2 | met (.noise estimate) |
+| offset_equal_source, vos_uv (design review R1) | -50 to 50 uV | +1.13, +0.59, +1.28 uV | met |
+| fold_step, fold_step_mv (R2, R15) | at most 150 mV | 39.7, 38.0, 37.4 mV | met |
+| loop_broken, lg10_db (R8) | at least 60 dB | 75.2 to 82.3, 74.1 to 80.8, 75.3 to 84.1 dB | met |
 | modulator_dead_time, mod_dead_ns | 10 to 40 ns | 21.3, 21.8 to 21.9, 19.7 ns | met |
 | demodulator_overlap, dem_overlap_ns (R15, V3) | 0.5 to 1 ns | 0.71 to 0.74, 0.63 to 0.66, 0.78 to 0.81 ns | met |
 | demodulator_inside, dem_lead_ns | at least 0 ns | 4.6, 4.6 to 4.7, 4.4 to 4.5 ns | met |
 | demodulator_before_make, dem_lag_ns | at least 0 ns | 14.0, 15.1 to 15.2, 11.6 ns | met |
 | phase_complements, pair_err_v | at most 0.1 V | under 1 uV | met |
-| ringing, ring_pct (S2) | at most 10 % | 0.014 to 0.072, 0.0008 to 0.042, 0.006 to 0.128 % | met |
-| notch_ringing, ring_pct (the ringing row in the notch mode) | at most 10 % | 0.065, 0.017, 0.137 % | met |
-| notch_gap_ringing, ring_pct (W6: an empty Cs joining OUT after the gap, 0.05 ns steps, 5 draws) | at most 10 % | 0.100 to 0.125, 0.113 to 0.164, 0.226 to 0.247 % | met |
+| ringing, ring_pct (S2) | at most 10 % | 0.016 to 0.067, 0.002 to 0.036, 0.007 to 0.123 % | met |
+| notch_ringing, ring_pct (the ringing row in the notch mode) | at most 10 % | 0.061, 0.016, 0.133 % | met |
+| notch_gap_ringing, ring_pct (W6: an empty Cs joining OUT after the gap, 0.05 ns steps, 5 draws) | at most 10 % | 0.061 to 0.080, 0.098 to 0.144, 0.178 to 0.194 % | met |
 | idd_off_novdl, idd_novdl_ua (W7: VDL absent, EN high and low) | at most 1 uA at fast | 0.071 uA, EN high and low | met |
 | novdl_disabled, enh_max_v (W7) | at most 0.3 V at fast | 0.11 uV | met |
 | offset_chopping, offset_equal_source_chopping (V4) | at least 2 | 2 | met |
+| offset_cm_settled, settle_uv (W8: the intercept from each of the last four periods) | at most 0.1 uV | 0.004, 0.044, 0.0001 uV | met |
+| offset_cm_chopping (W8) | at least 8 | 8 | met |
 | gain_chopping (V4) | at least 4 | 4 | met |
 | wake_chopping (V4) | at least 10 | 10 | met |
 
@@ -236,8 +247,8 @@ Also printed by the same run: the output pair's quiescent current iq_out_ua is 6
 94.7 uA at fast (design review R3), the current through the floating class-AB devices in
 power-down igpgn_off_na is 0.0002 nA at tt and 0.037 nA at fast (R4), the loop's crossover, 51 to
 162 kHz, and V(OUT) at the stability points, 0.53 V or more from either rail (R7). The model
-bench prints the 0.1 to 10 Hz noise at the pins, 0.072, 0.066 and 0.074 uVrms at tt, slow and
-fast (an estimate from .noise with the choppers held), 0.079, 0.071 and 0.085 uVrms at OUTN with
+bench prints the 0.1 to 10 Hz noise at the pins, 0.085, 0.080 and 0.088 uVrms at tt, slow and
+fast (an estimate from .noise with the choppers held), 0.094, 0.086 and 0.101 uVrms at OUTN with
 the notch's kT/C added, and the held-phase tester's terms of the nominal channel. What is open,
 and why, is in `signoff/pending`, which `make test` prints. The runs outside CI (crossings,
 sequencing, the held-phase split, the model's records, the notch's crossings and the stop
@@ -351,39 +362,41 @@ curves from a whole run's folders (and `--records build/records` for the model's
 
 Wall time of each run in the whole run above, on one thread each while up to eight runs shared
 the machine's 8 cores, read from the run folders' file times by scripts/run_times.py. The whole
-`.ci/run` of commit f6aa70f took 48.0 minutes (2,883 s): 42.2 minutes for the channel's benches,
-3.9 minutes for its planted faults, about 20 s for the drawn core's sign-off and 51 s for
-`make flow`; for 26 minutes of it two single-thread runs of the sequencing bench, outside CI,
-shared the machine, so its runs are slower than alone. The channel's runs took 20,051
-core-seconds and its planted faults 310, so the whole run is 20,361 core-seconds against the
-budget of 12,000 (and the hard limit of 14,400). The budget is not met, and the item stays open
-in signoff/pending (ci_budget). The run of commit e5e7f4d, with ngspice's default trtol = 7 and
-without notch_gap, supply_novdl and the 1 pF input pins, took 18,623 core-seconds in 2,646 s.
+`.ci/run` of commit fa1a216 took 75.4 minutes (4,525 s): 69.8 minutes for the channel's benches,
+4.1 minutes for its planted faults, about 20 s for the drawn core's sign-off and 53 s for
+`make flow`, with nothing else on the machine. The channel's runs took 33,308 core-seconds and its
+planted faults 323, so the whole run is 33,631 core-seconds against the budget of 12,000 (and the
+hard limit of 14,400). The budget is not met, and the item stays open in signoff/pending
+(ci_budget). The offset_cm bench, 60 runs of 236 us, is half of it. The run of commit f6aa70f,
+before offset_cm, took 20,361 core-seconds in 2,883 s while two runs outside CI shared the machine.
 
 | bench | runs a corner | tt | slow | fast | core-seconds, three corners | note |
 |---|---|---|---|---|---|---|
-| gain | 10 | 220 to 256 s | 238 to 264 s | 220 to 242 s | 7,093 | one stepped run of 155.6 us a seed |
-| notch | 20 | 55 to 68 s | 59 to 72 s | 56 to 66 s | 3,703 | notch offset and ripple, 41 us from the tracking state |
-| offset | 20 | 42 to 53 s | 42 to 58 s | 39 to 48 s | 2,749 | 25 us, controller co-simulated |
-| startup | 1 | 368 s | 369 s | 359 s | 1,096 | four runs, 2 ms ramp with the clock stopped |
-| function | 1 | 325 s | 303 s | 264 s | 892 | 64 us, controller on transistors |
-| stability | 1 | 291 s | 283 s | 283 s | 857 | twelve AC runs from a transient operating point |
-| model | 1 | 305 s | 257 s | 256 s | 818 | network, held follower, held-phase runs at OUT and OUTN, 10 mV run |
-| supply | 1 | 296 s | | 288 s | 584 | 26 us and 60 us, controller on transistors |
-| notch_gap | 5 | 26 to 34 s | 32 to 35 s | 24 to 31 s | 454 | 0.3 us at 0.05 ns steps from the held operating point |
-| ringing | 1 | 129 s | 126 s | 128 s | 383 | six current steps from the held operating point |
-| wake | 1 | 114 s | 118 s | 100 s | 332 | 25 us and 50 us |
-| stability_notch | 1 | 90 s | 91 s | 85 s | 266 | four AC runs with the notch's loads |
-| notch_wake | 1 | 75 s | 71 s | 77 s | 223 | wake and function at OUTN in one run |
-| noise | 1 | 57 s | 67 s | 64 s | 188 | |
-| ringing_notch | 1 | 48 s | 47 s | 43 s | 138 | two current steps with the notch's loads |
-| supply_novdl | 1 | | | 116 s | 116 | VDL absent, EN high and low, 30 us each |
-| offset_eq | 1 | 35 s | 33 s | 29 s | 97 | |
-| flow | 1 | 51 s | | | 51 | ORFS on up to 8 threads, counted at its wall time |
-| ls_timing | 1 | 5 s | 5 s | 5 s | 15 | fc_ls alone |
-| logic | 1 | 2 s | | | 2 | Icarus, RTL and gates |
+| offset_cm | 20 | 265 to 298 s | 265 to 298 s | 260 to 280 s | 16,633 | two common modes, two levels each, 236 us a seed |
+| gain | 10 | 152 to 176 s | 157 to 177 s | 164 to 181 s | 5,054 | one stepped run of 155.6 us a seed |
+| notch | 20 | 58 to 68 s | 56 to 73 s | 55 to 67 s | 3,785 | notch offset and ripple, 41 us from the tracking state |
+| offset | 20 | 28 to 34 s | 30 to 37 s | 27 to 31 s | 1,843 | 25 us, controller co-simulated |
+| startup | 1 | 350 s | 356 s | 355 s | 1,061 | four runs, 2 ms ramp with the clock stopped |
+| model | 1 | 249 s | 259 s | 268 s | 776 | network, held follower, held-phase runs at OUT and OUTN, 10 mV run |
+| function | 1 | 249 s | 265 s | 257 s | 771 | 64 us, controller on transistors |
+| stability | 1 | 225 s | 235 s | 222 s | 682 | twelve AC runs from a transient operating point |
+| notch_gap | 5 | 32 to 35 s | 35 to 38 s | 26 to 34 s | 500 | 0.3 us at 0.05 ns steps from the held operating point |
+| supply | 1 | 234 s |  | 234 s | 468 | 26 us and 60 us, controller on transistors |
+| ringing | 1 | 129 s | 132 s | 125 s | 386 | six current steps from the held operating point |
+| stability_notch | 1 | 88 s | 95 s | 89 s | 272 | four AC runs with the notch's loads |
+| wake | 1 | 81 s | 84 s | 90 s | 255 | 25 us and 50 us |
+| notch_wake | 1 | 73 s | 79 s | 78 s | 230 | wake and function at OUTN in one run |
+| noise | 1 | 54 s | 53 s | 51 s | 158 |  |
+| ringing_notch | 1 | 48 s | 45 s | 43 s | 136 | two current steps with the notch's loads |
+| supply_novdl | 1 |  |  | 130 s | 130 | VDL absent, EN high and low, 30 us each |
+| offset_eq | 1 | 32 s | 32 s | 35 s | 99 |  |
+| flow | 1 | 53 s |  |  | 53 | ORFS on up to 8 threads, counted at its wall time |
+| ls_timing | 1 | 5 s | 4 s | 5 s | 14 | fc_ls alone |
+| logic | 1 | 2 s |  |  | 2 | Icarus, RTL and gates |
 
-The gain bench is over a third of the run and the notch's seeds nearly a fifth. Against the
+The offset_cm bench is half of the run, the gain bench 15 % and the notch's seeds 11 %. Like the
+gain bench, offset_cm needs each level settled at the slow corner's time constants, here until the
+intercept moves by under 0.1 uV over four chop periods (design failure notes, entry 45). Against the
 whole run before the notch (commit c156feb, 9,123 core-seconds in 22.1 minutes), every
 direct-mode run is slower, because fc_notch's switches and level shifters sit in each netlist
 (design failure notes, entry 31), the held benches take 2 to 5 ns steps in their

@@ -117,7 +117,7 @@ at VD = 10 mV) and is within 5 mV of it again 0.41 us after the release (signoff
 at tt, commit 4b720c5). Priming keeps that charge out of the samples. The output pair's gates
 are damped (fc_out: 4 pF and 2 kOhm from each gate to its source rail), so the output stage's
 inner loop settles with any of these loads, none included: after an empty Cs joins OUT at the
-end of a gap, OUT's ringing from 0.1 to 0.2 us is 0.100 to 0.247 % of that in the first 0.1 us
+end of a gap, OUT's ringing from 0.1 to 0.2 us is 0.061 to 0.194 % of that in the first 0.1 us
 over five mismatch draws at each of tt, slow and fast (notch_gap, steps of 0.05 ns, results
 below). A held
 phase or NE low stops the notch at once: OUTN tracks OUT, so the tester reads the same held
@@ -139,63 +139,61 @@ is labelled with.
 
 ## Results
 
-The figures come from one whole sign-off, `.ci/run` on a clean clone of commit f6aa70f (`signoff
-run` of signoff/fatchop.toml and signoff/fatchop_core.toml, 2026-12-27). Every row and planted
-fault of both was met; the channel's run ended SIGNOFF FAIL only because the project's list of
-open items still held the notch_gap row, which that run met at all 15 draws. The curves below
-were drawn from the same run, but the model's gain record, from `make records` at commit 6567955.
-Mismatch rows run 20 seeds (offset,
-notch offset) or 10 seeds (gain) at each corner with fixed seeds, and give the range over the
-seeds. The netlist column says what was simulated. The direct mode's figures are taken at OUT with
+The figures come from one whole sign-off, `.ci/run` on a clean clone of commit fa1a216 (`signoff
+run` of signoff/fatchop.toml and signoff/fatchop_core.toml, 2026-12-27), which met every row and
+planted fault of both and ended SIGNOFF PASS. The curves below were drawn from the same run, but
+the model's gain record, from `make records` at commit 6567955.
+Mismatch rows run 20 seeds (offset
+at the three common modes, notch offset) or 10 seeds (gain) at each corner with fixed seeds, and
+give the range over the seeds. The netlist column says what was simulated. The direct mode's figures are taken at OUT with
 the converter's 10 pF there (NE low), the notch mode's at OUTN with the 10 pF at OUTN (NE high).
 
 | parameter | condition | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
-| residual input offset | VD = 0, VCM = VDD/2, chopping, 20 seeds, bridge volts | within 50 uV | -15.6 to +1.2 uV | -15.8 to +1.4 uV | -14.8 to +1.8 uV | extracted |
-| gain at the pins | 5 to 25 mV, VCM 0.2 V, VDD/2, VDD - 0.2 V, 10 seeds | 40 within 1 % | 39.937 to 40.063 | 39.932 to 40.065 | 39.933 to 40.062 | extracted |
-| main function, output error at the pins | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.203 mV | -0.203 mV | -0.179 mV | extracted |
+| residual input offset, VCM = VDD/2 | VD = 0, chopping, 20 seeds, bridge volts (the limit holds for VCM from 0.2 V to VDD - 0.2 V, rows below) | within 50 uV | -4.2 to +6.5 uV | -5.1 to +5.8 uV | -3.8 to +7.3 uV | extracted |
+| residual input offset, VCM = 0.2 V | intercept of settled 5 and 25 mV levels at the pins, chopping, 20 seeds | within 50 uV | -24.2 to +13.9 uV | -21.6 to +11.7 uV | -34.6 to +6.4 uV | extracted |
+| residual input offset, VCM = VDD - 0.2 V | intercept of settled -25 and -5 mV levels at the pins, chopping, 20 seeds | within 50 uV | +11.0 to +25.9 uV | +6.1 to +21.6 uV | +20.5 to +38.7 uV | extracted |
+| gain at the pins | 5 to 25 mV, VCM 0.2 V, VDD/2, VDD - 0.2 V, 10 seeds | 40 within 1 % | 39.937 to 40.063 | 39.932 to 40.065 | 39.935 to 40.062 | extracted |
+| main function, output error at the pins | VD = 10 mV, VCM = VDD/2 | within 6 mV | +0.061 mV | +0.032 mV | +0.079 mV | extracted |
 | wake-up to 0.1 % | VD = 10 mV, from EN rising | at most 40 us | 13.5 us | 13.5 us | 9.5 us | extracted |
 | reference start-up | 10 us and 2 ms VDD ramps, 1 us enable pulse | at most 40 us | 0, 0, 1.27 us | 0, 0, 1.32 us | 0, 0, 1.20 us | extracted |
-| amplifier's input noise at 1 MHz | follower, choppers held in A and B (.noise estimate) | at most 30 nV/rtHz | 16.6 | 15.6 | 17.0 | extracted |
-| channel's in-band thermal floor | amplifier, RG and RF/40 at the pins (.noise estimate) | at most 30 nV/rtHz | 21.7 | 19.9 | 22.6 | model |
-| 0.1 to 10 Hz noise at the pins | chopped (.noise estimate) | | 0.072 uVrms | 0.066 uVrms | 0.074 uVrms | model |
-| loop phase margin | choppers held in A and B, three common modes | at least 60 deg | 83.2 to 87.0 | 83.8 to 87.1 | 82.3 to 86.7 | extracted |
+| amplifier's input noise at 1 MHz | follower, choppers held in A and B (.noise estimate) | at most 30 nV/rtHz | 22.0 | 20.9 | 22.4 | extracted |
+| channel's in-band thermal floor | amplifier, RG and RF/40 at the pins (.noise estimate) | at most 30 nV/rtHz | 26.3 | 24.7 | 27.2 | model |
+| 0.1 to 10 Hz noise at the pins | chopped (.noise estimate) | | 0.085 uVrms | 0.080 uVrms | 0.088 uVrms | model |
+| loop phase margin | choppers held in A and B, three common modes | at least 60 deg | 82.8 to 86.8 | 83.4 to 87.0 | 81.9 to 86.5 | extracted |
 | loop crossover | the same six points | | 58 to 130 kHz | 51 to 109 kHz | 71 to 162 kHz | extracted |
-| supply current, enabled | VDD and VDL, chopping | at most 400 uA at tt | 239.0 uA | | 324.7 uA | extracted |
+| supply current, enabled | VDD and VDL, chopping | at most 400 uA at tt | 238.9 uA | | 324.7 uA | extracted |
 | supply current, powered down | EN low, clock running | at most 1 uA at fast | 0.088 uA | | 0.402 uA | extracted |
-| output ripple at OUT (stretch) | VD = 0, 20 seeds | at most 50 mVpp at tt | 10.6 to 71.1 mVpp | | | extracted |
-| model against transistors | <V(OUT)> - VCM at VD = 10 mV | within 0.5 % | +0.017 % | +0.017 % | +0.012 % | model and extracted |
-| notch mode: ripple at OUTN | VD = 0, 20 seeds, two periods | at most 5 mVpp at tt | 0.157 to 0.266 mVpp | 0.131 to 0.174 mVpp | 0.185 to 0.420 mVpp | extracted |
-| notch mode: residual offset at OUTN | VD = 0, VCM = VDD/2, 20 seeds, bridge volts | within 50 uV | -17.7 to -2.1 uV | -18.6 to -1.7 uV | -15.3 to -1.1 uV | extracted |
+| output ripple at OUT (stretch) | VD = 0, 20 seeds | at most 50 mVpp at tt | 10.7 to 71.5 mVpp | | | extracted |
+| model against transistors | <V(OUT)> - VCM at VD = 10 mV | within 0.5 % | -0.029 % | -0.038 % | -0.028 % | model and extracted |
+| notch mode: ripple at OUTN | VD = 0, 20 seeds, two periods | at most 5 mVpp at tt | 0.157 to 0.266 mVpp | 0.131 to 0.174 mVpp | 0.185 to 0.421 mVpp | extracted |
+| notch mode: residual offset at OUTN | VD = 0, VCM = VDD/2, 20 seeds, bridge volts | within 50 uV | -7.0 to +3.0 uV | -8.1 to +2.3 uV | -5.5 to +5.6 uV | extracted |
 | notch mode: wake-up at OUTN to 0.1 % | VD = 10 mV, from EN rising | at most 40 us | 20.5 us | 24.5 us | 20.5 us | extracted |
-| notch mode: output error at OUTN | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.324 mV | -0.350 mV | -0.252 mV | extracted |
-| notch mode: loop phase margin | notch's loads, held phases, VCM = VDD/2 | at least 60 deg | 83.0 deg | 83.6 deg | 82.1 deg | extracted |
-| notch mode: ripple at OUT | VD = 0, 20 seeds, the notch's capacitors on OUT | | 22.5 to 82.9 mVpp | 20.0 to 71.9 mVpp | 23.5 to 93.4 mVpp | extracted |
-| notch mode: output stage's ringing at a sampling edge | phase A held, an empty Cs joining OUT after the gap, 5 draws | at most 10 % | 0.100 to 0.125 % | 0.113 to 0.164 % | 0.226 to 0.247 % | extracted |
+| notch mode: output error at OUTN | VD = 10 mV, VCM = VDD/2 | within 6 mV | -0.080 mV | -0.118 mV | -0.034 mV | extracted |
+| notch mode: loop phase margin | notch's loads, held phases, VCM = VDD/2 | at least 60 deg | 82.6 deg | 83.2 deg | 81.6 deg | extracted |
+| notch mode: ripple at OUT | VD = 0, 20 seeds, the notch's capacitors on OUT | | 18.7 to 79.0 mVpp | 16.3 to 68.6 mVpp | 19.0 to 88.8 mVpp | extracted |
+| notch mode: output stage's ringing at a sampling edge | phase A held, an empty Cs joining OUT after the gap, 5 draws | at most 10 % | 0.061 to 0.080 % | 0.098 to 0.144 % | 0.178 to 0.194 % | extracted |
 | supply current, powered down, VDL absent | VDD up, VDL at 0 V, EN high or low, clock and inputs from cells on their own 1.2 V | at most 1 uA at fast | | | 0.071 uA | extracted |
 
 The fast corner's enabled current and the typical powered-down current are from the same supply
-bench and are not rows of the specification. The residual offset's stretch target of 10 uV is
-missed at 5 of the 60 seeds, and the ripple's stretch target of 50 mVpp at 2 of the 20 seeds at
-tt, in the direct mode. The notch mode holds the ripple at OUTN under 0.45 mVpp at every seed. The amplifier's own parameters, as the model bench measured them at each corner
+bench and are not rows of the specification. The residual offset's stretch target of 10 uV at VDD/2
+is met at every seed, and the ripple's stretch target of 50 mVpp is missed at 2 of the 20 seeds
+at tt in the direct mode. The notch mode holds the ripple at OUTN under 0.45 mVpp at every seed. The amplifier's own parameters, as the model bench measured them at each corner
 (nominal, no mismatch), were as follows.
 
 | parameter | tt | slow | fast | netlist |
 |---|---|---|---|---|
 | unity-gain bandwidth of the held amplifier | 4.5 MHz | 3.8 MHz | 5.5 MHz | extracted |
-| white input noise, held, and its 1/f corner | 15.1 nV/rtHz, 14 kHz | 13.9 nV/rtHz, 13 kHz | 15.7 nV/rtHz, 15 kHz | extracted |
+| white input noise, held, and its 1/f corner | 21.2 nV/rtHz, 7.3 kHz | 20.1 nV/rtHz, 6.3 kHz | 21.8 nV/rtHz, 8.1 kHz | extracted |
 | RF/RG, and RG | 39.0000, 15.03 kOhm | 39.0000, 16.37 kOhm | 39.0000, 13.68 kOhm | schematic |
-| raw offset, static term, chopped residual | -0.06, +0.29, -8.96 uV | -0.82, -0.86, -9.01 uV | +0.01, +0.96, -7.86 uV | extracted |
-| input bias current while chopping, IP and IM | 0.191, -0.245 nA | 0.139, -0.161 nA | 0.242, -0.311 nA | extracted |
+| raw offset, static term, chopped residual | -0.33, -0.13, -2.00 uV | -2.16, -2.18, -2.91 uV | -0.02, +0.58, -0.97 uV | extracted |
+| input bias current while chopping, IP and IM | 0.069, -0.081 nA | 0.062, -0.064 nA | 0.077, -0.094 nA | extracted |
 
-The input bias currents are about twice those of the run of commit e5e7f4d (0.095 and -0.124 nA
-at tt); the whole CI run of commit 4b720c5 gave the same figures as the run above, so the rise came
-with the changes between those commits (the output gates' damping, the notch's holds, the 1 pF
-at each input pin of the benches, the held benches' controller lines), and it has not been traced
-to one of them.
+The input bias currents come mostly from the modulator's switch charge. With the switches at
+1 um they were 0.191 and -0.245 nA at tt (the whole CI run of commit f6aa70f).
 
 The held amplifier's open-loop gain, with its loop broken between OUT and IM and OUT loaded by the
-network, is 133.9 dB at tt, 134.3 dB at slow and 130.4 dB at fast (model bench), so the gain error
+network, is 138.8 dB at tt, 139.6 dB at slow and 134.7 dB at fast (model bench), so the gain error
 at the pins is set by the network; times the network's feedback factor it gives the loop gain at
 10 Hz that the stability bench measures through its probe, 82.3, 80.8 and 84.1 dB, within 0.01 dB.
 
@@ -220,6 +218,13 @@ other.
 
 The residual offset of each of the 20 seeds at each corner. The dotted lines are the stretch
 target of 10 uV and the dashed ones the 50 uV limit.
+
+![offset against common mode](offset_vs_cm.png)
+
+The residual offset of each seed at the two ends of the bridge's common-mode range (the
+offset_cm bench, read as the intercept of two settled levels) and at VDD/2 (the offset bench,
+VD = 0). At the ends one input pair conducts alone and only one device of each modulator switch
+carries channel charge, so the offset spreads more there. The dashed lines are the 50 uV limit.
 
 ![wake-up](wake.png)
 
