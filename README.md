@@ -85,16 +85,17 @@ because during it the two cascode sources are tied.
 
 ![fc_core](doc/fc_core_layout.png)
 
-fc_core is drawn by layout/fc_core.py from the kit's nmosHV and pmosHV PCells, with its wires as
-the script's own rectangles on Metal1 to Metal3. From the top: the PMOS tail in a VDD well, the
-PMOS pair in its own well at TP, the modulator, then the NMOS pair with its tail. Each pair is a
-common-centroid array of two rows, ABBA over BAAB, with a one-finger dummy at every row end
-(NMOS units 20u/2u of two fingers, PMOS units 40u/2u of four). The NMOS pair and tail sit in one
-p+ ring to VSS; the PMOS pair's well has an n+ ring to TP and a p+ ring to VSS outside it. The
-four switches, each an NMOS of 0.3/0.45 um and a PMOS of 0.6/0.45 um (the kit's least width), are mirrored about the modulator's centre line (SA1 with SA2, SB2 with SB1), so
-that INA and INB see each other's wiring in the mirror. IP's and IM's tracks run at two heights,
-because one crossing can't be drawn as its own mirror, and each runs on past the other output's
-strips; their wiring differs by 0.06 fF (2.51 against 2.45 fF in the extracted netlist).
+fc_core is drawn by layout/fc_core.py from the kit's nmosHV and pmosHV PCells, with its wires as the
+script's own rectangles on Metal1 to Metal3. From the top: the PMOS tail in a VDD well, the PMOS
+pair in its own well at TP, the modulator, then the NMOS pair with its tail. Each pair is a
+common-centroid array of two rows, ABBA over BAAB, with a one-finger dummy at every row end (NMOS
+units 20u/2u of two fingers, PMOS units 40u/2u of four). The NMOS pair and tail sit in one p+ ring
+to VSS; the PMOS pair's well has an n+ ring to TP and a p+ ring to VSS outside it. The four
+switches, each an NMOS of 0.3/0.45 um and a PMOS of 0.6/0.45 um (the kit's least width), are
+mirrored about the modulator's centre line (SA1 with SA2, SB2 with SB1), so that INA and INB see
+each other's wiring in the mirror. IP's and IM's tracks run at two heights, because one crossing
+can't be drawn as its own mirror, and each runs on past the other output's strips; their wiring
+differs by 0.06 fF (2.51 against 2.45 fF in the extracted netlist).
 
 | figure | value | run |
 |---|---|---|

@@ -141,12 +141,12 @@ is labelled with.
 
 The figures come from one whole sign-off, `.ci/run` on a clean clone of commit fa1a216 (`signoff
 run` of signoff/fatchop.toml and signoff/fatchop_core.toml, 2026-12-27), which met every row and
-planted fault of both and ended SIGNOFF PASS. The curves below were drawn from the same run, but
-the model's gain record, from `make records` at commit 6567955.
-Mismatch rows run 20 seeds (offset
-at the three common modes, notch offset) or 10 seeds (gain) at each corner with fixed seeds, and
-give the range over the seeds. The netlist column says what was simulated. The direct mode's figures are taken at OUT with
-the converter's 10 pF there (NE low), the notch mode's at OUTN with the 10 pF at OUTN (NE high).
+planted fault of both and ended SIGNOFF PASS. The curves below were drawn from the same run, but the
+model's gain record, from `make records` at commit 6567955. Mismatch rows run 20 seeds (offset at
+the three common modes, notch offset) or 10 seeds (gain) at each corner with fixed seeds, and give
+the range over the seeds. The netlist column says what was simulated. The direct mode's figures are
+taken at OUT with the converter's 10 pF there (NE low), the notch mode's at OUTN with the 10 pF at
+OUTN (NE high).
 
 | parameter | condition | limit | tt | slow | fast | netlist |
 |---|---|---|---|---|---|---|
@@ -177,9 +177,10 @@ the converter's 10 pF there (NE low), the notch mode's at OUTN with the 10 pF at
 
 The fast corner's enabled current and the typical powered-down current are from the same supply
 bench and are not rows of the specification. The residual offset's stretch target of 10 uV at VDD/2
-is met at every seed, and the ripple's stretch target of 50 mVpp is missed at 2 of the 20 seeds
-at tt in the direct mode. The notch mode holds the ripple at OUTN under 0.45 mVpp at every seed. The amplifier's own parameters, as the model bench measured them at each corner
-(nominal, no mismatch), were as follows.
+is met at every seed, and the ripple's stretch target of 50 mVpp is missed at 2 of the 20 seeds at
+tt in the direct mode. The notch mode holds the ripple at OUTN under 0.45 mVpp at every seed. The
+amplifier's own parameters, as the model bench measured them at each corner (nominal, no mismatch),
+were as follows.
 
 | parameter | tt | slow | fast | netlist |
 |---|---|---|---|---|
@@ -189,8 +190,8 @@ at tt in the direct mode. The notch mode holds the ripple at OUTN under 0.45 mVp
 | raw offset, static term, chopped residual | -0.33, -0.13, -2.00 uV | -2.16, -2.18, -2.91 uV | -0.02, +0.58, -0.97 uV | extracted |
 | input bias current while chopping, IP and IM | 0.069, -0.081 nA | 0.062, -0.064 nA | 0.077, -0.094 nA | extracted |
 
-The input bias currents come mostly from the modulator's switch charge. With the switches at
-1 um they were 0.191 and -0.245 nA at tt (the whole CI run of commit f6aa70f).
+The input bias currents fell with the modulator's switches. At 1 um they were 0.191 and
+-0.245 nA at tt (the whole CI run of commit f6aa70f).
 
 The held amplifier's open-loop gain, with its loop broken between OUT and IM and OUT loaded by the
 network, is 138.8 dB at tt, 139.6 dB at slow and 134.7 dB at fast (model bench), so the gain error
