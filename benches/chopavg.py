@@ -260,20 +260,19 @@ def gain(folder, args):
     table = read_wrdata(path)
     time, pha = column(table, "time"), column(table, "pha", path)
     out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
+    x, y = inp - inn, out - inn
     for case in args.cases:
         levels = two_levels(folder, path, time, pha, case, args.periods)
         print(f"chop_periods = {sum(len(windows) for windows in levels)}")
-        (x0, y0), (x1, y1) = [(mean_over(time, inp - inn, w), mean_over(time, out - inn, w)) for w in levels]
-        if abs(x1 - x0) < 1e-4:
-            raise MeasureError(f"gain at {case}: the input's two levels differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
-        show("gain", (y1 - y0) / (x1 - x0))
+        (x0, y0), (x1, y1) = [(mean_over(time, x, w), mean_over(time, y, w)) for w in levels]
+        show("gain", intercept(x0, y0, x1, y1, f"gain at {case}")[0])
 
 
-def intercept(x0, y0, x1, y1):
+def intercept(x0, y0, x1, y1, where):
     """The slope G and input offset Vos of the straight line y = G (x + Vos) through two levels: with G
     taken from the two, y0/G - x0 = y1/G - x1, so Vos is the same read at either level."""
     if abs(x1 - x0) < 1e-4:
-        raise MeasureError(f"the input's two levels differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
+        raise MeasureError(f"{where}: the input's two levels differ by {abs(x1 - x0) * 1e3:.3g} mV at the pins")
     slope = (y1 - y0) / (x1 - x0)
     return slope, y0 / slope - x0
 
@@ -287,16 +286,20 @@ def offset_cm(folder, args):
     table = read_wrdata(path)
     time, pha = column(table, "time"), column(table, "pha", path)
     out, inp, inn = column(table, "v(out)", path), column(table, "v(inp)", path), column(table, "v(inn)", path)
+    x, y = inp - inn, out - inn
+
+    def line(first, second, where):
+        return intercept(mean_over(time, x, first), mean_over(time, y, first),
+                         mean_over(time, x, second), mean_over(time, y, second), where)
+
     for case in args.cases:
         levels = two_levels(folder, path, time, pha, case, max(args.periods, args.settle_periods))
         print(f"chop_periods = {sum(len(windows) for windows in levels)}")
-        slope, vos = intercept(*(v for w in levels for v in (mean_over(time, inp - inn, w[-args.periods:]),
-                                                             mean_over(time, out - inn, w[-args.periods:]))))
+        where = f"offset_cm at {case}"
+        slope, vos = line(levels[0][-args.periods:], levels[1][-args.periods:], where)
         show(f"gain_{case}", slope)
         show(f"vos_{case}_uv", vos * 1e6)
-        single = [intercept(mean_over(time, inp - inn, [a]), mean_over(time, out - inn, [a]),
-                            mean_over(time, inp - inn, [b]), mean_over(time, out - inn, [b]))[1]
-                  for a, b in zip(levels[0][-args.settle_periods:], levels[1][-args.settle_periods:])]
+        single = [line([a], [b], where)[1] for a, b in zip(levels[0][-args.settle_periods:], levels[1][-args.settle_periods:])]
         show("settle_uv", (max(single) - min(single)) * 1e6)
 
 

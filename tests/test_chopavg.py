@@ -172,7 +172,7 @@ def gain_record(folder, gains, spans=SPANS, first=25e-3, second=5e-3, offsets=No
         inn[inside], vd[inside] = INN[case], level
         left = target + (left - target) * np.exp(-(end - start) / tau)
     write(folder / name, {"time": t, "v(out)": out + triangle(t, 0.04), "v(inp)": inn + vd, "v(inn)": inn,
-                                "pha": square(t)})
+                          "pha": square(t)})
     (folder / "run.log").write_text(spans_log(spans))
 
 
